@@ -1,0 +1,66 @@
+# ------------------------------------------------------------------------------
+# run.py    Macro transients for the command benches
+# ------------------------------------------------------------------------------
+"""Writes a deck around the macro, runs ngspice on it in the signoff run folder,
+and hands back its waveforms. Any ngspice error ends the bench with an error."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import margin, stimulus
+
+ROOT = Path(__file__).resolve().parents[1]
+ERRORS = re.compile(r"(?im)^(error\b.*|.*\bfailed\b.*|.*singular matrix.*|.*timestep too small.*)$")
+
+
+class SimulationError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def folder():
+    return Path(environment("SIGNOFF_DIR"))
+
+
+def deck(title, commands, offset, waveform_file, ripple=False):
+    """A transient of the macro under the given commands, on the signoff header and netlist."""
+    return "\n".join([
+        title,
+        f".include {environment('SIGNOFF_HEADER')}",
+        f".include {environment('SIGNOFF_NETLIST')}",
+        f".include {ROOT / 'netlist' / 'baoread.sp'}",
+        ".option bypass=1",
+        "",
+        stimulus.supply(ripple),
+        "",
+        stimulus.sources(commands, offset),
+        "",
+        stimulus.macro_instance(),
+        "",
+        stimulus.transient(commands, waveform_file),
+        ".end",
+        "",
+    ])
+
+
+def simulate(name, title, commands, offset, ripple=False):
+    """Runs one transient and returns its waveforms and CPU seconds."""
+    place = folder()
+    (place / f"{name}.sp").write_text(deck(title, commands, offset, f"{name}.txt", ripple))
+    begun = os.times()
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=place, capture_output=True, text=True)
+    ended = os.times()
+    (place / f"{name}.log").write_text(done.stdout + done.stderr)
+    found = ERRORS.findall(done.stdout + done.stderr)
+    if done.returncode != 0 or found:
+        raise SimulationError(f"ngspice failed on {name}.sp: {(found or ['exit code %d' % done.returncode])[0]}")
+    cpu = (ended.children_user + ended.children_system) - (begun.children_user + begun.children_system)
+    return margin.load(place / f"{name}.txt"), cpu

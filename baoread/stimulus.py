@@ -1,0 +1,207 @@
+# ------------------------------------------------------------------------------
+# stimulus.py    Command sequences and pin stimulus for the macro
+# ------------------------------------------------------------------------------
+"""Cycle-by-cycle commands, the ngspice text that drives them onto the pins,
+and the read schedule that the margin extractor checks.
+
+Command c stands on the pins from edge c - 1 (plus the input offset) to edge c
+(plus the offset), is captured at edge c and executes in cycle c. Its read data
+is compared 0.5 ns after edge c + 1, which is where a flip-flop clocked on that
+edge would take it.
+"""
+
+import dataclasses
+
+from .margin import Read
+
+PERIOD = 10e-9
+FIRST_EDGE = 10e-9
+EDGE_TIME = 100e-12
+SAMPLE_AFTER = 0.5e-9
+WORDS = 16
+COLUMNS = 16
+
+CHECKER = [0x5555 if word % 2 == 0 else 0xAAAA for word in range(WORDS)]
+INVERSE = [~value & 0xFFFF for value in CHECKER]
+ONES_WORD, ZEROS_WORD = 0, WORDS - 1
+
+
+@dataclasses.dataclass(frozen=True)
+class Command:
+    enable: int = 0
+    write: int = 0
+    address: int = 0
+    data: int = 0
+    ref: int = 0
+
+    def pins(self):
+        values = {f"a{bit}": (self.address >> bit) & 1 for bit in range(4)}
+        values |= {"en": self.enable, "we": self.write}
+        values |= {f"d{bit}": (self.data >> bit) & 1 for bit in range(COLUMNS)}
+        values |= {f"ref{bit}": (self.ref >> bit) & 1 for bit in range(4)}
+        return values
+
+
+def nop(ref):
+    return Command(ref=ref)
+
+
+def write(address, data, ref):
+    return Command(1, 1, address, data, ref)
+
+
+def read(address, ref):
+    return Command(1, 0, address, 0, ref)
+
+
+def edge(cycle):
+    return FIRST_EDGE + cycle * PERIOD
+
+
+# ------------------------------------------------------------------------------
+# Sequences
+# ------------------------------------------------------------------------------
+
+def pattern(ref):
+    """Checkerboard and its inverse, written back to back and read over all 16 words."""
+    commands = [nop(ref)]
+    for words in (CHECKER, INVERSE):
+        commands += [write(address, words[address], ref) for address in range(WORDS)]
+        commands += [read(address, ref) for address in range(WORDS)]
+    return commands + [nop(ref), nop(ref)]
+
+
+def calibration(codes=range(16)):
+    """The start-up schedule: two calibration words, then per code a REF launch and two reads."""
+    commands = [nop(0), write(ONES_WORD, 0xFFFF, 0), write(ZEROS_WORD, 0x0000, 0)]
+    for code in codes:
+        commands += [nop(code), read(ONES_WORD, code), read(ZEROS_WORD, code)]
+    return commands + [nop(codes[-1]), nop(codes[-1])]
+
+
+def trim_probe(code):
+    """One probe of a trim search: calibration words written and read back at one code."""
+    return [nop(code), write(ONES_WORD, 0xFFFF, code), write(ZEROS_WORD, 0x0000, code),
+            read(ONES_WORD, code), read(ZEROS_WORD, code), nop(code), nop(code)]
+
+
+def alternating(ref, cycles=10):
+    """Reads and writes in turn, with data and address moving every write."""
+    commands = [nop(ref), write(0, CHECKER[0], ref)]
+    for cycle in range(cycles):
+        address = (cycle + 1) % WORDS
+        commands.append(read(cycle % WORDS, ref) if cycle % 2 else write(address, CHECKER[address] ^ 0xFFFF * (cycle % 4 == 0), ref))
+    return commands + [nop(ref)]
+
+
+# ------------------------------------------------------------------------------
+# Schedule
+# ------------------------------------------------------------------------------
+
+def schedule(commands):
+    """The reads with their expected words, and the edges at which Q must still hold.
+
+    Memory contents are tracked through the writes. Between a read's compare and
+    the execution of the next read, Q is checked at every edge, because a write
+    cycle must never disturb it.
+    """
+    memory, reads, holds, last = {}, [], [], None
+    for cycle, command in enumerate(commands):
+        if last is not None and cycle > last[0] + 1:
+            holds.append(Read(edge(cycle), last[1], edge(cycle) + SAMPLE_AFTER))
+        if not command.enable:
+            continue
+        if command.write:
+            memory[command.address] = command.data
+        elif command.address in memory:
+            expected = memory[command.address]
+            if cycle + 1 >= len(commands):
+                raise ValueError("a read needs one more cycle after it for its compare")
+            reads.append(Read(edge(cycle), expected, edge(cycle + 1) + SAMPLE_AFTER))
+            last = (cycle, expected)
+    return reads, holds
+
+
+def stop_time(commands):
+    return edge(len(commands) - 1) + SAMPLE_AFTER + 0.5e-9
+
+
+# ------------------------------------------------------------------------------
+# ngspice text
+# ------------------------------------------------------------------------------
+
+PIN_ORDER = ["a0", "a1", "a2", "a3", "en", "we"] + [f"d{bit}" for bit in range(COLUMNS)] + [f"ref{bit}" for bit in range(4)]
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{time * 1e9:.4f}n {level}" for time, level in points) + ")"
+
+
+def sources(commands, offset):
+    """Ideal PWL sources behind kit buffers for CLK and every input pin."""
+    stop = stop_time(commands)
+    lines = ["* clock and inputs through kit buffers on their own supply",
+             "vdrv      vdrv 0 {vdd}",
+             f"vclk      clks 0 pulse(0 {{vdd}} {(FIRST_EDGE - EDGE_TIME / 2) * 1e9:.4f}n {EDGE_TIME * 1e9:g}n "
+             f"{EDGE_TIME * 1e9:g}n {(PERIOD / 2 - EDGE_TIME) * 1e9:.4f}n {PERIOD * 1e9:g}n)",
+             "xdrvclk   clks 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_4"]
+    for pin in PIN_ORDER:
+        levels = [command.pins()[pin] for command in commands]
+        points, value = [(0.0, "{vdd}" if levels[0] else "0")], levels[0]
+        for cycle in range(1, len(commands)):
+            if levels[cycle] != value:
+                change = edge(cycle - 1) + offset - EDGE_TIME / 2
+                old, new = ("{vdd}" if value else "0"), ("{vdd}" if levels[cycle] else "0")
+                points += [(change, old), (change + EDGE_TIME, new)]
+                value = levels[cycle]
+        points.append((stop, "{vdd}" if value else "0"))
+        lines.append(f"v{pin:<8s} {pin}s 0 {_pwl(points)}")
+        lines.append(f"xdrv{pin:<5s} {pin}s 0 0 vdrv vdrv {pin} sky130_fd_sc_hd__buf_2")
+    return "\n".join(lines)
+
+
+def macro_instance():
+    pins = ["clk", "a0", "a1", "a2", "a3", "en", "we"] + [f"d{bit}" for bit in range(COLUMNS)]
+    pins += [f"ref{bit}" for bit in range(4)] + [f"q{bit}" for bit in range(COLUMNS)]
+    lines = ["* macro and its loads", "xdut " + " ".join(pins) + " vddm 0 baoread"]
+    lines += [f"cq{bit:<3d} q{bit} 0 10f" for bit in range(COLUMNS)]
+    return "\n".join(lines)
+
+
+def supply(ripple=False):
+    if not ripple:
+        return "* macro supply\nvvdd vddm 0 {vdd}"
+    # 100 mV peak to peak at 37 MHz with 1 ns edges, fed through 2 Ohm
+    period = 1 / 37e6
+    high = period / 2 - 1e-9
+    return ("* macro supply with square ripple through 2 Ohm\n"
+            f"vvdd vsupply 0 pulse({{vdd-0.05}} {{vdd+0.05}} 0 1n 1n {high * 1e9:.4f}n {period * 1e9:.4f}n)\n"
+            "rsupply vsupply vddm 2")
+
+
+def saved():
+    names = ["v(clk)", "v(vddm)", "v(xdut.vref)", "v(xdut.sae)"]
+    names += [f"v(q{bit})" for bit in range(COLUMNS)]
+    names += [f"v(xdut.xcolumn{bit}.rbl)" for bit in range(COLUMNS)]
+    return names
+
+
+def transient(commands, waveform_file):
+    names = " ".join(saved())
+    return "\n".join([
+        f".save {names}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 100p {stop_time(commands) * 1e9:.4f}n 0 250p",
+        f"wrdata {waveform_file} {names}",
+        ".endc",
+    ])
+
+
+def access_sequence(ref):
+    """Two words of opposite data read in turn, so every Q toggles at every read after the first."""
+    return [nop(ref), write(0, CHECKER[0], ref), write(1, CHECKER[1], ref),
+            read(0, ref), read(1, ref), read(0, ref), nop(ref), nop(ref)]

@@ -1,0 +1,43 @@
+#!/usr/bin/env bash
+# ------------------------------------------------------------------------------
+# run_block.sh    Runs one block bench at one corner
+# ------------------------------------------------------------------------------
+# usage: run_block.sh DECK PROCESS TEMP VDD [NAME=VALUE ...]
+set -euo pipefail
+
+deck=$1 process=$2 temp=$3 vdd=$4
+shift 4
+root=$(cd "$(dirname "$0")/../.." && pwd)
+library=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined
+
+# Resistor corner follows the process corner, as in the signoff corners
+case $process in
+  ss|sf) resistors=high ;;
+  ff|fs) resistors=low ;;
+  *)     resistors=nom ;;
+esac
+
+name=$(basename "$deck" .sp)
+tag=${name}_${process}_${temp}C_${vdd}V
+for pair in "$@"; do tag+="_${pair//=/}"; done
+folder=$root/build/blocks/$tag
+rm -rf "$folder"
+mkdir -p "$folder"
+
+{
+  echo "* corner $process $temp C $vdd V"
+  echo ".lib \"$library/sky130.lib.spice\" $process"
+  echo ".include \"$library/continuous/parameters_res_$resistors.spice\""
+  echo ".temp $temp"
+  echo ".param vdd=$vdd"
+  for pair in "$@"; do echo ".param $pair"; done
+} > "$folder/corner.spice"
+
+sed "s|\$ROOT|$root|g" "$root/$deck" > "$folder/deck.sp"
+cd "$folder"
+start=$(date +%s.%N)
+ngspice -b deck.sp > run.log 2>&1 || { tail -20 run.log; echo "ngspice failed: $folder/run.log" >&2; exit 1; }
+end=$(date +%s.%N)
+grep -E '^[A-Za-z_][A-Za-z0-9_]* *= ' run.log | grep -v '^ *$' || true
+printf 'wall_seconds = %.1f\n' "$(echo "$end - $start" | bc)"
+if grep -qiE '^(error|.*failed)' run.log; then grep -iE '^(error|.*failed)' run.log | head; exit 1; fi

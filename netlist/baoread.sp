@@ -1,0 +1,100 @@
+* ------------------------------------------------------------------------------
+* baoread.sp            Baoread 16 x 16 read-decoupled SRAM macro
+* ------------------------------------------------------------------------------
+
+* Typed out by generate.py beside this file; edit the generator, not this file.
+
+.subckt baoread CLK A0 A1 A2 A3 EN WE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 REF0 REF1 REF2 REF3 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
+
+* control, decoder and reference
+xcontrol  CLK A0 A1 A2 A3 EN WE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 REF0 REF1 REF2 REF3 AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 RL0 RL1 RL2 RL3 PREB RDEN WREN WDE SAE VDD VSS baoread_control
+xdecoder  AL0 AL1 AL2 AL3 RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS baoread_decoder
+xreference RL0 RL1 RL2 RL3 VREF VDD VSS baoread_reference
+
+* columns
+xcolumn0   RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 PREB WDE DL0 SAE VREF Q0 VDD VSS baoread_column
+xcolumn1   RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 PREB WDE DL1 SAE VREF Q1 VDD VSS baoread_column
+xcolumn2   RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 PREB WDE DL2 SAE VREF Q2 VDD VSS baoread_column
+xcolumn3   RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 PREB WDE DL3 SAE VREF Q3 VDD VSS baoread_column
+xcolumn4   RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 PREB WDE DL4 SAE VREF Q4 VDD VSS baoread_column
+xcolumn5   RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 PREB WDE DL5 SAE VREF Q5 VDD VSS baoread_column
+xcolumn6   RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 PREB WDE DL6 SAE VREF Q6 VDD VSS baoread_column
+xcolumn7   RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 PREB WDE DL7 SAE VREF Q7 VDD VSS baoread_column
+xcolumn8   RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 PREB WDE DL8 SAE VREF Q8 VDD VSS baoread_column
+xcolumn9   RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 PREB WDE DL9 SAE VREF Q9 VDD VSS baoread_column
+xcolumn10  RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 PREB WDE DL10 SAE VREF Q10 VDD VSS baoread_column
+xcolumn11  RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 PREB WDE DL11 SAE VREF Q11 VDD VSS baoread_column
+xcolumn12  RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 PREB WDE DL12 SAE VREF Q12 VDD VSS baoread_column
+xcolumn13  RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 PREB WDE DL13 SAE VREF Q13 VDD VSS baoread_column
+xcolumn14  RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 PREB WDE DL14 SAE VREF Q14 VDD VSS baoread_column
+xcolumn15  RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 PREB WDE DL15 SAE VREF Q15 VDD VSS baoread_column
+
+* estimated wires at 0.2 fF/um
+* word lines, 72 um across the array
+cRWL0      RWL0   VSS 14.4f
+cRWL1      RWL1   VSS 14.4f
+cRWL2      RWL2   VSS 14.4f
+cRWL3      RWL3   VSS 14.4f
+cRWL4      RWL4   VSS 14.4f
+cRWL5      RWL5   VSS 14.4f
+cRWL6      RWL6   VSS 14.4f
+cRWL7      RWL7   VSS 14.4f
+cRWL8      RWL8   VSS 14.4f
+cRWL9      RWL9   VSS 14.4f
+cRWL10     RWL10  VSS 14.4f
+cRWL11     RWL11  VSS 14.4f
+cRWL12     RWL12  VSS 14.4f
+cRWL13     RWL13  VSS 14.4f
+cRWL14     RWL14  VSS 14.4f
+cRWL15     RWL15  VSS 14.4f
+cWWL0      WWL0   VSS 14.4f
+cWWL1      WWL1   VSS 14.4f
+cWWL2      WWL2   VSS 14.4f
+cWWL3      WWL3   VSS 14.4f
+cWWL4      WWL4   VSS 14.4f
+cWWL5      WWL5   VSS 14.4f
+cWWL6      WWL6   VSS 14.4f
+cWWL7      WWL7   VSS 14.4f
+cWWL8      WWL8   VSS 14.4f
+cWWL9      WWL9   VSS 14.4f
+cWWL10     WWL10  VSS 14.4f
+cWWL11     WWL11  VSS 14.4f
+cWWL12     WWL12  VSS 14.4f
+cWWL13     WWL13  VSS 14.4f
+cWWL14     WWL14  VSS 14.4f
+cWWL15     WWL15  VSS 14.4f
+* periphery lines, 72 um along the columns and 20 um from the control
+cPREB      PREB   VSS 18.4f
+cWDE       WDE    VSS 18.4f
+cSAE       SAE    VSS 18.4f
+cVREF      VREF   VSS 18.4f
+* enables and data, 50 um
+cRDEN      RDEN   VSS 10f
+cWREN      WREN   VSS 10f
+cDL0       DL0    VSS 10f
+cDL1       DL1    VSS 10f
+cDL2       DL2    VSS 10f
+cDL3       DL3    VSS 10f
+cDL4       DL4    VSS 10f
+cDL5       DL5    VSS 10f
+cDL6       DL6    VSS 10f
+cDL7       DL7    VSS 10f
+cDL8       DL8    VSS 10f
+cDL9       DL9    VSS 10f
+cDL10      DL10   VSS 10f
+cDL11      DL11   VSS 10f
+cDL12      DL12   VSS 10f
+cDL13      DL13   VSS 10f
+cDL14      DL14   VSS 10f
+cDL15      DL15   VSS 10f
+* address and code, 30 um
+cAL0       AL0    VSS 6f
+cAL1       AL1    VSS 6f
+cAL2       AL2    VSS 6f
+cAL3       AL3    VSS 6f
+cRL0       RL0    VSS 6f
+cRL1       RL1    VSS 6f
+cRL2       RL2    VSS 6f
+cRL3       RL3    VSS 6f
+
+.ends baoread

@@ -1,0 +1,29 @@
+* ------------------------------------------------------------------------------
+* baoread_bitcell.sp    Read-decoupled 8T SRAM cell
+* ------------------------------------------------------------------------------
+* Q is the stored bit. The read stack is gated by QB, so a stored 0 discharges
+* RBL and a stored 1 leaves it at the precharge level.
+
+.subckt baoread_bitcell WWL WBL WBLB RWL RBL VDD VSS
+
+* storage core
+* Pull-ups at minimum width so an access nfet of the same size overpowers them in
+* a write at ss and -40 C. Pull-downs need no beta ratio, because the core is
+* never read through its access devices.
+xpu1  Q   QB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd1  Q   QB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu2  QB  Q   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd2  QB  Q   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* write access
+xax1  WBL  WWL Q   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xax2  WBLB WWL QB  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* read stack
+* 0.84 um pulls a 30 fF RBL to 0.5 VDD in about 0.5 ns at ss, -40 C, and leaves
+* room for a stack 3 sigma weak. The RWL device sits on RBL so an unselected row
+* shows RBL only one small drain.
+xrs1  RS   QB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrs2  RBL  RWL RS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+.ends baoread_bitcell
