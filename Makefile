@@ -32,8 +32,11 @@ pattern: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Six runs side by side: each ngspice run of the macro holds about 3.1 GB of
+# the kit's models, and eight of them overrun a 24 GB machine.
+JOBS ?= 6
 signoff: all
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 test: unit signoff
 
@@ -41,27 +44,34 @@ test: unit signoff
 BENCH  ?= pattern
 CORNER ?= $(TYPICAL)
 bench: all
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim -j $(JOBS) $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Recorded block runs
 # ------------------------------------------------------------------------------
 
+# Each target writes its record under doc/records, failures too.
 REFERENCE_CORNERS := "tt 27 1.80" "ss -40 1.62" "sf -40 1.62" "tt 27 1.5" "ff 85 1.98" "fs 85 1.98"
 
 reference-codes:
-	@for corner in $(REFERENCE_CORNERS); do \
-	  echo "== reference_codes $$corner"; \
-	  $(BLOCK) benches/blocks/reference_codes.sp $$corner || exit 1; \
-	done
+	@mkdir -p doc/records
+	@{ echo "# Written by make reference-codes (benches/blocks/reference_codes.sp), schematic"; \
+	  for corner in $(REFERENCE_CORNERS); do \
+	    echo "== reference_codes $$corner"; \
+	    $(BLOCK) benches/blocks/reference_codes.sp $$corner | grep -v '_code[0-9]* = ' || echo "run failed"; \
+	  done; } | tee doc/records/reference_codes.txt
 
 KICKBACK_CORNERS := "ff 85 1.98" "tt 27 1.80"
 
 kickback:
-	@for corner in $(KICKBACK_CORNERS); do \
-	  for code in 0 8 15; do echo "== macro_kickback $$corner code $$code"; \
-	  $(BLOCK) benches/blocks/macro_kickback.sp $$corner code=$$code || exit 1; done; \
-	done
+	@mkdir -p doc/records
+	@{ echo "# Written by make kickback (benches/blocks/macro_kickback.sp), schematic"; \
+	  for corner in $(KICKBACK_CORNERS); do \
+	    for code in 0 8 15; do \
+	      echo "== macro_kickback $$corner code $$code"; \
+	      $(BLOCK) benches/blocks/macro_kickback.sp $$corner code=$$code || echo "run failed"; \
+	    done; \
+	  done; } | tee doc/records/kickback.txt
 
 clean:
 	rm -rf build tests/cases/out

@@ -68,7 +68,7 @@ def main():
         reads, holds = stimulus.schedule(pattern)
         waves, cpu_pattern = run.simulate("pattern", "baoread pattern at the calibrated code", pattern, HOLD_OFFSET, arguments.ripple)
         result = margin.measure(waves, reads)
-        held = margin.measure(waves, holds)
+        held = margin.hold_errors(waves, holds)
     except (run.SimulationError, margin.WaveformError) as error:
         sys.exit(f"calibrated: {error}")
 
@@ -79,9 +79,9 @@ def main():
     print(f"chosen_code = {code}")
     print(f"code_clearance_codes = {min(code - low, high - code) if found else -1}")
     print(f"read_margin_mv = {result.margin_mv:.2f}")
-    print(f"bit_errors = {result.bit_errors + held.bit_errors}")
+    print(f"bit_errors = {result.bit_errors + held}")
     print(f"bits_read = {result.bits_read}")
-    print(f"hold_errors = {held.bit_errors}")
+    print(f"hold_errors = {held}")
     print(f"cpu_seconds = {cpu_calibration + cpu_pattern:.0f}")
 
 

@@ -141,6 +141,25 @@ def measure(waves, reads, signals=Signals(), columns=COLUMNS):
                   worst_read=int(worst[0]), worst_column=int(worst[1]), margins_mv=margins * 1e3)
 
 
+def hold_errors(waves, holds, signals=Signals(), columns=COLUMNS):
+    """Bits of Q that differ from the last word read, at each edge where Q must hold."""
+    if not holds:
+        raise WaveformError("no hold checks to make")
+    time = _vector(waves, "time")
+    vdd = _vector(waves, signals.vdd)
+    q = [_vector(waves, signals.q.format(column=column)) for column in range(columns)]
+    last = max(hold.sample_s for hold in holds)
+    if time[-1] < last - 1e-15:
+        raise WaveformError(f"the waveforms end at {time[-1]:.4g} s, before the last hold check at {last:.4g} s")
+    errors = 0
+    for hold in holds:
+        half = float(np.interp(hold.sample_s, time, vdd)) / 2
+        for column in range(columns):
+            bit = (hold.expected >> column) & 1
+            errors += int((float(np.interp(hold.sample_s, time, q[column])) > half) != bool(bit))
+    return errors
+
+
 def measure_file(path, reads, signals=Signals(), columns=COLUMNS):
     return measure(load(path), reads, signals, columns)
 

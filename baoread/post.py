@@ -19,15 +19,17 @@ def run_folder():
     return Path(folder)
 
 
-def pattern(folder):
+def pattern(folder, name="pattern"):
     commands = stimulus.pattern(decks.PIN_CODE)
     reads, holds = stimulus.schedule(commands)
-    waves = margin.load(folder / "pattern.txt")
+    waves = margin.load(folder / f"{name}.txt")
     result = margin.measure(waves, reads)
-    held = margin.measure(waves, holds) if holds else None
-    print(*result.lines(), sep="\n")
-    print(f"hold_errors = {held.bit_errors if held else 0}")
-    print(f"bits_held = {held.bits_read if held else 0}")
+    held = margin.hold_errors(waves, holds)
+    print(f"read_margin_mv = {result.margin_mv:.2f}")
+    print(f"bit_errors = {result.bit_errors + held}")
+    print(f"bits_read = {result.bits_read}")
+    print(f"hold_errors = {held}")
+    print(f"bits_held = {len(holds) * stimulus.COLUMNS}")
 
 
 def crossing(time, values, level, start, rising):
@@ -68,7 +70,7 @@ def access(folder):
 
 
 def main():
-    benches = {"pattern": pattern, "access": access}
+    benches = {"pattern": pattern, "setup": lambda folder: pattern(folder, "setup"), "access": access}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         raise SystemExit(f"usage: python3 -m baoread.post {{{','.join(benches)}}}")
     try:

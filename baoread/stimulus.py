@@ -186,16 +186,17 @@ def saved():
     return names
 
 
-def transient(commands, waveform_file):
+def transient(commands, waveform_file, also_saved=(), measures=()):
     names = " ".join(saved())
     return "\n".join([
-        f".save {names}",
+        f".save {' '.join([names, *also_saved])}",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran 100p {stop_time(commands) * 1e9:.4f}n 0 250p",
+        *measures,
         f"wrdata {waveform_file} {names}",
         ".endc",
     ])

@@ -157,3 +157,40 @@ def test_read_without_sense_enable_fails():
     waves["v(xdut.sae)"] = np.zeros_like(waves["time"])
     with pytest.raises(margin.WaveformError, match="SAE never crosses"):
         margin.measure(waves, synthetic.reads(words))
+
+
+# ------------------------------------------------------------------------------
+# Q held between reads
+# ------------------------------------------------------------------------------
+
+def hold_at(time_s, expected):
+    return margin.Read(edge_s=time_s - 0.5e-9, expected=expected, sample_s=time_s)
+
+
+def test_held_word_gives_no_error_and_the_wrong_word_every_bit():
+    words = [CHECKER, INVERSE]
+    waves = margin.load(synthetic.write("held", words, flat(100.0)))
+    assert margin.hold_errors(waves, [hold_at(20.5e-9, CHECKER)]) == 0
+    assert margin.hold_errors(waves, [hold_at(20.5e-9, INVERSE)]) == 16
+
+
+def test_disturbed_q_between_reads_is_counted():
+    words = [CHECKER, INVERSE]
+    waves = margin.load(synthetic.write("disturbed", words, flat(100.0)))
+    inside = (waves["time"] > 20.2e-9) & (waves["time"] < 20.8e-9)
+    waves["v(q5)"] = np.where(inside, 1.8 - waves["v(q5)"], waves["v(q5)"])
+    holds = [hold_at(15.5e-9, CHECKER), hold_at(20.5e-9, CHECKER)]
+    assert margin.hold_errors(waves, holds) == 1
+
+
+def test_hold_check_past_the_waveforms_fails():
+    words = [CHECKER]
+    waves = margin.load(synthetic.write("short_hold", words, flat(100.0, 1)))
+    with pytest.raises(margin.WaveformError, match="before the last hold"):
+        margin.hold_errors(waves, [hold_at(40.5e-9, CHECKER)])
+
+
+def test_no_hold_checks_fails():
+    waves = margin.load(synthetic.write("no_holds", [CHECKER], flat(100.0, 1)))
+    with pytest.raises(margin.WaveformError, match="no hold checks"):
+        margin.hold_errors(waves, [])

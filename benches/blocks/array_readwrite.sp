@@ -5,7 +5,7 @@ bitcell and bitline periphery, write and read
 .include corner.spice
 .include $ROOT/netlist/baoread_bitcell.sp
 .include $ROOT/netlist/baoread_bitline.sp
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option bypass=1
 
 vdd vdd 0 {vdd}

@@ -4,7 +4,7 @@ decoder word-line timing
 * ------------------------------------------------------------------------------
 .include corner.spice
 .include $ROOT/netlist/baoread_decoder.sp
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option bypass=1
 
 vdd vdd 0 {vdd}

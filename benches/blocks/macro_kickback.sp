@@ -6,7 +6,7 @@ sixteen sense amplifiers kicking the reference
 .include corner.spice
 .include $ROOT/netlist/baoread_reference.sp
 .include $ROOT/netlist/baoread_senseamp.sp
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option bypass=1
 
 vdd vdd 0 {vdd}
@@ -108,22 +108,30 @@ cq15 q15 0 10f
 crbl15 rbl15 0 30f
 
 .save v(vref) v(sae) v(q0) v(q1)
-.meas tran vref_ones find v(vref) at=19.9n
-.meas tran ones_low min v(vref) from=19.9n to=30n
-.meas tran ones_high max v(vref) from=19.9n to=30n
-.meas tran vref_zeros find v(vref) at=39.9n
-.meas tran zeros_low min v(vref) from=39.9n to=50n
-.meas tran zeros_high max v(vref) from=39.9n to=50n
-.meas tran vref_alternate find v(vref) at=59.9n
-.meas tran alternate_low min v(vref) from=59.9n to=70n
-.meas tran alternate_high max v(vref) from=59.9n to=70n
-.meas tran kickback_ones_mv param='1e3*max(vref_ones-ones_low, ones_high-vref_ones)'
-.meas tran kickback_zeros_mv param='1e3*max(vref_zeros-zeros_low, zeros_high-vref_zeros)'
-.meas tran kickback_alternate_mv param='1e3*max(vref_alternate-alternate_low, alternate_high-vref_alternate)'
-.meas tran kickback_mv_worst param='max(kickback_ones_mv, max(kickback_zeros_mv, kickback_alternate_mv))'
-
 .control
 set num_threads=1
 tran 20p 70n
+meas tran vref_ones find v(vref) at=19.9n
+meas tran ones_low min v(vref) from=19.9n to=30n
+meas tran ones_high max v(vref) from=19.9n to=30n
+meas tran vref_zeros find v(vref) at=39.9n
+meas tran zeros_low min v(vref) from=39.9n to=50n
+meas tran zeros_high max v(vref) from=39.9n to=50n
+meas tran vref_alternate find v(vref) at=59.9n
+meas tran alternate_low min v(vref) from=59.9n to=70n
+meas tran alternate_high max v(vref) from=59.9n to=70n
+* larger of the dip at SAE rise and the step at SAE fall, max(a, b) = (a + b + |a - b|)/2
+let dip = vref_ones-ones_low
+let step = ones_high-vref_ones
+let kickback_ones_mv = 1e3*(dip+step+abs(dip-step))/2
+let dip = vref_zeros-zeros_low
+let step = zeros_high-vref_zeros
+let kickback_zeros_mv = 1e3*(dip+step+abs(dip-step))/2
+let dip = vref_alternate-alternate_low
+let step = alternate_high-vref_alternate
+let kickback_alternate_mv = 1e3*(dip+step+abs(dip-step))/2
+let pair = (kickback_ones_mv+kickback_zeros_mv+abs(kickback_ones_mv-kickback_zeros_mv))/2
+let kickback_mv_worst = (pair+kickback_alternate_mv+abs(pair-kickback_alternate_mv))/2
+print kickback_ones_mv kickback_zeros_mv kickback_alternate_mv kickback_mv_worst
 .endc
 .end

@@ -33,7 +33,7 @@ mkdir -p "$folder"
   for pair in "$@"; do echo ".param $pair"; done
 } > "$folder/corner.spice"
 
-sed "s|\$ROOT|$root|g" "$root/$deck" > "$folder/deck.sp"
+sed -e "s|\$ROOT|$root|g" -e "s|\$PDK_ROOT|$PDK_ROOT|g" "$root/$deck" > "$folder/deck.sp"
 cd "$folder"
 start=$(date +%s.%N)
 ngspice -b deck.sp > run.log 2>&1 || { tail -20 run.log; echo "ngspice failed: $folder/run.log" >&2; exit 1; }
