@@ -8,7 +8,7 @@ TYPICAL := tt_027C_1v80
 BLOCK   := benches/blocks/run_block.sh
 
 .PHONY: all netlists decks pattern test unit signoff bench reference-codes kickback \
-        block-benches clean
+        control-timing clean
 
 all: netlists decks
 
@@ -72,6 +72,16 @@ kickback:
 	      $(BLOCK) benches/blocks/macro_kickback.sp $$corner code=$$code || echo "run failed"; \
 	    done; \
 	  done; } | tee doc/records/kickback.txt
+
+CONTROL_CORNERS := "ss -40 1.62" "tt 27 1.80" "ff 85 1.98"
+
+control-timing:
+	@mkdir -p doc/records
+	@{ echo "# Written by make control-timing (benches/blocks/control_timing.sp), schematic"; \
+	  for corner in $(CONTROL_CORNERS); do \
+	    echo "== control_timing $$corner"; \
+	    $(BLOCK) benches/blocks/control_timing.sp $$corner | grep -E '_ns = |errors|false|_ok|energy|wall' || echo "run failed"; \
+	  done; } | tee doc/records/control_timing.txt
 
 clean:
 	rm -rf build tests/cases/out

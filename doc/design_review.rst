@@ -33,8 +33,10 @@ A run named here is a ``signoff sim`` or ``signoff run`` of
        where the PMOS of the transmission gate conducts. Switches are sized for
        at most 8 kOhm at VREF.
      - ``make reference-codes``, every code at tt, ss, sf, ff, fs and tt at
-       1.5 V, recorded in ``doc/records/reference_codes.txt``.
-       window_codes and code_clearance rows at every corner.
+       1.5 V, recorded in ``doc/records/reference_codes.txt``. The source
+       resistance is at most 7.6 kOhm (sf, -40 C). The 1 mV settling time of
+       20 ns misses its 16 ns budget and stays open. window_codes and
+       code_clearance rows at every corner.
    * - R2
      - high
      - A one-cycle compare in the start-up FSM reads the previous code's data,
@@ -52,7 +54,7 @@ A run named here is a ``signoff sim`` or ``signoff run`` of
        pins is at most 0.2 ns.
      - pattern bench at tt (checkerboard written back to back), calibrated
        bench at every corner with inputs changing 0.2 ns after the edge,
-       ``control_timing.sp`` block bench.
+       ``make control-timing``, recorded in ``doc/records/control_timing.txt``.
    * - R4
      - high
      - A full calibration per mismatch sample and 134-cycle calibrated runs
@@ -67,7 +69,10 @@ A run named here is a ``signoff sim`` or ``signoff run`` of
      - At least 0.6 pF of MOS decoupling split between VDD and VSS, source
        resistance at most 8 kOhm, time constant at most 6 ns.
      - ``make kickback``, 16 sense amplifiers on the reference at ff and tt,
-       recorded in ``doc/records/kickback.txt``. The model is not built yet.
+       recorded in ``doc/records/kickback.txt``. It gives 72 mV at sense
+       enable at ff, code 15, so the budget is missed and stays open. The
+       read margin and window rows carry the kickback. The model is not built
+       yet.
    * - R6
      - medium
      - At sf the inverter chain is faster than the NMOS read stack, so SAE
@@ -79,7 +84,8 @@ A run named here is a ``signoff sim`` or ``signoff run`` of
      - low
      - The access budget left out the SAE timing margin.
      - The budget carries the margin and gives 2.8 ns.
-     - access_time row and its stretch row at ss, both temperatures.
+     - access_time row and its stretch row at ss, both temperatures (2.82 ns
+       at -40 C and 2.97 ns at 85 C on the schematic).
    * - R8
      - low
      - CAL_FAIL was raised only when no code passed.
@@ -118,13 +124,17 @@ what was run for each.
      - Held by the design. The latch enable waits for the sense chain as well,
        and SAE is gated by the latched read command.
      - ``control_timing.sp`` counts any SAE above 0.1 VDD through a write or
-       idle cycle. Every macro bench checks Q at every edge between a read's
-       compare and the next read, as hold_errors.
+       idle cycle. The pattern, setup and calibrated benches check Q at every
+       edge from a read's compare until the next read executes, as
+       hold_errors, under the project's rows pattern_hold_errors and
+       calibrated_hold_errors.
    * - 3
      - No bench holds the inputs to the 0.2 ns hold time, so a late-closing
        latch at ff passes every row.
      - Covered. The calibrated, ripple and mismatch benches change every input
        0.2 ns after the CLK edge. The setup bench runs the pattern with inputs
        arriving 1.0 ns before the edge.
-     - calibrated and ripple rows at their corners, the project's setup rows,
-       ``control_timing.sp``.
+     - calibrated and ripple rows at their corners, the project's setup_errors
+       row at ss, -40 C, and ``make control-timing`` (0.17 ns of hold slack
+       at ff, 0.25 ns of setup slack at ss). The FSM's own outputs are not
+       built yet.

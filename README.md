@@ -63,7 +63,32 @@ sampled at edge i + 1.
 
 ## 3. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic of every block, simulated by
+`signoff sim signoff/baoread.toml BENCH --corner CORNER` at the corner named.
+The column slice is not drawn yet, so no figure is from an extracted layout.
+The corners are tt (1.80 V, 27 C), ss and sf (1.62 V, -40 C) and ff and fs
+(1.98 V, 85 C).
+
+| Row | Limit | Bench and corner | Figure |
+|---|---|---|---|
+| function_typical, bit errors with REF on pins | 0 | pattern, tt | 0 of 512 bits, Q held through 272 bit checks |
+| calibrated_errors | 0 | calibrated, tt / ss / sf / ff / fs | 0 of 512 bits at each, Q held between reads |
+| window_codes | at least 5 | calibrated, tt / ss / sf / ff / fs | 16 / 16 / 15 / 16 / 16 codes |
+| code_clearance | at least 2 | calibrated, tt / ss / sf / ff / fs | 7 codes at each |
+| read_margin | at least 100 mV | calibrated, tt / ss / sf / ff / fs | 316.9 / 281.4 / 285.1 / 359.5 / 350.2 mV |
+| read_margin_mismatch | at least 60 mV | mismatch, tt, samples 1 and 2 | 323.5 mV and 331.5 mV (window 15 codes, code 7) |
+| access_time | at most 4.5 ns | access, ss at -40 C and 85 C | 2.82 ns and 2.97 ns |
+| access_time_stretch | at most 3.0 ns | access, ss at -40 C and 85 C | 2.97 ns at 85 C |
+| ripple_errors, ripple_margin | 0, above 50 mV | ripple, ss / ff | 0 / 0 errors, 233.6 / 312.7 mV |
+| power | at most 0.8 mW | power, tt | 0.579 mW |
+| low_supply_stretch | 0 errors | calibrated, tt at 1.5 V | 0 errors, 267.7 mV, window 16 codes |
+| setup_errors (own row) | 0 | setup, ss, inputs 1.0 ns before CLK | 0 of 512 bits, 318.5 mV |
+
+The window reaches code 0 at every corner run, so it is bounded by the
+ladder's range rather than by the zeros word, and the code chosen is 7. The
+mismatch figure comes from two of the ten samples that the sign-off runs.
+The rows of the model, the start-up FSM and its flow have no bench yet and are
+listed in `signoff/pending` with every other open item.
 
 ## 4. Set-up and use
 
@@ -93,7 +118,22 @@ models.
 
 ## 5. Benches and CPU time
 
-CPU_TABLE
+Each bench's CPU time below was measured by `signoff sim` at one corner, with
+five or six other simulations running on the same 8 cores, so a quiet machine
+is somewhat faster. A macro cycle costs 12 s to 16 s of CPU.
+
+| Bench | Runs in the sign-off | CPU a run | CPU in all |
+|---|---|---|---|
+| pattern | tt | 18 min | 18 min |
+| setup | ss | 16 min | 16 min |
+| access | ss at -40 C and 85 C | 2 min | 4 min |
+| power | tt | 3.4 min | 3.4 min |
+| calibrated | tt, ss, sf, ff, fs, and tt at 1.5 V | 24 min to 32 min | 165 min |
+| ripple | ss, ff | 32 min to 34 min | 66 min |
+| mismatch | 10 samples at tt | 14.5 min | 145 min |
+
+The whole sign-off run is about 420 min of CPU, which `make signoff` spreads
+over six simulations at a time.
 
 ## 6. Documents
 
