@@ -110,6 +110,13 @@ def sense_time(time, sae, vdd, start, stop):
     return None
 
 
+def _word_errors(time, vdd, q, read):
+    """Bits of Q that differ from the expected word at the compare time, against half the local supply."""
+    half = float(np.interp(read.sample_s, time, vdd)) / 2
+    return sum(int((float(np.interp(read.sample_s, time, wave)) > half) != bool((read.expected >> column) & 1))
+               for column, wave in enumerate(q))
+
+
 def measure(waves, reads, signals=Signals(), columns=COLUMNS):
     """Worst signed read margin and bit errors over every read and column."""
     if not reads:
@@ -129,12 +136,10 @@ def measure(waves, reads, signals=Signals(), columns=COLUMNS):
         if when is None:
             raise WaveformError(f"SAE never crosses half supply in the read at {read.edge_s:.4g} s")
         at_sense = float(np.interp(when, time, vref))
-        half = float(np.interp(read.sample_s, time, vdd)) / 2
         for column in range(columns):
-            bit = (read.expected >> column) & 1
             difference = float(np.interp(when, time, rbl[column])) - at_sense
-            margins[index, column] = difference if bit else -difference
-            errors += int((float(np.interp(read.sample_s, time, q[column])) > half) != bool(bit))
+            margins[index, column] = difference if (read.expected >> column) & 1 else -difference
+        errors += _word_errors(time, vdd, q, read)
 
     worst = np.unravel_index(np.argmin(margins), margins.shape)
     return Result(margin_mv=float(margins[worst]) * 1e3, bit_errors=errors, bits_read=margins.size,
@@ -151,13 +156,7 @@ def hold_errors(waves, holds, signals=Signals(), columns=COLUMNS):
     last = max(hold.sample_s for hold in holds)
     if time[-1] < last - 1e-15:
         raise WaveformError(f"the waveforms end at {time[-1]:.4g} s, before the last hold check at {last:.4g} s")
-    errors = 0
-    for hold in holds:
-        half = float(np.interp(hold.sample_s, time, vdd)) / 2
-        for column in range(columns):
-            bit = (hold.expected >> column) & 1
-            errors += int((float(np.interp(hold.sample_s, time, q[column])) > half) != bool(bit))
-    return errors
+    return sum(_word_errors(time, vdd, q, hold) for hold in holds)
 
 
 def measure_file(path, reads, signals=Signals(), columns=COLUMNS):
