@@ -50,38 +50,33 @@ bench: all
 # Recorded block runs
 # ------------------------------------------------------------------------------
 
-# Each target writes its record under doc/records, failures too.
-REFERENCE_CORNERS := "tt 27 1.80" "ss -40 1.62" "sf -40 1.62" "tt 27 1.5" "ff 85 1.98" "fs 85 1.98"
+# Each target writes its record under doc/records, failures too. A run that
+# fails is marked before the filter, so the filter can't hide it.
+# $(call record,TARGET,DECK,RUNS,FILTER,FILE): one block bench over its runs
+define record
+	@mkdir -p doc/records
+	@{ echo "# Written by make $(1) ($(2)), schematic"; \
+	  for run in $(3); do \
+	    echo "== $(basename $(notdir $(2))) $$run"; \
+	    { $(BLOCK) $(2) $$run || echo "run failed"; } | $(4); \
+	  done; } | tee doc/records/$(5)
+endef
+
+REFERENCE_RUNS := "tt 27 1.80" "ss -40 1.62" "sf -40 1.62" "tt 27 1.5" "ff 85 1.98" "fs 85 1.98"
 
 reference-codes:
-	@mkdir -p doc/records
-	@{ echo "# Written by make reference-codes (benches/blocks/reference_codes.sp), schematic"; \
-	  for corner in $(REFERENCE_CORNERS); do \
-	    echo "== reference_codes $$corner"; \
-	    $(BLOCK) benches/blocks/reference_codes.sp $$corner | grep -v '_code[0-9]* = ' || echo "run failed"; \
-	  done; } | tee doc/records/reference_codes.txt
+	$(call record,reference-codes,benches/blocks/reference_codes.sp,$(REFERENCE_RUNS),grep -v '_code[0-9]* = ',reference_codes.txt)
 
-KICKBACK_CORNERS := "ff 85 1.98" "tt 27 1.80"
+KICKBACK_RUNS := "ff 85 1.98 code=0" "ff 85 1.98 code=8" "ff 85 1.98 code=15" \
+                 "tt 27 1.80 code=0" "tt 27 1.80 code=8" "tt 27 1.80 code=15"
 
 kickback:
-	@mkdir -p doc/records
-	@{ echo "# Written by make kickback (benches/blocks/macro_kickback.sp), schematic"; \
-	  for corner in $(KICKBACK_CORNERS); do \
-	    for code in 0 8 15; do \
-	      echo "== macro_kickback $$corner code $$code"; \
-	      $(BLOCK) benches/blocks/macro_kickback.sp $$corner code=$$code || echo "run failed"; \
-	    done; \
-	  done; } | tee doc/records/kickback.txt
+	$(call record,kickback,benches/blocks/macro_kickback.sp,$(KICKBACK_RUNS),cat,kickback.txt)
 
-CONTROL_CORNERS := "ss -40 1.62" "tt 27 1.80" "ff 85 1.98"
+CONTROL_RUNS := "ss -40 1.62" "tt 27 1.80" "ff 85 1.98"
 
 control-timing:
-	@mkdir -p doc/records
-	@{ echo "# Written by make control-timing (benches/blocks/control_timing.sp), schematic"; \
-	  for corner in $(CONTROL_CORNERS); do \
-	    echo "== control_timing $$corner"; \
-	    $(BLOCK) benches/blocks/control_timing.sp $$corner | grep -E '_ns = |errors|false|_ok|energy|wall' || echo "run failed"; \
-	  done; } | tee doc/records/control_timing.txt
+	$(call record,control-timing,benches/blocks/control_timing.sp,$(CONTROL_RUNS),grep -E '_ns = |errors|false|_ok|energy|wall|run failed',control_timing.txt)
 
 clean:
 	rm -rf build tests/cases/out

@@ -40,4 +40,4 @@ ngspice -b deck.sp > run.log 2>&1 || { tail -20 run.log; echo "ngspice failed: $
 end=$(date +%s.%N)
 grep -E '^[A-Za-z_][A-Za-z0-9_]* *= ' run.log | grep -v '^ *$' || true
 printf 'wall_seconds = %.1f\n' "$(echo "$end - $start" | bc)"
-if grep -qiE '^(error|.*failed)' run.log; then grep -iE '^(error|.*failed)' run.log | head; exit 1; fi
+if grep -qiE '^(error\b|.*\bfailed\b)' run.log; then grep -iE '^(error\b|.*\bfailed\b)' run.log | head; exit 1; fi
