@@ -6,7 +6,7 @@ Design failures
 ===============
 
 Each entry names what failed, its cause and the fix. Figures name the bench
-and corner that showed them.
+and corner that showed them, and every one is from the schematic.
 
 
 1. Input latch setup at the slow corner
