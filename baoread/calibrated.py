@@ -8,7 +8,8 @@ words, then for each code a REF launch and reads of both words, each compared
 two edges after its launch. The window is the longest run of passing codes
 (the lowest on a tie) and the code is its midpoint, rounded down. A second
 transient writes and reads the checkerboard and its inverse at that code.
-Inputs change 0.2 ns after the CLK edge, at the limit of the hold time.
+Every input but REF changes at the hold limit after each CLK edge and settles
+at the setup limit before the next, so both limits are held in every run.
 """
 
 import argparse
@@ -18,7 +19,6 @@ import numpy as np
 
 from . import margin, run, stimulus
 
-HOLD_OFFSET = 0.2e-9
 ALL_CODES = list(range(16))
 
 
@@ -58,7 +58,7 @@ def main():
 
     try:
         commands = stimulus.calibration(ALL_CODES)
-        waves, cpu_calibration = run.simulate("calibration", "baoread calibration sweep", commands, HOLD_OFFSET, arguments.ripple)
+        waves, cpu_calibration = run.simulate("calibration", "baoread calibration sweep", commands, arguments.ripple)
         passes = passing_codes(waves, commands)
         found = window(passes)
         low, high = found if found else (0, -1)
@@ -66,7 +66,7 @@ def main():
 
         pattern = stimulus.pattern(code)
         reads, holds = stimulus.schedule(pattern)
-        waves, cpu_pattern = run.simulate("pattern", "baoread pattern at the calibrated code", pattern, HOLD_OFFSET, arguments.ripple)
+        waves, cpu_pattern = run.simulate("pattern", "baoread pattern at the calibrated code", pattern, arguments.ripple)
         result = margin.measure(waves, reads)
         held = margin.hold_errors(waves, holds)
     except (run.SimulationError, margin.WaveformError) as error:
@@ -78,9 +78,7 @@ def main():
     print(f"window_codes = {high - low + 1 if found else 0}")
     print(f"chosen_code = {code}")
     print(f"code_clearance_codes = {min(code - low, high - code) if found else -1}")
-    print(f"read_margin_mv = {result.margin_mv:.2f}")
-    print(f"bit_errors = {result.bit_errors + held}")
-    print(f"bits_read = {result.bits_read}")
+    print(*result.lines(held), sep="\n")
     print(f"hold_errors = {held}")
     print(f"cpu_seconds = {cpu_calibration + cpu_pattern:.0f}")
 

@@ -1,30 +1,21 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# decks.py    Types out the macro bench decks
+# decks.py    Types out the macro power deck
 # ------------------------------------------------------------------------------
-"""Writes benches/pattern.sp, setup.sp, access.sp and power.sp.
+"""Writes benches/power.sp.
 
-The decks are plain ngspice, but their pin stimulus is long and regular, so it
-is typed out here from the same command sequences that the post-processing
-checks against. Run `python3 -m baoread.decks` after a change.
+The deck is plain ngspice, but its pin stimulus is long and regular, so it is
+typed out here from the same command sequence as the other benches. Run
+`python3 -m baoread.decks` after a change. The benches that measure margins
+probe the latch outputs inside the column, whose names depend on whether the
+slice is extracted, so they write their decks at run time (baoread/run.py).
 """
 
 from pathlib import Path
 
-from . import stimulus
+from . import macro, stimulus
 
 ROOT = Path(__file__).resolve().parents[1]
-
-# Reference code on pins for the uncalibrated benches: the middle of the window
-# that the typical corner gives.
-PIN_CODE = 6
-
-# Inputs change this long after the CLK edge at the pins.
-LATE_INPUTS = 1.0e-9
-
-# The setup deck launches inputs this long after an edge, so they arrive 1.0 ns
-# before the edge that captures them.
-EARLY_INPUTS = stimulus.PERIOD - 1.0e-9
 
 
 def banner(name, description):
@@ -37,7 +28,7 @@ def deck(title, name, description, commands, offset, waveform_file, also_saved=(
              "* Typed out by baoread/decks.py; edit the generator, not this file.",
              "",
              ".include ../netlist/baoread.sp",
-             ".option bypass=1",
+             ".option bypass=1 klu",
              "",
              stimulus.supply(),
              "",
@@ -45,7 +36,7 @@ def deck(title, name, description, commands, offset, waveform_file, also_saved=(
              "",
              stimulus.macro_instance(),
              ""]
-    parts += [stimulus.transient(commands, waveform_file, also_saved, measures), ".end", ""]
+    parts += [stimulus.transient(commands, waveform_file, also_saved, measures, latches=False), ".end", ""]
     return "\n".join(parts)
 
 
@@ -60,25 +51,10 @@ def power_measures(commands):
 
 
 def main():
-    benches = ROOT / "benches"
-    pattern = stimulus.pattern(PIN_CODE)
-    (benches / "pattern.sp").write_text(deck(
-        "baoread checkerboard pattern with the reference code on pins", "pattern.sp",
-        "Checkerboard and inverse over all words", pattern, LATE_INPUTS, "pattern.txt"))
-
-    (benches / "setup.sp").write_text(deck(
-        "baoread checkerboard pattern with inputs 1.0 ns before the edge", "setup.sp",
-        "Pattern at the setup limit", pattern, EARLY_INPUTS, "setup.txt"))
-
-    access = stimulus.access_sequence(PIN_CODE)
-    (benches / "access.sp").write_text(deck(
-        "baoread read access from CLK to Q", "access.sp", "Read access with every Q toggling",
-        access, LATE_INPUTS, "access.txt"))
-
-    power = stimulus.alternating(PIN_CODE)
-    (benches / "power.sp").write_text(deck(
+    power = stimulus.alternating(macro.PIN_CODE)
+    (ROOT / "benches" / "power.sp").write_text(deck(
         "baoread average power, alternating read and write", "power.sp", "Average power at 100 MHz",
-        power, LATE_INPUTS, "power.txt", ["i(vvdd)"], power_measures(power)))
+        power, macro.LATE_INPUTS, "power.txt", ["i(vvdd)"], power_measures(power)))
 
 
 if __name__ == "__main__":

@@ -1,15 +1,18 @@
 # ------------------------------------------------------------------------------
 # margin.py    Read margin and bit errors from bench waveforms
 # ------------------------------------------------------------------------------
-"""Read margin at the StrongARM inputs when SAE crosses half supply.
+"""Read margin at the StrongARM inputs, at sense enable and at the decision.
 
 The margin of one read of one column is RBL - VREF for a stored 1 and
 VREF - RBL for a stored 0, so it is positive when the latch input favours the
-stored value. The reported margin is the worst over every read, column and
-data value.
+stored value. It is taken twice: when SAE crosses half supply, and when that
+column's latch outputs have split by half supply, because the kick of 16
+latches on VREF peaks during the decision. The reported margin is the worse
+of the two, over every read, column and data value.
 """
 
 import dataclasses
+import re
 from pathlib import Path
 
 import numpy as np
@@ -35,6 +38,8 @@ class Signals:
     """Names of the saved vectors, with {column} where the column number goes."""
 
     rbl: str = "v(xdut.xcolumn{column}.rbl)"
+    outp: str = "v(xdut.xcolumn{column}.xsense.outp)"
+    outn: str = "v(xdut.xcolumn{column}.xsense.outn)"
     q: str = "v(q{column})"
     vref: str = "v(xdut.vref)"
     sae: str = "v(xdut.sae)"
@@ -44,17 +49,36 @@ class Signals:
 
 @dataclasses.dataclass
 class Result:
+    """Margins in mV, one row a read and one column a bit, at both instants."""
+
     margin_mv: float
     bit_errors: int
     bits_read: int
     worst_read: int
     worst_column: int
     margins_mv: np.ndarray
+    sense_mv: np.ndarray
+    split_mv: np.ndarray
+    ones: np.ndarray
 
-    def lines(self):
-        return [f"read_margin_mv = {self.margin_mv:.2f}",
-                f"bit_errors = {self.bit_errors}",
-                f"bits_read = {self.bits_read}"]
+    def side(self, stored):
+        """Worst margin and its column over the bits that stored this value, or None."""
+        if not np.any(self.ones == stored):
+            return None
+        masked = np.where(self.ones == stored, self.margins_mv, np.inf)
+        read, column = np.unravel_index(np.argmin(masked), masked.shape)
+        return float(masked[read, column]), int(column)
+
+    def lines(self, held=0):
+        """Figures for the bench log, with bits disturbed between reads counted as errors."""
+        lines = [f"read_margin_mv = {self.margin_mv:.2f}",
+                 f"read_margin_sense_mv = {self.sense_mv.min():.2f}",
+                 f"read_margin_split_mv = {self.split_mv.min():.2f}"]
+        for name, stored in (("ones", True), ("zeros", False)):
+            found = self.side(stored)
+            if found is not None:
+                lines += [f"{name}_margin_mv = {found[0]:.2f}", f"{name}_worst_column = {found[1]}"]
+        return lines + [f"bit_errors = {self.bit_errors + held}", f"bits_read = {self.bits_read}"]
 
 
 # ------------------------------------------------------------------------------
@@ -78,12 +102,20 @@ def load(path):
         raise WaveformError(f"{path}: unreadable sample ({error})") from None
     if any(len(row) != len(names) for row in rows):
         raise WaveformError(f"{path}: a row has other than {len(names)} columns, so the file is truncated or garbled")
+    names = [schematic_name(name) for name in names]
+    if len(set(names)) != len(names):
+        raise WaveformError(f"{path}: two vectors have the same schematic name")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: a sample is not finite")
     if np.any(np.diff(data[:, 0]) < 0):
         raise WaveformError(f"{path}: time runs backwards")
     return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def schematic_name(name):
+    """v(xdut.xcolumn3.xsense_outp) of an extracted column is v(xdut.xcolumn3.xsense.outp) of the schematic."""
+    return re.sub(r"(xcolumn\d+\.)((?:x[a-z0-9]+_)+)", lambda match: match[1] + match[2].replace("_", "."), name)
 
 
 def _vector(waves, name):
@@ -110,6 +142,19 @@ def sense_time(time, sae, vdd, start, stop):
     return None
 
 
+def split_time(time, outp, outn, vdd, start, stop):
+    """First instant in [start, stop) at which the latch outputs differ by half the local supply."""
+    level = np.abs(outp - outn) - vdd / 2
+    if float(np.interp(start, time, level)) >= 0:
+        return start
+    inside = np.nonzero((time >= start) & (time < stop))[0]
+    for k in inside[1:]:
+        if level[k - 1] < 0 <= level[k]:
+            fraction = -level[k - 1] / (level[k] - level[k - 1])
+            return time[k - 1] + fraction * (time[k] - time[k - 1])
+    return None
+
+
 def _word_errors(time, vdd, q, read):
     """Bits of Q that differ from the expected word at the compare time, against half the local supply."""
     half = float(np.interp(read.sample_s, time, vdd)) / 2
@@ -118,32 +163,48 @@ def _word_errors(time, vdd, q, read):
 
 
 def measure(waves, reads, signals=Signals(), columns=COLUMNS):
-    """Worst signed read margin and bit errors over every read and column."""
+    """Worst signed read margin and bit errors over every read and column, at both instants.
+
+    A latch that has not split by the end of the read's cycle has made no
+    decision, so its margin is taken at the end of the cycle and the bit is
+    judged at Q as any other.
+    """
     if not reads:
         raise WaveformError("no reads to measure")
     time = _vector(waves, "time")
     sae, vdd, vref = (_vector(waves, name) for name in (signals.sae, signals.vdd, signals.vref))
     rbl = [_vector(waves, signals.rbl.format(column=column)) for column in range(columns)]
+    outp = [_vector(waves, signals.outp.format(column=column)) for column in range(columns)]
+    outn = [_vector(waves, signals.outn.format(column=column)) for column in range(columns)]
     q = [_vector(waves, signals.q.format(column=column)) for column in range(columns)]
     last = max(max(read.sample_s, read.edge_s + signals.period_s) for read in reads)
     if time[-1] < last - 1e-15:
         raise WaveformError(f"the waveforms end at {time[-1]:.4g} s, before the last read closes at {last:.4g} s")
 
-    margins = np.empty((len(reads), columns))
+    def signed(when, column, stored):
+        difference = float(np.interp(when, time, rbl[column])) - float(np.interp(when, time, vref))
+        return difference if stored else -difference
+
+    sense, split = np.empty((len(reads), columns)), np.empty((len(reads), columns))
+    ones = np.zeros((len(reads), columns), dtype=bool)
     errors = 0
     for index, read in enumerate(reads):
-        when = sense_time(time, sae, vdd, read.edge_s, read.edge_s + signals.period_s)
+        end = read.edge_s + signals.period_s
+        when = sense_time(time, sae, vdd, read.edge_s, end)
         if when is None:
             raise WaveformError(f"SAE never crosses half supply in the read at {read.edge_s:.4g} s")
-        at_sense = float(np.interp(when, time, vref))
         for column in range(columns):
-            difference = float(np.interp(when, time, rbl[column])) - at_sense
-            margins[index, column] = difference if (read.expected >> column) & 1 else -difference
+            ones[index, column] = bool((read.expected >> column) & 1)
+            decided = split_time(time, outp[column], outn[column], vdd, when, end)
+            sense[index, column] = signed(when, column, ones[index, column])
+            split[index, column] = signed(end if decided is None else decided, column, ones[index, column])
         errors += _word_errors(time, vdd, q, read)
 
+    margins = np.minimum(sense, split)
     worst = np.unravel_index(np.argmin(margins), margins.shape)
     return Result(margin_mv=float(margins[worst]) * 1e3, bit_errors=errors, bits_read=margins.size,
-                  worst_read=int(worst[0]), worst_column=int(worst[1]), margins_mv=margins * 1e3)
+                  worst_read=int(worst[0]), worst_column=int(worst[1]), margins_mv=margins * 1e3,
+                  sense_mv=sense * 1e3, split_mv=split * 1e3, ones=ones)
 
 
 def hold_errors(waves, holds, signals=Signals(), columns=COLUMNS):

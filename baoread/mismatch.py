@@ -1,19 +1,31 @@
 # ------------------------------------------------------------------------------
 # mismatch.py    Trim search and margin for one mismatch sample
 # ------------------------------------------------------------------------------
-"""Bisects both edges of the passing window of one mismatch sample, sets the
+"""Finds both edges of the passing window of one mismatch sample, sets the
 midpoint code and reports the read margin there.
 
 Each probe is a short transient that writes the two calibration words and reads
 them back at one code. Every probe of a run includes the same header, so it
 draws the same mismatch. The ones word passes at every code below its edge and
-the zeros word at every code above its edge, so each edge is found by
-bisection, and one probe serves both searches.
+the zeros word at every code above its edge. Both end codes are probed first,
+because a window that spans the ladder then needs one probe more, at its
+midpoint. An edge inside the ladder is searched from the margin of the
+nearest passing probe, one code step (VDD/48) per step of margin.
+
+The decision margin is the distance from the chosen tap to the nearest tap at
+which a calibration word fails, in mV of nominal tap voltage. Unlike the margin
+at the latch input it includes the latch offset. Where no tap fails on a side,
+that side counts from one step beyond the ladder, so the figure is then a
+lower bound and says so.
 """
 
+import os
 import sys
 
 from . import calibrated, margin, run, stimulus
+
+LOWEST, HIGHEST = 0, 15
+LADDER_UNITS, BOTTOM_UNITS = 48, 32
 
 
 class Probes:
@@ -23,7 +35,7 @@ class Probes:
     def __call__(self, code):
         if code not in self.results:
             commands = stimulus.trim_probe(code)
-            waves, cpu = run.simulate(f"probe{code:02d}", f"baoread trim probe at code {code}", commands, calibrated.HOLD_OFFSET)
+            waves, cpu = run.simulate(f"probe{code:02d}", f"baoread trim probe at code {code}", commands)
             self.cpu += cpu
             reads, _ = stimulus.schedule(commands)
             ones = calibrated.word_at(waves, reads[0].sample_s) == 0xFFFF
@@ -32,48 +44,81 @@ class Probes:
         return self.results[code]
 
 
-def highest_passing(probe, which, low=0, high=15):
+def _edge(probe, which, passing, failing, step_mv):
+    """Last passing code walking from passing towards failing, both already probed.
+
+    Each guess steps from the passing code nearest the edge by as many codes as
+    its margin on that side holds. The latch offset is not in that margin, so a
+    guess can overshoot, and the next guess then lands one code nearer.
+    """
+    direction = 1 if failing > passing else -1
+    while abs(failing - passing) > 1:
+        _, _, result = probe(passing)
+        found = result.side(which == 0)
+        steps = int(found[0] // step_mv) if found and found[0] > 0 else 1
+        guess = passing + direction * min(max(steps, 1), abs(failing - passing) - 1)
+        if probe(guess)[which]:
+            passing = guess
+        else:
+            failing = guess
+    return passing
+
+
+def highest_passing(probe, which, step_mv, low=LOWEST, high=HIGHEST):
     """Highest code in [low, high] at which the word passes, or low - 1."""
+    if probe(high)[which]:
+        return high
     if not probe(low)[which]:
         return low - 1
-    while low < high:
-        middle = (low + high + 1) // 2
-        if probe(middle)[which]:
-            low = middle
-        else:
-            high = middle - 1
-    return low
+    return _edge(probe, which, low, high, step_mv)
 
 
-def lowest_passing(probe, which, low=0, high=15):
+def lowest_passing(probe, which, step_mv, low=LOWEST, high=HIGHEST):
     """Lowest code in [low, high] at which the word passes, or high + 1."""
+    if probe(low)[which]:
+        return low
     if not probe(high)[which]:
         return high + 1
-    while low < high:
-        middle = (low + high) // 2
-        if probe(middle)[which]:
-            high = middle
-        else:
-            low = middle + 1
-    return low
+    return _edge(probe, which, high, low, step_mv)
+
+
+def tap_volts(code, vdd):
+    return (BOTTOM_UNITS + code) * vdd / LADDER_UNITS
+
+
+def decision_margin(code, zeros_edge, ones_edge, vdd):
+    """mV from the chosen tap to the nearest failing tap, and whether that is only a bound."""
+    above, below = ones_edge + 1, zeros_edge - 1
+    bounded = above > HIGHEST and below < LOWEST
+    distance = min(tap_volts(above, vdd) - tap_volts(code, vdd), tap_volts(code, vdd) - tap_volts(below, vdd))
+    return distance * 1e3, bounded
 
 
 def main():
     probe = Probes()
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if vdd != vdd:
+        sys.exit("mismatch: SIGNOFF_VDD is not set; run this bench through signoff")
+    step_mv = vdd / LADDER_UNITS * 1e3
     try:
-        ones_edge = highest_passing(probe, 0)
-        zeros_edge = lowest_passing(probe, 1)
-        found = zeros_edge <= ones_edge
-        code = (zeros_edge + ones_edge) // 2 if found else 8
+        ones_edge = highest_passing(probe, 0, step_mv)
+        zeros_edge = lowest_passing(probe, 1, step_mv)
+        if zeros_edge > ones_edge:
+            sys.exit(f"mismatch: no passing window (zeros word passes from code {zeros_edge}, "
+                     f"ones word up to code {ones_edge})")
+        code = (zeros_edge + ones_edge) // 2
         ones, zeros, result = probe(code)
     except (run.SimulationError, margin.WaveformError) as error:
         sys.exit(f"mismatch: {error}")
+
+    decision_mv, bounded = decision_margin(code, zeros_edge, ones_edge, vdd)
     print(f"window_low_code = {zeros_edge}")
     print(f"window_high_code = {ones_edge}")
-    print(f"window_codes = {ones_edge - zeros_edge + 1 if found else 0}")
+    print(f"window_codes = {ones_edge - zeros_edge + 1}")
     print(f"chosen_code = {code}")
-    print(f"read_margin_mv = {result.margin_mv:.2f}")
-    print(f"bit_errors = {result.bit_errors}")
+    print(*result.lines(), sep="\n")
+    print(f"decision_margin_mv = {decision_mv:.2f}")
+    print(f"decision_margin_is_bound = {int(bounded)}")
     print(f"probes = {len(probe.results)}")
     print(f"cpu_seconds = {probe.cpu:.0f}")
 

@@ -30,18 +30,36 @@ def folder():
     return Path(environment("SIGNOFF_DIR"))
 
 
-def deck(title, commands, offset, waveform_file, ripple=False):
-    """A transient of the macro under the given commands, on the signoff header and netlist."""
-    return "\n".join([
+def extracted_column(netlist):
+    """True when the column in the signoff netlist is the flat extraction of its layout."""
+    text = Path(netlist).read_text(errors="replace").lower()
+    body = re.search(r"(?ms)^\.subckt\s+baoread_column\b(.*?)^\.ends", text)
+    if body is None:
+        raise SimulationError(f"{netlist} holds no baoread_column")
+    return re.search(r"(?m)^x\S*\s.*\bbaoread_senseamp\s*$", body[1]) is None
+
+
+def flatten_probes(text):
+    """xdut.xcolumn3.xsense.outp of the schematic is xdut.xcolumn3.xsense_outp once the column is extracted."""
+    return re.sub(r"(xcolumn\d+\.)((?:x\w+\.)+)", lambda match: match[1] + match[2].replace(".", "_"), text)
+
+
+def deck(title, commands, waveform_file, ripple=False, offset=None):
+    """A transient of the macro under the given commands, on the signoff header and netlist.
+
+    Inputs move at the setup and hold limits, or offset after each edge where
+    an offset is given.
+    """
+    text = "\n".join([
         title,
         f".include {environment('SIGNOFF_HEADER')}",
         f".include {environment('SIGNOFF_NETLIST')}",
         f".include {ROOT / 'netlist' / 'baoread.sp'}",
-        ".option bypass=1",
+        ".option bypass=1 klu",
         "",
         stimulus.supply(ripple),
         "",
-        stimulus.sources(commands, offset),
+        stimulus.sources(commands, offset, timing_limits=offset is None),
         "",
         stimulus.macro_instance(),
         "",
@@ -49,12 +67,13 @@ def deck(title, commands, offset, waveform_file, ripple=False):
         ".end",
         "",
     ])
+    return flatten_probes(text) if extracted_column(environment("SIGNOFF_NETLIST")) else text
 
 
-def simulate(name, title, commands, offset, ripple=False):
+def simulate(name, title, commands, ripple=False, offset=None):
     """Runs one transient and returns its waveforms and CPU seconds."""
     place = folder()
-    (place / f"{name}.sp").write_text(deck(title, commands, offset, f"{name}.txt", ripple))
+    (place / f"{name}.sp").write_text(deck(title, commands, f"{name}.txt", ripple, offset))
     begun = os.times()
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=place, capture_output=True, text=True)
     ended = os.times()

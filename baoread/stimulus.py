@@ -137,8 +137,48 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{time * 1e9:.4f}n {level}" for time, level in points) + ")"
 
 
-def sources(commands, offset):
-    """Ideal PWL sources behind kit buffers for CLK and every input pin."""
+# Setup and hold at the pins. Under timing_limits every input but REF holds its
+# value for HOLD after the edge that captures it, takes the complement until
+# SETUP before the next edge, and only then the next command's value. The
+# start-up FSM holds REF steady, so REF moves only between commands.
+SETUP = 1.0e-9
+HOLD = 0.2e-9
+STEADY_PINS = {f"ref{bit}" for bit in range(4)}
+
+
+def _level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def _pin_points(levels, offset, timing_limits, steady):
+    """Breakpoints of one pin: (time, level) pairs with EDGE_TIME ramps."""
+    points, value = [(0.0, _level(levels[0]))], levels[0]
+
+    def move(time, new):
+        nonlocal value
+        if new != value:
+            points.extend([(time - EDGE_TIME / 2, _level(value)), (time + EDGE_TIME / 2, _level(new))])
+            value = new
+
+    for cycle in range(1, len(levels)):
+        if timing_limits and not steady:
+            move(edge(cycle - 1) + HOLD, 1 - levels[cycle - 1])
+            move(edge(cycle) - SETUP, levels[cycle])
+        else:
+            move(edge(cycle - 1) + offset, levels[cycle])
+    if timing_limits and not steady:
+        move(edge(len(levels) - 1) + HOLD, 1 - levels[-1])
+    return points, value
+
+
+def sources(commands, offset=None, timing_limits=False):
+    """PWL sources behind kit buffers for CLK and every input pin.
+
+    Inputs change offset after each edge, or, under timing_limits, at the
+    setup and hold limits with the complement in between (REF at the hold
+    limit alone).
+    """
+    offset = HOLD if timing_limits else offset
     stop = stop_time(commands)
     lines = ["* clock and inputs through kit buffers on their own supply",
              "vdrv      vdrv 0 {vdd}",
@@ -147,14 +187,8 @@ def sources(commands, offset):
              "xdrvclk   clks 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_4"]
     for pin in PIN_ORDER:
         levels = [command.pins()[pin] for command in commands]
-        points, value = [(0.0, "{vdd}" if levels[0] else "0")], levels[0]
-        for cycle in range(1, len(commands)):
-            if levels[cycle] != value:
-                change = edge(cycle - 1) + offset - EDGE_TIME / 2
-                old, new = ("{vdd}" if value else "0"), ("{vdd}" if levels[cycle] else "0")
-                points += [(change, old), (change + EDGE_TIME, new)]
-                value = levels[cycle]
-        points.append((stop, "{vdd}" if value else "0"))
+        points, value = _pin_points(levels, offset, timing_limits, pin in STEADY_PINS)
+        points.append((stop, _level(value)))
         lines.append(f"v{pin:<8s} {pin}s 0 {_pwl(points)}")
         lines.append(f"xdrv{pin:<5s} {pin}s 0 0 vdrv vdrv {pin} sky130_fd_sc_hd__buf_2")
     return "\n".join(lines)
@@ -179,15 +213,19 @@ def supply(ripple=False):
             "rsupply vsupply vddm 2")
 
 
-def saved():
+def saved(latches=True):
+    """Vectors for the margin extractor. The latch outputs are inside the
+    column, so a plain deck on the extracted slice leaves them out."""
     names = ["v(clk)", "v(vddm)", "v(xdut.vref)", "v(xdut.sae)"]
     names += [f"v(q{bit})" for bit in range(COLUMNS)]
     names += [f"v(xdut.xcolumn{bit}.rbl)" for bit in range(COLUMNS)]
+    if latches:
+        names += [f"v(xdut.xcolumn{bit}.xsense.{side})" for side in ("outp", "outn") for bit in range(COLUMNS)]
     return names
 
 
-def transient(commands, waveform_file, also_saved=(), measures=()):
-    names = " ".join(saved())
+def transient(commands, waveform_file, also_saved=(), measures=(), latches=True):
+    names = " ".join(saved(latches))
     return "\n".join([
         f".save {' '.join([names, *also_saved])}",
         "",

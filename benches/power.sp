@@ -5,7 +5,7 @@ baoread average power, alternating read and write
 * Typed out by baoread/decks.py; edit the generator, not this file.
 
 .include ../netlist/baoread.sp
-.option bypass=1
+.option bypass=1 klu
 
 * macro supply
 vvdd vddm 0 {vdd}
@@ -58,7 +58,7 @@ vd14      d14s 0 pwl(0.0000n 0 10.9500n 0 11.0500n {vdd} 30.9500n {vdd} 31.0500n
 xdrvd14   d14s 0 0 vdrv vdrv d14 sky130_fd_sc_hd__buf_2
 vd15      d15s 0 pwl(0.0000n 0 40.9500n 0 41.0500n {vdd} 50.9500n {vdd} 51.0500n 0 80.9500n 0 81.0500n {vdd} 90.9500n {vdd} 91.0500n 0 131.0000n 0)
 xdrvd15   d15s 0 0 vdrv vdrv d15 sky130_fd_sc_hd__buf_2
-vref0     ref0s 0 pwl(0.0000n 0 131.0000n 0)
+vref0     ref0s 0 pwl(0.0000n {vdd} 131.0000n {vdd})
 xdrvref0  ref0s 0 0 vdrv vdrv ref0 sky130_fd_sc_hd__buf_2
 vref1     ref1s 0 pwl(0.0000n {vdd} 131.0000n {vdd})
 xdrvref1  ref1s 0 0 vdrv vdrv ref1 sky130_fd_sc_hd__buf_2

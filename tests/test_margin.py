@@ -111,6 +111,67 @@ def test_bit_error_is_counted():
 
 
 # ------------------------------------------------------------------------------
+# Margin at the decision and by stored value
+# ------------------------------------------------------------------------------
+
+def test_kick_during_the_decision_sets_the_zeros_margin():
+    # A zero 120 mV below VREF at SAE falls 100 mV more in the 0.1 ns to the
+    # split while VREF is kicked down 180 mV: 40 mV at the decision. Twice the
+    # kick, twice the delay or the full-supply split each read 60 mV or more
+    # away.
+    words = [0x0000]
+    path = synthetic.write("kick_zero", words, flat(120.0, 1), split_s=0.1e-9, kick_mv=180.0)
+    result = margin.measure_file(path, synthetic.reads(words))
+    assert result.sense_mv.min() == pytest.approx(120.0, abs=1.0)
+    assert result.split_mv.min() == pytest.approx(40.0, abs=1.0)
+    assert result.margin_mv == pytest.approx(40.0, abs=1.0)
+
+
+def test_kick_upwards_sets_the_ones_margin():
+    # A one 150 mV above VREF droops 20 mV in 0.1 ns while VREF rises 100 mV
+    words = [0xFFFF]
+    path = synthetic.write("kick_one", words, flat(150.0, 1), split_s=0.1e-9, kick_mv=-100.0)
+    result = margin.measure_file(path, synthetic.reads(words))
+    assert result.split_mv.min() == pytest.approx(30.0, abs=1.0)
+    assert result.margin_mv == pytest.approx(30.0, abs=1.0)
+
+
+def test_kick_that_helps_leaves_the_sense_instant_worst():
+    words = [0x0000]
+    path = synthetic.write("kick_helps", words, flat(90.0, 1), split_s=0.1e-9, kick_mv=-50.0)
+    result = margin.measure_file(path, synthetic.reads(words))
+    assert result.split_mv.min() == pytest.approx(240.0, abs=1.0)
+    assert result.margin_mv == pytest.approx(90.0, abs=1.0)
+
+
+@pytest.mark.parametrize("ones_mv, zeros_mv", [(70.0, 55.0), (55.0, 70.0)])
+def test_ones_and_zeros_sides_apart(ones_mv, zeros_mv):
+    words = [0x00FF]
+    margins = [[200.0] * 16]
+    margins[0][3], margins[0][12] = ones_mv, zeros_mv
+    path = synthetic.write(f"sides_{int(ones_mv)}_{int(zeros_mv)}", words, margins)
+    result = margin.measure_file(path, synthetic.reads(words))
+    assert result.side(True) == (pytest.approx(ones_mv, abs=0.5), 3)
+    assert result.side(False) == (pytest.approx(zeros_mv, abs=0.5), 12)
+    assert result.margin_mv == pytest.approx(min(ones_mv, zeros_mv), abs=0.5)
+    lines = "\n".join(result.lines())
+    assert "ones_worst_column = 3" in lines and "zeros_worst_column = 12" in lines
+
+
+def test_word_of_zeros_has_no_ones_side():
+    words = [0x0000]
+    result = margin.measure_file(synthetic.write("zeros_only", words, flat(80.0, 1)), synthetic.reads(words))
+    assert result.side(True) is None
+    assert not any(line.startswith("ones_") for line in result.lines())
+
+
+def test_extracted_latch_names_read_as_the_schematic():
+    words = [0x0000]
+    path = synthetic.write("extracted", words, flat(120.0, 1), split_s=0.1e-9, kick_mv=180.0, extracted=True)
+    assert margin.measure_file(path, synthetic.reads(words)).margin_mv == pytest.approx(40.0, abs=1.0)
+
+
+# ------------------------------------------------------------------------------
 # Missing and garbled input
 # ------------------------------------------------------------------------------
 
@@ -138,6 +199,13 @@ def test_file_that_ends_early_fails():
 def test_missing_vector_fails():
     words = [CHECKER]
     path = synthetic.write("no_vref", words, flat(100.0, 1), drop="v(xdut.vref)")
+    with pytest.raises(margin.WaveformError, match="no vector"):
+        margin.measure_file(path, synthetic.reads(words))
+
+
+def test_missing_latch_output_fails():
+    words = [CHECKER]
+    path = synthetic.write("no_outn", words, flat(100.0, 1), drop="v(xdut.xcolumn9.xsense.outn)")
     with pytest.raises(margin.WaveformError, match="no vector"):
         margin.measure_file(path, synthetic.reads(words))
 

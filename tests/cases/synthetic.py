@@ -8,6 +8,11 @@ Each read executes at a CLK edge. SAE ramps from 0 to VDD over 200 ps starting
 RBL is placed so that it stands exactly at the wanted margin from VREF at that
 instant while sloping steeply, so sensing at any other time or level reads a
 different margin.
+
+The latch outputs start to split at that crossing and differ by half supply
+split_s later. VREF is kicked by kick_mv over the same interval and holds the
+kick until SAE falls, so the margin at the decision is known too. With the
+default split_s of zero both instants read the placed margin.
 """
 
 from pathlib import Path
@@ -24,13 +29,16 @@ ZERO_SLOPE = 1.0e9   # V/s, a discharging RBL
 ONE_SLOPE = 0.2e9    # V/s, droop of a held RBL
 
 
-def waveforms(words, margins_mv, vdd=1.8, columns=16):
-    """Time, RBL, Q, VREF, SAE and VDD for reads of words[i] with margins_mv[i][column]."""
+def waveforms(words, margins_mv, vdd=1.8, columns=16, split_s=0.0, kick_mv=0.0):
+    """Time, RBL, Q, VREF, SAE, VDD and latch outputs for reads of words[i] with margins_mv[i][column]."""
     count = len(words)
     time = np.arange(0, (count + 1) * PERIOD + STEP / 2, STEP)
     sae = np.zeros_like(time)
     rbl = np.full((columns, time.size), vdd)
     q = np.zeros((columns, time.size))
+    outp = np.full((columns, time.size), vdd)
+    outn = np.full((columns, time.size), vdd)
+    vref = np.full_like(time, VREF)
     supply = np.full_like(time, vdd)
     for index, word in enumerate(words):
         edge = (index + 1) * PERIOD
@@ -40,6 +48,14 @@ def waveforms(words, margins_mv, vdd=1.8, columns=16):
         falling = np.clip((time - edge - SAE_START - 5e-9) / SAE_RAMP, 0, 1)
         sae[inside] = (vdd * (rising - falling))[inside]
         crossing = edge + SAE_START + SAE_RAMP * 0.5
+        released = edge + SAE_START + 5e-9
+        deciding = inside & (time < released)
+        # The falling output drops at half supply per split_s, one step per
+        # sample when split_s is zero, so the split is never between samples
+        # at an instant other than the one placed.
+        share = np.clip((time - crossing) / (2 * split_s) if split_s else (time - crossing) / (2 * STEP) + 0.5, 0, 1)
+        kick = kick_mv * 1e-3 * (np.clip((time - crossing) / split_s, 0, 1) if split_s else 0 * time)
+        vref[deciding] = (VREF - kick)[deciding]
         for column in range(columns):
             bit = (word >> column) & 1
             margin = margins_mv[index][column] * 1e-3
@@ -47,15 +63,20 @@ def waveforms(words, margins_mv, vdd=1.8, columns=16):
             target = VREF + margin if bit else VREF - margin
             rbl[column, inside] = (target - slope * (time - crossing))[inside]
             q[column, time >= edge + 2.5e-9] = vdd * bit
-    return time, rbl, q, np.full_like(time, VREF), sae, supply
+            falling = outn if bit else outp
+            falling[column, deciding] = (vdd * (1 - share))[deciding]
+    return time, rbl, q, vref, sae, supply, outp, outn
 
 
-def write(name, words, margins_mv, vdd=1.8, columns=16, cut_last_row=False, drop=None):
+def write(name, words, margins_mv, vdd=1.8, columns=16, cut_last_row=False, drop=None, split_s=0.0, kick_mv=0.0,
+          extracted=False):
     """Writes one case into tests/cases/out/ and returns its path."""
-    time, rbl, q, vref, sae, supply = waveforms(words, margins_mv, vdd, columns)
+    time, rbl, q, vref, sae, supply, outp, outn = waveforms(words, margins_mv, vdd, columns, split_s, kick_mv)
+    latch = "xsense_" if extracted else "xsense."
     names = ["time"] + [f"v(xdut.xcolumn{c}.rbl)" for c in range(columns)] + [f"v(q{c})" for c in range(columns)]
     names += ["v(xdut.vref)", "v(xdut.sae)", "v(vddm)"]
-    data = np.column_stack([time, *rbl, *q, vref, sae, supply])
+    names += [f"v(xdut.xcolumn{c}.{latch}outp)" for c in range(columns)] + [f"v(xdut.xcolumn{c}.{latch}outn)" for c in range(columns)]
+    data = np.column_stack([time, *rbl, *q, vref, sae, supply, *outp, *outn])
     if drop is not None:
         keep = [k for k, n in enumerate(names) if n != drop]
         names, data = [names[k] for k in keep], data[:, keep]

@@ -1,35 +1,35 @@
 # ------------------------------------------------------------------------------
-# post.py    Figures from the waveforms of the macro decks
+# macro.py    Pattern and access benches on the macro
 # ------------------------------------------------------------------------------
-"""Run after a deck, in the project root, with SIGNOFF_DIR set to its run folder."""
+"""The pattern and access benches with the reference code on pins.
 
-import os
+Each writes a transient of the macro through run.py, which probes the latch
+outputs under their schematic or extracted names, and measures it. The
+pattern moves its inputs at the setup and hold limits. The access bench moves
+them 1.0 ns after each edge, away from the CLK edge that it times.
+"""
+
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from . import decks, margin, stimulus
+from . import margin, run, stimulus
+
+# The code that the calibration chooses at every corner
+PIN_CODE = 7
+LATE_INPUTS = 1.0e-9
 
 
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SystemExit("post: SIGNOFF_DIR is not set")
-    return Path(folder)
-
-
-def pattern(folder, name="pattern"):
-    commands = stimulus.pattern(decks.PIN_CODE)
+def pattern():
+    commands = stimulus.pattern(PIN_CODE)
     reads, holds = stimulus.schedule(commands)
-    waves = margin.load(folder / f"{name}.txt")
+    waves, cpu = run.simulate("pattern", "baoread checkerboard pattern with the reference code on pins", commands)
     result = margin.measure(waves, reads)
     held = margin.hold_errors(waves, holds)
-    print(f"read_margin_mv = {result.margin_mv:.2f}")
-    print(f"bit_errors = {result.bit_errors + held}")
-    print(f"bits_read = {result.bits_read}")
+    print(*result.lines(held), sep="\n")
     print(f"hold_errors = {held}")
     print(f"bits_held = {len(holds) * stimulus.COLUMNS}")
+    print(f"cpu_seconds = {cpu:.0f}")
 
 
 def crossing(time, values, level, start, rising):
@@ -43,11 +43,11 @@ def crossing(time, values, level, start, rising):
     return None
 
 
-def access(folder):
+def access():
     """Worst CLK-to-Q delay, pin to pin at half supply, over the reads where every Q toggles."""
-    commands = stimulus.access_sequence(decks.PIN_CODE)
+    commands = stimulus.access_sequence(PIN_CODE)
     reads, _ = stimulus.schedule(commands)
-    waves = margin.load(folder / "access.txt")
+    waves, cpu = run.simulate("access", "baoread read access from CLK to Q", commands, offset=LATE_INPUTS)
     result = margin.measure(waves, reads)
     time, clock, supply = waves["time"], waves["v(clk)"], waves["v(vddm)"]
     delays = []
@@ -67,16 +67,17 @@ def access(folder):
     print(f"read_access_ns = {max(delays) * 1e9:.4f}")
     print(f"read_access_best_ns = {min(delays) * 1e9:.4f}")
     print(*result.lines(), sep="\n")
+    print(f"cpu_seconds = {cpu:.0f}")
 
 
 def main():
-    benches = {"pattern": pattern, "setup": lambda folder: pattern(folder, "setup"), "access": access}
+    benches = {"pattern": pattern, "access": access}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
-        raise SystemExit(f"usage: python3 -m baoread.post {{{','.join(benches)}}}")
+        raise SystemExit(f"usage: python3 -m baoread.macro {{{','.join(benches)}}}")
     try:
-        benches[sys.argv[1]](run_folder())
-    except margin.WaveformError as error:
-        raise SystemExit(f"post: {error}") from None
+        benches[sys.argv[1]]()
+    except (run.SimulationError, margin.WaveformError) as error:
+        raise SystemExit(f"{sys.argv[1]}: {error}") from None
 
 
 if __name__ == "__main__":

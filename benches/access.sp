@@ -1,98 +1,0 @@
-baoread read access from CLK to Q
-* ------------------------------------------------------------------------------
-* access.sp             Read access with every Q toggling
-* ------------------------------------------------------------------------------
-* Typed out by baoread/decks.py; edit the generator, not this file.
-
-.include ../netlist/baoread.sp
-.option bypass=1
-
-* macro supply
-vvdd vddm 0 {vdd}
-
-* clock and inputs through kit buffers on their own supply
-vdrv      vdrv 0 {vdd}
-vclk      clks 0 pulse(0 {vdd} 9.9500n 0.1n 0.1n 4.9000n 10n)
-xdrvclk   clks 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_4
-va0       a0s 0 pwl(0.0000n 0 20.9500n 0 21.0500n {vdd} 30.9500n {vdd} 31.0500n 0 40.9500n 0 41.0500n {vdd} 50.9500n {vdd} 51.0500n 0 81.0000n 0)
-xdrva0    a0s 0 0 vdrv vdrv a0 sky130_fd_sc_hd__buf_2
-va1       a1s 0 pwl(0.0000n 0 81.0000n 0)
-xdrva1    a1s 0 0 vdrv vdrv a1 sky130_fd_sc_hd__buf_2
-va2       a2s 0 pwl(0.0000n 0 81.0000n 0)
-xdrva2    a2s 0 0 vdrv vdrv a2 sky130_fd_sc_hd__buf_2
-va3       a3s 0 pwl(0.0000n 0 81.0000n 0)
-xdrva3    a3s 0 0 vdrv vdrv a3 sky130_fd_sc_hd__buf_2
-ven       ens 0 pwl(0.0000n 0 10.9500n 0 11.0500n {vdd} 60.9500n {vdd} 61.0500n 0 81.0000n 0)
-xdrven    ens 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
-vwe       wes 0 pwl(0.0000n 0 10.9500n 0 11.0500n {vdd} 30.9500n {vdd} 31.0500n 0 81.0000n 0)
-xdrvwe    wes 0 0 vdrv vdrv we sky130_fd_sc_hd__buf_2
-vd0       d0s 0 pwl(0.0000n 0 10.9500n 0 11.0500n {vdd} 20.9500n {vdd} 21.0500n 0 81.0000n 0)
-xdrvd0    d0s 0 0 vdrv vdrv d0 sky130_fd_sc_hd__buf_2
-vd1       d1s 0 pwl(0.0000n 0 20.9500n 0 21.0500n {vdd} 30.9500n {vdd} 31.0500n 0 81.0000n 0)
-xdrvd1    d1s 0 0 vdrv vdrv d1 sky130_fd_sc_hd__buf_2
-vd2       d2s 0 pwl(0.0000n 0 10.9500n 0 11.0500n {vdd} 20.9500n {vdd} 21.0500n 0 81.0000n 0)
-xdrvd2    d2s 0 0 vdrv vdrv d2 sky130_fd_sc_hd__buf_2
-vd3       d3s 0 pwl(0.0000n 0 20.9500n 0 21.0500n {vdd} 30.9500n {vdd} 31.0500n 0 81.0000n 0)
-xdrvd3    d3s 0 0 vdrv vdrv d3 sky130_fd_sc_hd__buf_2
-vd4       d4s 0 pwl(0.0000n 0 10.9500n 0 11.0500n {vdd} 20.9500n {vdd} 21.0500n 0 81.0000n 0)
-xdrvd4    d4s 0 0 vdrv vdrv d4 sky130_fd_sc_hd__buf_2
-vd5       d5s 0 pwl(0.0000n 0 20.9500n 0 21.0500n {vdd} 30.9500n {vdd} 31.0500n 0 81.0000n 0)
-xdrvd5    d5s 0 0 vdrv vdrv d5 sky130_fd_sc_hd__buf_2
-vd6       d6s 0 pwl(0.0000n 0 10.9500n 0 11.0500n {vdd} 20.9500n {vdd} 21.0500n 0 81.0000n 0)
-xdrvd6    d6s 0 0 vdrv vdrv d6 sky130_fd_sc_hd__buf_2
-vd7       d7s 0 pwl(0.0000n 0 20.9500n 0 21.0500n {vdd} 30.9500n {vdd} 31.0500n 0 81.0000n 0)
-xdrvd7    d7s 0 0 vdrv vdrv d7 sky130_fd_sc_hd__buf_2
-vd8       d8s 0 pwl(0.0000n 0 10.9500n 0 11.0500n {vdd} 20.9500n {vdd} 21.0500n 0 81.0000n 0)
-xdrvd8    d8s 0 0 vdrv vdrv d8 sky130_fd_sc_hd__buf_2
-vd9       d9s 0 pwl(0.0000n 0 20.9500n 0 21.0500n {vdd} 30.9500n {vdd} 31.0500n 0 81.0000n 0)
-xdrvd9    d9s 0 0 vdrv vdrv d9 sky130_fd_sc_hd__buf_2
-vd10      d10s 0 pwl(0.0000n 0 10.9500n 0 11.0500n {vdd} 20.9500n {vdd} 21.0500n 0 81.0000n 0)
-xdrvd10   d10s 0 0 vdrv vdrv d10 sky130_fd_sc_hd__buf_2
-vd11      d11s 0 pwl(0.0000n 0 20.9500n 0 21.0500n {vdd} 30.9500n {vdd} 31.0500n 0 81.0000n 0)
-xdrvd11   d11s 0 0 vdrv vdrv d11 sky130_fd_sc_hd__buf_2
-vd12      d12s 0 pwl(0.0000n 0 10.9500n 0 11.0500n {vdd} 20.9500n {vdd} 21.0500n 0 81.0000n 0)
-xdrvd12   d12s 0 0 vdrv vdrv d12 sky130_fd_sc_hd__buf_2
-vd13      d13s 0 pwl(0.0000n 0 20.9500n 0 21.0500n {vdd} 30.9500n {vdd} 31.0500n 0 81.0000n 0)
-xdrvd13   d13s 0 0 vdrv vdrv d13 sky130_fd_sc_hd__buf_2
-vd14      d14s 0 pwl(0.0000n 0 10.9500n 0 11.0500n {vdd} 20.9500n {vdd} 21.0500n 0 81.0000n 0)
-xdrvd14   d14s 0 0 vdrv vdrv d14 sky130_fd_sc_hd__buf_2
-vd15      d15s 0 pwl(0.0000n 0 20.9500n 0 21.0500n {vdd} 30.9500n {vdd} 31.0500n 0 81.0000n 0)
-xdrvd15   d15s 0 0 vdrv vdrv d15 sky130_fd_sc_hd__buf_2
-vref0     ref0s 0 pwl(0.0000n 0 81.0000n 0)
-xdrvref0  ref0s 0 0 vdrv vdrv ref0 sky130_fd_sc_hd__buf_2
-vref1     ref1s 0 pwl(0.0000n {vdd} 81.0000n {vdd})
-xdrvref1  ref1s 0 0 vdrv vdrv ref1 sky130_fd_sc_hd__buf_2
-vref2     ref2s 0 pwl(0.0000n {vdd} 81.0000n {vdd})
-xdrvref2  ref2s 0 0 vdrv vdrv ref2 sky130_fd_sc_hd__buf_2
-vref3     ref3s 0 pwl(0.0000n 0 81.0000n 0)
-xdrvref3  ref3s 0 0 vdrv vdrv ref3 sky130_fd_sc_hd__buf_2
-
-* macro and its loads
-xdut clk a0 a1 a2 a3 en we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ref0 ref1 ref2 ref3 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddm 0 baoread
-cq0   q0 0 10f
-cq1   q1 0 10f
-cq2   q2 0 10f
-cq3   q3 0 10f
-cq4   q4 0 10f
-cq5   q5 0 10f
-cq6   q6 0 10f
-cq7   q7 0 10f
-cq8   q8 0 10f
-cq9   q9 0 10f
-cq10  q10 0 10f
-cq11  q11 0 10f
-cq12  q12 0 10f
-cq13  q13 0 10f
-cq14  q14 0 10f
-cq15  q15 0 10f
-
-.save v(clk) v(vddm) v(xdut.vref) v(xdut.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xcolumn0.rbl) v(xdut.xcolumn1.rbl) v(xdut.xcolumn2.rbl) v(xdut.xcolumn3.rbl) v(xdut.xcolumn4.rbl) v(xdut.xcolumn5.rbl) v(xdut.xcolumn6.rbl) v(xdut.xcolumn7.rbl) v(xdut.xcolumn8.rbl) v(xdut.xcolumn9.rbl) v(xdut.xcolumn10.rbl) v(xdut.xcolumn11.rbl) v(xdut.xcolumn12.rbl) v(xdut.xcolumn13.rbl) v(xdut.xcolumn14.rbl) v(xdut.xcolumn15.rbl)
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 100p 81.0000n 0 250p
-wrdata access.txt v(clk) v(vddm) v(xdut.vref) v(xdut.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xcolumn0.rbl) v(xdut.xcolumn1.rbl) v(xdut.xcolumn2.rbl) v(xdut.xcolumn3.rbl) v(xdut.xcolumn4.rbl) v(xdut.xcolumn5.rbl) v(xdut.xcolumn6.rbl) v(xdut.xcolumn7.rbl) v(xdut.xcolumn8.rbl) v(xdut.xcolumn9.rbl) v(xdut.xcolumn10.rbl) v(xdut.xcolumn11.rbl) v(xdut.xcolumn12.rbl) v(xdut.xcolumn13.rbl) v(xdut.xcolumn14.rbl) v(xdut.xcolumn15.rbl)
-.endc
-.end
