@@ -7,10 +7,10 @@ CONFIG  := signoff/baoread.toml
 TYPICAL := tt_027C_1v80
 BLOCK   := benches/blocks/run_block.sh
 
-.PHONY: all netlists decks pattern test unit signoff bench reference-codes kickback \
-        control-timing clean
+.PHONY: all netlists decks layout layout-figure pattern test unit signoff bench reference-codes kickback \
+        control-timing crossings clean
 
-all: netlists decks
+all: netlists decks layout
 
 # ------------------------------------------------------------------------------
 # Generated netlists and decks
@@ -23,6 +23,20 @@ decks:
 	$(PYTHON) -m baoread.decks
 
 # ------------------------------------------------------------------------------
+# Column slice layout
+# ------------------------------------------------------------------------------
+
+# The klayout module comes with the kit's tool Python, not with the venv
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+layout:
+	$(KLAYOUT_PYTHON) layout/baoread_column.py build/layout/baoread_column.gds
+
+# Picture of the slice for the documents
+layout-figure: layout
+	$(KLAYOUT_PYTHON) layout/plot_column.py build/layout/baoread_column.gds doc/figures/column_layout.png
+
+# ------------------------------------------------------------------------------
 # Main job and tests
 # ------------------------------------------------------------------------------
 
@@ -32,10 +46,13 @@ pattern: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Six runs side by side: each ngspice run of the macro holds about 3.1 GB of
-# the kit's models, and eight of them overrun a 24 GB machine.
-JOBS ?= 6
+# Runs side by side: one a core, and no more than free memory holds at 3.5 GB
+# a run, because each ngspice run of the macro holds about 3.1 GB of the kit's
+# models (six on a 24 GB machine).
+JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / 3670016); \
+          if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 signoff: all
+	signoff run -j $(JOBS) signoff/column.toml
 	signoff run -j $(JOBS) $(CONFIG)
 
 test: unit signoff
@@ -77,6 +94,27 @@ CONTROL_RUNS := "ss -40 1.62" "tt 27 1.80" "ff 85 1.98"
 
 control-timing:
 	$(call record,control-timing,benches/blocks/control_timing.sp,$(CONTROL_RUNS),grep -E '_ns = |errors|false|_ok|energy|wall|run failed',control_timing.txt)
+
+# Crossings that the specification's ranges allow beyond the sign-off corners:
+# slow and cold, fast and hot at low supply, passives against transistors, and
+# the skewed corners at both temperatures. Each run is PROCESS TEMP VDD and an
+# optional resistor corner.
+CROSSING_DECKS := benches/blocks/array_readwrite.sp benches/blocks/decoder_timing.sp \
+                  benches/blocks/control_timing.sp benches/blocks/reference_codes.sp \
+                  benches/blocks/macro_kickback.sp
+CROSSING_RUNS  := "ss -40 1.62" "ff 85 1.62" "ss -40 1.62 low" "ff 85 1.98 high" \
+                  "sf -40 1.62" "sf 85 1.62" "fs -40 1.98" "fs 85 1.98"
+
+crossings:
+	@mkdir -p doc/records
+	@{ echo "# Written by make crossings (benches/blocks), schematic"; \
+	  for deck in $(CROSSING_DECKS); do \
+	    for run in $(CROSSING_RUNS); do \
+	      set -- $$run; \
+	      echo "== $$(basename $$deck .sp) $$run"; \
+	      { RESISTORS=$${4:-} $(BLOCK) $$deck $$1 $$2 $$3 || echo "run failed"; } | grep -v '_code[0-9]* = '; \
+	    done; \
+	  done; } | tee doc/records/crossings.txt
 
 clean:
 	rm -rf build tests/cases/out

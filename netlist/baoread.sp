@@ -30,44 +30,15 @@ xcolumn14  RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 R
 xcolumn15  RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 PREB WDE DL15 SAE VREF Q15 VDD VSS baoread_column
 
 * estimated wires at 0.2 fF/um
-* word lines, 72 um across the array
-cRWL0      RWL0   VSS 14.4f
-cRWL1      RWL1   VSS 14.4f
-cRWL2      RWL2   VSS 14.4f
-cRWL3      RWL3   VSS 14.4f
-cRWL4      RWL4   VSS 14.4f
-cRWL5      RWL5   VSS 14.4f
-cRWL6      RWL6   VSS 14.4f
-cRWL7      RWL7   VSS 14.4f
-cRWL8      RWL8   VSS 14.4f
-cRWL9      RWL9   VSS 14.4f
-cRWL10     RWL10  VSS 14.4f
-cRWL11     RWL11  VSS 14.4f
-cRWL12     RWL12  VSS 14.4f
-cRWL13     RWL13  VSS 14.4f
-cRWL14     RWL14  VSS 14.4f
-cRWL15     RWL15  VSS 14.4f
-cWWL0      WWL0   VSS 14.4f
-cWWL1      WWL1   VSS 14.4f
-cWWL2      WWL2   VSS 14.4f
-cWWL3      WWL3   VSS 14.4f
-cWWL4      WWL4   VSS 14.4f
-cWWL5      WWL5   VSS 14.4f
-cWWL6      WWL6   VSS 14.4f
-cWWL7      WWL7   VSS 14.4f
-cWWL8      WWL8   VSS 14.4f
-cWWL9      WWL9   VSS 14.4f
-cWWL10     WWL10  VSS 14.4f
-cWWL11     WWL11  VSS 14.4f
-cWWL12     WWL12  VSS 14.4f
-cWWL13     WWL13  VSS 14.4f
-cWWL14     WWL14  VSS 14.4f
-cWWL15     WWL15  VSS 14.4f
-* periphery lines, 72 um along the columns and 20 um from the control
-cPREB      PREB   VSS 18.4f
-cWDE       WDE    VSS 18.4f
-cSAE       SAE    VSS 18.4f
-cVREF      VREF   VSS 18.4f
+* The drawn slices carry the word lines and the periphery lines across the
+* 59.2 um array, and the bitlines, so only the runs outside it are estimated.
+* periphery lines, 20 um from the control to the array
+cPREB      PREB   VSS 4f
+cWDE       WDE    VSS 4f
+cSAE       SAE    VSS 4f
+cVREF      VREF   VSS 4f
+* clock, 40 um from the pin to the control phases
+cCLK       CLK    VSS 8f
 * enables and data, 50 um
 cRDEN      RDEN   VSS 10f
 cWREN      WREN   VSS 10f

@@ -28,9 +28,4 @@ xcell15   WWL15 WBL WBLB RWL15 RBL VDD VSS baoread_bitcell
 xbitline  RBL WBL WBLB PREB WDE DL VDD VSS baoread_bitline
 xsense    RBL VREF SAE Q VDD VSS baoread_senseamp
 
-* bitline wires, 48 um at 0.2 fF/um estimated
-cRBL       RBL    VSS 9.6f
-cWBL       WBL    VSS 9.6f
-cWBLB      WBLB   VSS 9.6f
-
 .ends baoread_column

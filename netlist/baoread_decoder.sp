@@ -69,6 +69,16 @@ xph3n1     ph3s1  A2     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2
 xpih3p     PH3    PHB3   VDD    VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpih3n     PH3    PHB3   VSS    VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* predecode lines, 48 um each at 0.2 fF/um estimated
+cPL0       PL0    VSS 10.4f
+cPL1       PL1    VSS 10.4f
+cPL2       PL2    VSS 10.4f
+cPL3       PL3    VSS 10.4f
+cPH0       PH0    VSS 10.4f
+cPH1       PH1    VSS 10.4f
+cPH2       PH2    VSS 10.4f
+cPH3       PH3    VSS 10.4f
+
 * row gates and word-line drivers
 * The enable is the late input, so its nfet sits next to the output. The
 * driver carries 16 cell gates and 72 um of line (about 40 fF) and turns a

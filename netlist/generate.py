@@ -14,8 +14,9 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROWS = 16
 COLUMNS = 16
-COLUMN_PITCH_UM = 4.5
-ROW_PITCH_UM = 3.0
+# Pitches of the drawn slice (layout/baoread_column.py)
+COLUMN_PITCH_UM = 3.70
+ROW_PITCH_UM = 3.26
 WIRE_FF_PER_UM = 0.2
 DIFFUSION_UM = 0.29
 
@@ -78,6 +79,9 @@ def decoder():
             out += nand(f"p{group}{value}", f"P{group.upper()}B{value}", [upper, lower], 0.84, 0.42)
             out += inverter(f"pi{group}{value}", f"P{group.upper()}{value}", f"P{group.upper()}B{value}", 1.0, 2.0)
 
+    out.append("\n* predecode lines, 48 um each at 0.2 fF/um estimated")
+    out += [wire(f"P{group}{value}", f"P{group}{value}", ROWS * ROW_PITCH_UM) for group in "LH" for value in range(4)]
+
     out.append("\n* row gates and word-line drivers")
     out.append("* The enable is the late input, so its nfet sits next to the output. The")
     out.append("* driver carries 16 cell gates and 72 um of line (about 40 fF) and turns a")
@@ -99,7 +103,6 @@ def decoder():
 def column():
     rwl = [f"RWL{i}" for i in range(ROWS)]
     wwl = [f"WWL{i}" for i in range(ROWS)]
-    height = ROWS * ROW_PITCH_UM
     out = [banner("baoread_column.sp", "Sixteen cells, bitline periphery and sense amplifier"),
            "* Typed out by generate.py beside this file; edit the generator, not this file.\n",
            ".subckt baoread_column " + " ".join(rwl + wwl) + " PREB WDE DL SAE VREF Q VDD VSS\n",
@@ -108,9 +111,7 @@ def column():
     out += ["\n* periphery",
             "xbitline  RBL WBL WBLB PREB WDE DL VDD VSS baoread_bitline",
             "xsense    RBL VREF SAE Q VDD VSS baoread_senseamp",
-            f"\n* bitline wires, {height:g} um at 0.2 fF/um estimated"]
-    out += [wire(name, name, height) for name in ("RBL", "WBL", "WBLB")]
-    out.append("\n.ends baoread_column\n")
+            "\n.ends baoread_column\n"]
     return "\n".join(out)
 
 
@@ -139,11 +140,13 @@ def macro():
            "\n* columns"]
     for col in range(COLUMNS):
         out.append(f"xcolumn{col:<3d} " + " ".join(rwl + wwl) + f" PREB WDE {dl[col]} SAE VREF {q[col]} VDD VSS baoread_column")
-    out.append(f"\n* estimated wires at 0.2 fF/um")
-    out.append(f"* word lines, {width:g} um across the array")
-    out += [wire(line, line, width) for line in rwl + wwl]
-    out.append(f"* periphery lines, {width:g} um along the columns and 20 um from the control")
-    out += [wire(line, line, width + 20) for line in ("PREB", "WDE", "SAE", "VREF")]
+    out.append("\n* estimated wires at 0.2 fF/um")
+    out.append("* The drawn slices carry the word lines and the periphery lines across the")
+    out.append(f"* {width:g} um array, and the bitlines, so only the runs outside it are estimated.")
+    out.append("* periphery lines, 20 um from the control to the array")
+    out += [wire(line, line, 20) for line in ("PREB", "WDE", "SAE", "VREF")]
+    out.append("* clock, 40 um from the pin to the control phases")
+    out.append(wire("CLK", "CLK", 40))
     out.append("* enables and data, 50 um")
     out += [wire(line, line, 50) for line in ["RDEN", "WREN"] + dl]
     out.append("* address and code, 30 um")
