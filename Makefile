@@ -8,7 +8,7 @@ TYPICAL := tt_027C_1v80
 BLOCK   := benches/blocks/run_block.sh
 
 .PHONY: all netlists decks layout layout-figure pattern test unit signoff bench reference-codes kickback \
-        control-timing crossings clean
+        control-timing senseamp-offset read-timing crossings clean
 
 all: netlists decks layout
 
@@ -84,11 +84,40 @@ REFERENCE_RUNS := "tt 27 1.80" "ss -40 1.62" "sf -40 1.62" "tt 27 1.5" "ff 85 1.
 reference-codes:
 	$(call record,reference-codes,benches/blocks/reference_codes.sp,$(REFERENCE_RUNS),grep -v '_code[0-9]* = ',reference_codes.txt)
 
-KICKBACK_RUNS := "ff 85 1.98 code=0" "ff 85 1.98 code=8" "ff 85 1.98 code=15" \
-                 "tt 27 1.80 code=0" "tt 27 1.80 code=8" "tt 27 1.80 code=15"
+KICKBACK_RUNS := "tt 27 1.80 code=0" "tt 27 1.80 code=7" "tt 27 1.80 code=8" "tt 27 1.80 code=15" \
+                 "ss -40 1.62 code=0" "ss -40 1.62 code=7" "ss -40 1.62 code=8" "ss -40 1.62 code=15" \
+                 "sf -40 1.62 code=0" "sf -40 1.62 code=7" "sf -40 1.62 code=8" "sf -40 1.62 code=15" \
+                 "ff 85 1.98 code=0" "ff 85 1.98 code=7" "ff 85 1.98 code=8" "ff 85 1.98 code=15" \
+                 "fs 85 1.98 code=0" "fs 85 1.98 code=7" "fs 85 1.98 code=8" "fs 85 1.98 code=15"
 
 kickback:
 	$(call record,kickback,benches/blocks/macro_kickback.sp,$(KICKBACK_RUNS),cat,kickback.txt)
+
+OFFSET_RUNS := "tt 27 1.80 seeds=4" "ss -40 1.62 seeds=4" "ff 85 1.98 seeds=4"
+
+# The offset driver takes the block runner's arguments, runs one mismatch
+# sample a seed in its own run folder and pools them
+senseamp-offset: BLOCK := $(PYTHON) -m baoread.offset
+senseamp-offset:
+	$(call record,senseamp-offset,benches/blocks/senseamp_offset.sp,$(OFFSET_RUNS),cat,senseamp_offset.txt)
+
+# Read path at every corner and crossing, each with the nominal read stack and
+# one 3 sigma weak
+READ_RUNS := "tt 27 1.80 weak=0" "tt 27 1.80 weak=1" \
+             "ss -40 1.62 weak=0" "ss -40 1.62 weak=1" \
+             "ff 85 1.98 weak=0" "ff 85 1.98 weak=1" \
+             "sf -40 1.62 weak=0" "sf -40 1.62 weak=1" \
+             "fs 85 1.98 weak=0" "fs 85 1.98 weak=1" \
+             "ss 85 1.62 weak=0" "ss 85 1.62 weak=1" \
+             "ss -40 1.62 res=low weak=0" "ss -40 1.62 res=low weak=1" \
+             "ff -40 1.98 weak=0" "ff -40 1.98 weak=1" \
+             "ff 85 1.62 weak=0" "ff 85 1.62 weak=1" \
+             "ff 85 1.98 res=high weak=0" "ff 85 1.98 res=high weak=1" \
+             "sf 85 1.62 weak=0" "sf 85 1.62 weak=1" \
+             "fs -40 1.98 weak=0" "fs -40 1.98 weak=1"
+
+read-timing:
+	$(call record,read-timing,benches/blocks/read_timing.sp,$(READ_RUNS),grep -E '^(rwl|rbl0|sae|q_fall|q_rise|access|slack)_ns = |^rbl0_at_sae = |^margin_(zero|one)_mv = |^sae_false = |^failures = |^wall|run failed',read_timing.txt)
 
 CONTROL_RUNS := "ss -40 1.62" "tt 27 1.80" "ff 85 1.98"
 
@@ -97,12 +126,11 @@ control-timing:
 
 # Crossings that the specification's ranges allow beyond the sign-off corners:
 # slow and cold, fast and hot at low supply, passives against transistors, and
-# the skewed corners at both temperatures. Each run is PROCESS TEMP VDD and an
-# optional resistor corner.
+# the skewed corners at both temperatures.
 CROSSING_DECKS := benches/blocks/array_readwrite.sp benches/blocks/decoder_timing.sp \
                   benches/blocks/control_timing.sp benches/blocks/reference_codes.sp \
                   benches/blocks/macro_kickback.sp
-CROSSING_RUNS  := "ss -40 1.62" "ff 85 1.62" "ss -40 1.62 low" "ff 85 1.98 high" \
+CROSSING_RUNS  := "ss -40 1.62" "ff 85 1.62" "ss -40 1.62 res=low" "ff 85 1.98 res=high" \
                   "sf -40 1.62" "sf 85 1.62" "fs -40 1.98" "fs 85 1.98"
 
 crossings:
@@ -110,9 +138,8 @@ crossings:
 	@{ echo "# Written by make crossings (benches/blocks), schematic"; \
 	  for deck in $(CROSSING_DECKS); do \
 	    for run in $(CROSSING_RUNS); do \
-	      set -- $$run; \
 	      echo "== $$(basename $$deck .sp) $$run"; \
-	      { RESISTORS=$${4:-} $(BLOCK) $$deck $$1 $$2 $$3 || echo "run failed"; } | grep -v '_code[0-9]* = '; \
+	      { $(BLOCK) $$deck $$run || echo "run failed"; } | grep -v '_code[0-9]* = '; \
 	    done; \
 	  done; } | tee doc/records/crossings.txt
 

@@ -6,7 +6,8 @@ Design failures
 ===============
 
 Each entry names what failed, its cause and the fix. Figures name the bench
-and corner that showed them, and every one is from the schematic.
+and corner that showed them. Entries 1 to 7 and 10 are from the
+schematic, and entries 8 and 9 from DRC and LVS of the drawn slice.
 
 
 1. Input latch setup at the slow corner
@@ -31,7 +32,9 @@ resistance of 9.1 kOhm at code 12 and 8.4 kOhm at code 8, against a budget of
 number of PMOS fingers in the tap switch steps down.
 
 Taps 8, 12 and 13 got one more finger and the five decoupling devices went from
-4 um to 4.2 um wide. The same bench then gave 7.6 kOhm at worst and 0.638 pF.
+4 um to 4.2 um wide. The same bench then gave 7.6 kOhm at worst and 0.638 pF at
+sf, -40 C, 1.62 V. That decoupling figure held at sf alone: the same record gave
+0.45 pF at tt and at 1.5 V and 0.57 pF at ss, which entry 5 mends.
 Its 1 mV settling time stays at 20 ns against 16 ns, because a 6 ns time
 constant needs 3.5 time constants to settle a 34 mV step to 1 mV. The residue
 after 16 ns is about 2 mV, under a tenth of a code step, so the time constant
@@ -53,6 +56,8 @@ decoupled VREF, which adds a systematic offset towards reading 0.
 The tail became w=0.42 um, l=1 um, and the cross-coupled devices l=0.3 um. The
 same 32-amplifier bench then gave a systematic offset of about 40 mV and a
 standard deviation of about 27 mV, with no error at 100 mV over 64 amplifiers.
+That bench was not committed, and entry 7 shows that its systematic part came
+from the bench.
 The decision takes 0.78 ns at ss, -40 C, 1.62 V for 100 mV at the inputs,
 against 0.30 ns before. The systematic part is taken up by calibration.
 
@@ -66,6 +71,87 @@ tt. The VDD-side decoupling is PMOS in accumulation, whose capacitance falls
 as VREF nears VDD, so the highest codes have the least decoupling. The
 tail change of entry 3 lowered the figure by a few millivolts only.
 
-No fix is made yet. The dip reaches every column alike and is inside the read
-margin and the window measured by the macro benches, which carry it. The miss
-stays on the list of open items.
+Entry 6 gives the attempts that followed.
+
+5. Reference decoupling below budget
+------------------------------------
+
+The reference bench gave 0.453 pF of decoupling at tt, 27 C, 1.80 V and 0.415 pF
+at ff, 85 C, 1.98 V, against 0.6 pF. The VDD-side PMOS devices were in
+accumulation with VREF between 0.02 VDD and 0.33 VDD below VDD, so their
+capacitance fell as the code rose, and VREF rose to 2.03 V after SAE fell at ff,
+code 15. No device of the kit stays inverted between VREF and VDD.
+
+The decoupling became four NMOS of w=4.2 um, l=4 um with gate at VREF and
+channel at VSS, and the tap switches got more fingers (229 against 133) for at
+most 6 kOhm at sf, -40 C, 1.62 V. ``make reference-codes`` now gives 0.698 pF
+to 0.708 pF, a time constant of 4.72 ns and 1 mV settling in 15.5 ns at worst
+(sf, -40 C, 1.62 V), so the settling budget of entry 2 is met. VREF now lags a
+100 mV supply step by 53 mV at the edge and 31 mV 2 ns later, as the floating
+RBL of a 1 does during a read.
+
+6. Reference kickback at the read rate
+--------------------------------------
+
+With reads every 10 ns and VREF measured against its settled level from SAE to
+1.5 ns later, ``make kickback`` gave 70.9 mV at ff, 85 C, 1.98 V, code 15 with
+the old decoupling, and 44.4 mV with that of entry 5. Decoupling of about
+1.2 pF, with the tap switches at 5.5 kOhm, gave 33.5 mV at a time constant of
+6.5 ns, over its 6 ns budget. The 16 latch inputs draw about 30 fC, and the
+ladder alone is 4.8 kOhm at code 0, sf, -40 C, so decoupling cannot reach
+20 mV.
+
+A kick replica was added beside the reference: twelve copies of the latch input
+device with gate on VREF and channel driven by a buffered SAE, which give back
+the charge that the latches draw. ``make kickback`` then gives 19.8 mV at
+worst (fs, 85 C, 1.98 V, code 0), 16 mV or less at -40 C, and a step of up to
+54.5 mV after SAE falls that is gone by the next read. The replica changes the
+architecture, so it was reviewed before it went into the macro. The review
+found 20.3 mV at fs, 85 C, 1.98 V with high resistors (a crossing), so the
+20 mV budget is still missed by 0.3 mV there and stays on the open list.
+
+7. Sense amplifier hysteresis
+-----------------------------
+
+``make senseamp-offset`` (64 latches at each corner) gives an offset of 2.2 mV
+mean and 14.0 mV standard deviation at tt, and shows that each latch favours
+the value that its SR latch holds, by 8.8 mV at tt, 6.1 mV at ss, -40 C and
+12.8 mV at ff, 85 C. The NAND inputs of the SR latch load OUTP and OUTN by a
+capacitance that depends on their state. The systematic 40 mV of entry 3 came
+from a bench without a held value, where the SR latch starts at its metastable
+point and kicks the latch as it resolves. The hysteresis is left in the
+design. The calibration reads the ones word right after the zeros word, so
+the ones edge of the window is found in the worse case of the two.
+
+8. Input gate shorted to sense enable in the slice layout
+---------------------------------------------------------
+
+LVS of the first drawn slice found RBL and SAE on one net. The poly pad of the
+lower input finger lay over the top end of the l=1 um tail gate. The RBL and
+VREF contact tracks below the input quad were swapped, so that the VREF pad,
+which lies beside the tail gate rather than over it, sits on the lower track.
+LVS then matched.
+
+9. Pull-up gate short of its diffusion in the slice layout
+----------------------------------------------------------
+
+A stepped pfet strip, 1.0 um wide under xcpn and 0.84 um under the reset
+device, had the xcpn gate drawn only across the narrower part. The diffusion
+around the gate end joined VDD to OUTP, which LVS showed as OUTP merged with
+VDD, and Magic's poly.7 and poly.8 rules flagged the same spot. The gate was
+extended 0.13 um past the wider diffusion, and both checks cleared.
+
+10. Sense enable late by 1.3 ns
+-------------------------------
+
+The calibration waveforms (ss, -40 C, 1.62 V) showed SAE crossing half supply
+1.92 ns after CLK while the bitline of a 0 had crossed it at 0.57 ns, and the
+ratio was 3.0 to 3.5 at every corner, so about 1 ns of every read was idle.
+The chain had five stacked stages with l=0.5 um load pairs.
+
+The chain was cut to three stages with l=0.35 um loads. The read timing bench
+(schematic, read stack 3 sigma weak) gave SAE 0.70 ns after the bitline at ss,
+-40 C, at least 0.32 ns at every corner and crossing, and access 2.11 ns and
+2.19 ns at ss, -40 C and 85 C. On the extracted slice the access bench gives
+2.92 ns and 3.06 ns there, because the extracted latch takes 1.67 ns and
+1.90 ns from SAE to Q against 0.94 ns and 1.10 ns on the schematic.

@@ -10,6 +10,7 @@
 xcontrol  CLK A0 A1 A2 A3 EN WE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 REF0 REF1 REF2 REF3 AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 RL0 RL1 RL2 RL3 PREB RDEN WREN WDE SAE VDD VSS baoread_control
 xdecoder  AL0 AL1 AL2 AL3 RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS baoread_decoder
 xreference RL0 RL1 RL2 RL3 VREF VDD VSS baoread_reference
+xkick     SAE VREF VDD VSS baoread_kick_replica
 
 * columns
 xcolumn0   RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 PREB WDE DL0 SAE VREF Q0 VDD VSS baoread_column

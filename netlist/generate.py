@@ -137,6 +137,7 @@ def macro():
            "xcontrol  CLK " + " ".join(a + ["EN", "WE"] + d + ref + al + dl + rl) + " PREB RDEN WREN WDE SAE VDD VSS baoread_control",
            "xdecoder  " + " ".join(al) + " RDEN WREN " + " ".join(rwl + wwl) + " VDD VSS baoread_decoder",
            "xreference " + " ".join(rl) + " VREF VDD VSS baoread_reference",
+           "xkick     SAE VREF VDD VSS baoread_kick_replica",
            "\n* columns"]
     for col in range(COLUMNS):
         out.append(f"xcolumn{col:<3d} " + " ".join(rwl + wwl) + f" PREB WDE {dl[col]} SAE VREF {q[col]} VDD VSS baoread_column")

@@ -8,10 +8,10 @@ control timing, hold, setup and energy
 
 * Edge k of the clock source is at 5 ns + k * 10 ns. Odd edges carry the setup
 * and hold cases together. Their inputs arrive a setup lead before the edge and
-* change again a hold lag after it. The input drivers lag the CLK driver by
-* about 20 ps, so a 0.98 ns lead reaches the pins as just under 1.0 ns. The
-* offsets reached at the pins are printed and checked.
-.param setup_lead=0.98 hold_lag=0.2 loads=1
+* change again a hold lag after it. The CLK pin, with its wire load, lags the
+* input pins by about 25 ps, so a 0.97 ns lead reaches the pins as just under
+* 1.0 ns. The offsets reached at the pins are printed and checked.
+.param setup_lead=0.97 hold_lag=0.2 loads=1
 .param ramp=0.1
 
 * ------------------------------------------------------------------------------
@@ -97,12 +97,65 @@ xdut CLK A0 A1 A2 A3 EN WE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + DL10 DL11 DL12 DL13 DL14 DL15 RL0 RL1 RL2 RL3 PREB RDEN WREN WDE SAE VDD VSS
 + baoread_control
 
+* SAE and WDE gates as the columns present them
+.subckt sense_enable_load SAE VDD VSS
+xtail  VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrsp   VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrsn   VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrip   VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrin   VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends sense_enable_load
+
+.subckt write_enable_load WDE VDD VSS
+xwbp1  VDD WDE VDD VDD sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xwcp1  VDD WDE VDD VDD sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xwbn1  VSS WDE VSS VSS sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+xwcn1  VSS WDE VSS VSS sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+.ends write_enable_load
+
+xsae0     SAE   VDD VSS  sense_enable_load
+xsae1     SAE   VDD VSS  sense_enable_load
+xsae2     SAE   VDD VSS  sense_enable_load
+xsae3     SAE   VDD VSS  sense_enable_load
+xsae4     SAE   VDD VSS  sense_enable_load
+xsae5     SAE   VDD VSS  sense_enable_load
+xsae6     SAE   VDD VSS  sense_enable_load
+xsae7     SAE   VDD VSS  sense_enable_load
+xsae8     SAE   VDD VSS  sense_enable_load
+xsae9     SAE   VDD VSS  sense_enable_load
+xsae10    SAE   VDD VSS  sense_enable_load
+xsae11    SAE   VDD VSS  sense_enable_load
+xsae12    SAE   VDD VSS  sense_enable_load
+xsae13    SAE   VDD VSS  sense_enable_load
+xsae14    SAE   VDD VSS  sense_enable_load
+xsae15    SAE   VDD VSS  sense_enable_load
+xwde0     WDE   VDD VSS  write_enable_load
+xwde1     WDE   VDD VSS  write_enable_load
+xwde2     WDE   VDD VSS  write_enable_load
+xwde3     WDE   VDD VSS  write_enable_load
+xwde4     WDE   VDD VSS  write_enable_load
+xwde5     WDE   VDD VSS  write_enable_load
+xwde6     WDE   VDD VSS  write_enable_load
+xwde7     WDE   VDD VSS  write_enable_load
+xwde8     WDE   VDD VSS  write_enable_load
+xwde9     WDE   VDD VSS  write_enable_load
+xwde10    WDE   VDD VSS  write_enable_load
+xwde11    WDE   VDD VSS  write_enable_load
+xwde12    WDE   VDD VSS  write_enable_load
+xwde13    WDE   VDD VSS  write_enable_load
+xwde14    WDE   VDD VSS  write_enable_load
+xwde15    WDE   VDD VSS  write_enable_load
+
+* wires at 0.2 fF/um, SAE and WDE 72 um along the columns and 20 um from the
+* control, CLK 50 um across the control
+csae    SAE   VSS  {loads*18.4f}
+cwde    WDE   VSS  {loads*18.4f}
+cclk    CLK   VSS  {loads*10f}
+
 * lumped loads from the block table, gates and wire together
 cpreb   PREB  VSS  {loads*50f}
 crden   RDEN  VSS  {loads*45f}
 cwren   WREN  VSS  {loads*45f}
-cwde    WDE   VSS  {loads*50f}
-csae    SAE   VSS  {loads*80f}
 cal0    AL0   VSS  {loads*20f}
 cal1    AL1   VSS  {loads*20f}
 cal2    AL2   VSS  {loads*20f}

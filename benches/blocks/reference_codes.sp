@@ -7,14 +7,18 @@ reference ladder error, source resistance and settling at every code
 
 .option reltol=1e-4 bypass=1
 .csparam supply_value={vdd}
-.save v(vref) i(vsupply) i(vground)
+.save v(vref) v(VDD) i(vsupply) i(vground)
 
 * ------------------------------------------------------------------------------
 * Supplies and block
 * ------------------------------------------------------------------------------
-vsupply  VDD 0 {vdd}
+vsupply  VDD 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vground  VSS 0 0
 xreference ref0 ref1 ref2 ref3 vref VDD VSS baoread_reference
+
+* Kick replica with SAE low, as between reads, where its channels add to the
+* decoupling
+xkick    VSS vref VDD VSS baoread_kick_replica
 
 * AC probe current for impedance and capacitance, zero at DC
 iprobe   0 vref dc 0 ac 1
@@ -39,7 +43,7 @@ set error_max = 0
 set resistance_max = 0
 set tau_max = 0
 set current_max = 0
-set cap_min = 1
+set cap_min = 1000
 set settle_max = 0
 
 * ------------------------------------------------------------------------------
@@ -126,6 +130,38 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   end
   echo "settle_ns_code$code = $&settle"
 end
+
+* ------------------------------------------------------------------------------
+* Supply step at code 7
+* ------------------------------------------------------------------------------
+* VDD steps up and back down by 100 mV with 1 ns edges, as the supply ripple
+* does. VREF should follow 39/48 of VDD. The error is taken over the whole
+* step and 2 ns after each edge, where the next read would sense (1 ns window).
+destroy all
+let supply = supply_value
+alter vcode0 dc = supply
+alter vcode1 dc = supply
+alter vcode2 dc = supply
+alter vcode3 dc = 0
+let high = supply + 0.1
+alter @vcode0[pwl] = [ 0 $&supply 1 $&supply ]
+alter @vcode1[pwl] = [ 0 $&supply 1 $&supply ]
+alter @vcode2[pwl] = [ 0 $&supply 1 $&supply ]
+alter @vcode3[pwl] = [ 0 0 1 0 ]
+alter @vsupply[pwl] = [ 0 $&supply 40e-9 $&supply 41e-9 $&high 80e-9 $&high 81e-9 $&supply 120e-9 $&supply ]
+tran 50p 120n 0 0.25n
+let tracking = 1e3*(v(vref) - 39/48*v(VDD))
+let before = (time ge 38e-9) and (time le 40e-9)
+let base = mean(tracking*before)/mean(before)
+let during = time ge 40e-9
+let step_error = vecmax(abs(tracking - base)*during)
+let rise = (time ge 42.5e-9) and (time le 43.5e-9)
+let fall = (time ge 82.5e-9) and (time le 83.5e-9)
+let step_error_rise = mean((tracking - base)*rise)/mean(rise)
+let step_error_fall = mean((tracking - base)*fall)/mean(fall)
+echo "supply_step_error_mv_max = $&step_error"
+echo "supply_step_error_mv_rise_2ns = $&step_error_rise"
+echo "supply_step_error_mv_fall_2ns = $&step_error_fall"
 
 * ------------------------------------------------------------------------------
 * Summary and budgets
