@@ -138,3 +138,167 @@ what was run for each.
        row at ss, -40 C, and ``make control-timing`` (0.17 ns of hold slack
        at ff, 0.25 ns of setup slack at ss). The FSM's own outputs are not
        built yet.
+
+3. Review of the first landing
+------------------------------
+
+The first landing was reviewed from its sign-off run, the calibration
+waveforms of every corner measured with the margin extractor, and a reading of
+its netlists, benches and records. The table gives each finding with the fix
+and the run that covers it now. Figures of the failing case are from the
+schematic of that landing. Runs named ``signoff`` simulate the extracted column
+slice inside the schematic decoder, control and reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - high
+     - SAE fired about 1.3 ns after the bitline of a 0 crossed half supply at
+       every corner (ss, -40 C: 0.57 ns against 1.92 ns), so RBL0 was at 0 V
+       at sense enable and about 1 ns of the read was idle.
+     - The sense-enable chain has three stacked stages with l=0.35 um loads
+       in place of five with l=0.5 um. SAE trails the half-supply crossing of
+       a read stack 3 sigma weak by at least 0.32 ns at every corner and
+       crossing, and by 0.70 ns at ss, -40 C.
+     - ``make read-timing`` (CLK to RWL, RBL0, SAE and Q, nominal and weak
+       stack, every corner and crossing, schematic), recorded in
+       ``doc/records/read_timing.txt``; access rows at ss, both temperatures,
+       on the extracted slice. The access reached on the extracted slice
+       (about 3 ns at ss, 85 C) misses the 2.5 ns aim, because the extracted
+       latch is slower from SAE to Q, and stays on the open list.
+   * - L2
+     - medium
+     - The window runs from the lowest tap, so the calibration sees only the
+       ones-side edge and picks code 7 everywhere.
+     - No change of rule. The mismatch bench prints the ones and zeros sides
+       apart and a decision margin that carries the latch offset.
+     - mismatch bench figures; the datasheet and the model are not written
+       yet and are on the open list.
+   * - L3
+     - medium
+     - The VREF decoupling was 0.45 pF at tt and at 1.5 V against 0.6 pF. The
+       PMOS devices to VDD lose capacitance as VREF nears VDD.
+     - Four NMOS to VSS, gate at VREF, in strong inversion at every code:
+       0.698 pF to 0.708 pF at every corner and code. The failure note that
+       quoted the sf figure for every corner is corrected.
+     - ``make reference-codes``, recorded in ``doc/records/reference_codes.txt``;
+       ripple rows at ss and ff (section 4, K3).
+   * - L4
+     - high
+     - The sign-off took 408 CPU min and 79.5 min on 8 cores.
+     - Every macro deck uses KLU, which halves the CPU time of a transient at
+       the same result (0.05 mV apart on a trim probe). Setup and hold are
+       tested inside every transient, and the setup bench is retired. The
+       mismatch search probes both end codes first and guides its edge search
+       by the measured margin (three probes for a window that spans the
+       ladder). ``make signoff`` picks its parallel runs from the cores and
+       the free memory.
+     - CPU table in the README, from the CI run.
+   * - L5
+     - medium
+     - The mismatch bench read only words 0 and 15.
+     - The margin extractor prints the ones and zeros margins apart with their
+       worst columns. Carrying the zeros side to the weakest of 256 read
+       stacks belongs to the model.
+     - margin extractor tests; the model is on the open list.
+   * - L6
+     - medium
+     - The latch offset was measured outside the repository.
+     - ``benches/blocks/senseamp_offset.sp`` with ``baoread/offset.py``
+       bisects 16 latches with mismatch at 0.8 VDD, one run folder a seed.
+     - ``make senseamp-offset``, recorded in
+       ``doc/records/senseamp_offset.txt``: 0.1 mV mean and 16.5 mV standard
+       deviation at tt and 0.2 mV and 16.2 mV at ss, with 8.8 mV and 6.1 mV
+       of hysteresis towards the value held. The ff run fails the bench's
+       own 0.5 mV consistency check and stays on the open list.
+   * - L7
+     - high
+     - No row held the mismatch bench to bit errors or to a window, and a
+       sample with no window took code 8 silently.
+     - The bench exits with an error when no window is found. Own rows
+       mismatch_errors and mismatch_window hold every sample. The decision
+       margin is printed beside the margin at the latch input.
+     - mismatch rows at 10 samples; ``tests/test_mismatch.py``.
+   * - L8
+     - medium
+     - The margin was sampled when SAE crossed half supply, before the VREF
+       dip of the decision.
+     - The extractor also takes RBL - VREF when each column's latch outputs
+       split by half supply, and every margin row reports the worse instant.
+     - ``tests/test_margin.py`` (kick cases in both polarities); every margin
+       row. The model is on the open list.
+   * - L9
+     - medium
+     - Decoupling alone cannot hold the kick of 16 latches to 20 mV, and the
+       kickback bench fired every 20 ns without the real VREF load.
+     - The kickback bench reads every 10 ns with the latch gates, the VREF
+       wire and the kick replica. Decoupling of 0.67 pF gave 44.4 mV and of
+       1.2 pF 33.5 mV (over the 6 ns time constant). A kick replica beside the
+       reference gives 19.9 mV at worst at the corners.
+     - ``make kickback``, recorded in ``doc/records/kickback.txt``; failure
+       note 6. The crossings at 85 C, 1.98 V with high resistors give 20.1 mV
+       at ff (``make crossings``) and 20.3 mV at fs (section 4, K1), and stay
+       on the open list.
+   * - L10
+     - low
+     - The last reference step of the calibration has about 14.8 ns to
+       settle before the first user read at ss.
+     - The FSM waits one idle cycle before READY.
+     - The FSM is not built yet and is on the open list.
+
+The lesser points of the same reading were handled as follows. The control
+bench loads SAE with the gates of 16 latches and WDE with 16 write drivers,
+each with its wire. The predecode lines carry 52 um and CLK 40 um of estimated
+wire. The access bench reads at code 7, the code that the calibration chooses.
+Setup and hold are now held at every corner. The mismatch samples run at the
+typical corner, as the row specifies.
+
+4. Review of the kick replica
+-----------------------------
+
+The kick replica and the new decoupling change the architecture of the
+reference, so they were reviewed before they went into the macro, by a reader
+who had only the specification, the locked limits, the budgets and the change.
+That review ran 22 block runs on the schematic and found no fault that stops
+the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - K1
+     - low
+     - Kickback at sense enable is 20.34 mV at fs and 20.00 mV at ff, 85 C,
+       1.98 V, code 0, with high resistors, against 20 mV.
+     - None yet. Retuning the replica must keep the dip at sf, -40 C, code
+       15 (16.0 mV) in view. Listed as open with its figure.
+     - ``make crossings`` runs the kickback bench at ff, 85 C, 1.98 V with
+       high resistors; read margin rows carry the kick.
+   * - K2
+     - low
+     - With the 16 latches and the VREF wire on VREF, 1 mV settling at sf,
+       -40 C is 16.2 ns against 16 ns.
+     - None yet; the time constant (4.92 ns) meets its 6 ns budget. Listed
+       as open with its figure.
+     - The calibrated rows at sf carry the settling of every code step.
+   * - K3
+     - medium
+     - With all decoupling on VSS, VREF lags a 100 mV supply step by 53 mV,
+       while RBL of a 1 is held at VDD by the precharge device until CLK
+       rises. A supply fall that ends at CLK takes up to about 50 mV off the
+       ones margin.
+     - The ripple rows decide it: the ripple bench runs the calibrated
+       pattern with the specified ripple at ss and ff.
+     - ripple rows at ss and ff on the extracted slice.

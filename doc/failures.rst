@@ -103,20 +103,23 @@ ladder alone is 4.8 kOhm at code 0, sf, -40 C, so decoupling cannot reach
 
 A kick replica was added beside the reference: twelve copies of the latch input
 device with gate on VREF and channel driven by a buffered SAE, which give back
-the charge that the latches draw. ``make kickback`` then gives 19.8 mV at
+the charge that the latches draw. ``make kickback`` then gives 19.9 mV at
 worst (fs, 85 C, 1.98 V, code 0), 16 mV or less at -40 C, and a step of up to
 54.5 mV after SAE falls that is gone by the next read. The replica changes the
 architecture, so it was reviewed before it went into the macro. The review
-found 20.3 mV at fs, 85 C, 1.98 V with high resistors (a crossing), so the
-20 mV budget is still missed by 0.3 mV there and stays on the open list.
+found 20.3 mV at fs, 85 C, 1.98 V with high resistors, and ``make crossings``
+gives 20.1 mV at ff there, so the 20 mV budget is still missed at those
+crossings and stays on the open list.
 
 7. Sense amplifier hysteresis
 -----------------------------
 
-``make senseamp-offset`` (64 latches at each corner) gives an offset of 2.2 mV
-mean and 14.0 mV standard deviation at tt, and shows that each latch favours
-the value that its SR latch holds, by 8.8 mV at tt, 6.1 mV at ss, -40 C and
-12.8 mV at ff, 85 C. The NAND inputs of the SR latch load OUTP and OUTN by a
+``make senseamp-offset`` (64 latches at each corner) gives an offset of 0.1 mV
+mean and 16.5 mV standard deviation at tt, and shows that each latch favours
+the value that its SR latch holds, by 8.8 mV at tt and 6.1 mV at ss, -40 C.
+At ff, 85 C, 1.98 V one amplifier of the first seed fails the bench's own
+check, a read 0.5 mV either side of its bisected offset, so no ff figure is
+recorded and the case stays on the open list. The NAND inputs of the SR latch load OUTP and OUTN by a
 capacitance that depends on their state. The systematic 40 mV of entry 3 came
 from a bench without a held value, where the SR latch starts at its metastable
 point and kicks the latch as it resolves. The hysteresis is left in the

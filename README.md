@@ -14,13 +14,18 @@ The macro reads a full word at 100 MHz from 1.62 V to 1.98 V and -40 C to 85 C.
 
 Every block is a hand-written ngspice subcircuit on nfet_01v8, pfet_01v8 and
 res_high_po. The decoder, the column and the macro are regular and are typed
-out by `netlist/generate.py`, which is committed beside them.
+out by `netlist/generate.py`, which is committed beside them. The column slice
+(16 cells, bitline periphery and sense amplifier) is drawn by
+`layout/baoread_column.py` with klayout.db, and every macro bench simulates its
+extraction inside the schematic decoder, control and reference.
 
 ## 1. Block diagram
 
 The control block latches every input while CLK is high and makes the clock
 phases. The decoder turns on one word line, and each of the 16 columns holds 16
-cells, the bitline periphery and a sense amplifier.
+cells, the bitline periphery and a sense amplifier. A kick replica beside the
+reference gives back the charge that the 16 latches draw from VREF at sense
+enable.
 
 ```
    CLK  A[3:0]  EN  WE  D[15:0]  REF[3:0]
@@ -37,7 +42,8 @@ cells, the bitline periphery and a sense amplifier.
  | 48-unit ladder,| | 16 row gates,        |    | precharge, keeper, write driver |
  | 16 tap switches| | RWL and WWL drivers  |    | (baoread_bitline), StrongARM    |
  | VREF decoupling| +----------------------+    | latch and Q driver              |---> Q[15:0]
- +-------+--------+                             | (baoread_senseamp)              |
+ | kick replica   |                             | (baoread_senseamp)              |
+ +-------+--------+                             |                                 |
          +----------------- VREF -------------->|                                 |
                                                 +---------------------------------+
 ```
