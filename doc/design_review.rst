@@ -169,10 +169,14 @@ slice inside the schematic decoder, control and reference.
        crossing, and by 0.70 ns at ss, -40 C.
      - ``make read-timing`` (CLK to RWL, RBL0, SAE and Q, nominal and weak
        stack, every corner and crossing, schematic), recorded in
-       ``doc/records/read_timing.txt``; access rows at ss, both temperatures,
+       ``doc/records/read_timing.txt``. Its two runs at sf, -40 C reach their
+       operating point only through ngspice's transient fallback, which the
+       runner marks as failed; the bench writes every cell before it reads
+       it, so their figures stand; access rows at ss, both temperatures,
        on the extracted slice. The access reached on the extracted slice
-       (about 3 ns at ss, 85 C) misses the 2.5 ns aim, because the extracted
-       latch is slower from SAE to Q, and stays on the open list.
+       (2.90 ns and 3.05 ns at ss, -40 C and 85 C, in the CI run of the
+       README) meets the 4.5 ns limit but misses the 2.5 ns aim, because the
+       extracted latch is slower from SAE to Q, and stays on the open list.
    * - L2
      - medium
      - The window runs from the lowest tap, so the calibration sees only the
@@ -260,6 +264,15 @@ wire. The access bench reads at code 7, the code that the calibration chooses.
 Setup and hold are now held at every corner. The mismatch samples run at the
 typical corner, as the row specifies.
 
+Before the corners were counted as closed, ``make crossings`` ran the
+shortest bench of each block (array, decoder, control, reference, and the 16
+latches on the reference) at ss, -40 C, 1.62 V; ff, 85 C, 1.62 V; ss with low
+resistors; ff with high resistors; and sf and fs at both temperatures, on the
+schematic, recorded in ``doc/records/crossings.txt``. Every block works at
+every crossing, and every reference budget holds there. The one miss is the
+kickback at ff, 85 C, 1.98 V with high resistors (20.1 mV, K1), which is on the
+open list. ``make read-timing`` covers the read path at the same crossings.
+
 4. Review of the kick replica
 -----------------------------
 
@@ -299,6 +312,8 @@ the change.
        while RBL of a 1 is held at VDD by the precharge device until CLK
        rises. A supply fall that ends at CLK takes up to about 50 mV off the
        ones margin.
-     - The ripple rows decide it: the ripple bench runs the calibrated
-       pattern with the specified ripple at ss and ff.
-     - ripple rows at ss and ff on the extracted slice.
+     - Kept, because the ripple rows hold: the ripple bench runs the
+       calibration and the pattern with the specified ripple, and gives 0
+       errors and 233.9 mV at ss and 297.7 mV at ff on the extracted slice in
+       the CI run of the README.
+     - ripple rows at ss and ff.

@@ -155,6 +155,8 @@ The chain had five stacked stages with l=0.5 um load pairs.
 The chain was cut to three stages with l=0.35 um loads. The read timing bench
 (schematic, read stack 3 sigma weak) gave SAE 0.70 ns after the bitline at ss,
 -40 C, at least 0.32 ns at every corner and crossing, and access 2.11 ns and
-2.19 ns at ss, -40 C and 85 C. On the extracted slice the access bench gives
-2.92 ns and 3.06 ns there, because the extracted latch takes 1.67 ns and
-1.90 ns from SAE to Q against 0.94 ns and 1.10 ns on the schematic.
+2.19 ns at ss, -40 C and 85 C. With the extracted slice the access bench of
+the sign-off gives 2.90 ns and 3.05 ns there. Its waveforms from a
+``signoff sim`` of the access bench at ss show the extracted latch taking
+1.67 ns and 1.90 ns from SAE to Q, against 0.94 ns and 1.10 ns on the
+schematic, so the 2.5 ns aim stays open.

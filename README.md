@@ -69,79 +69,119 @@ sampled at edge i + 1.
 
 ## 3. Results
 
-Every figure below comes from the schematic of every block, simulated by
-`signoff sim signoff/baoread.toml BENCH --corner CORNER` at the corner named.
-The column slice is not drawn yet, so no figure is from an extracted layout.
-The corners are tt (1.80 V, 27 C), ss and sf (1.62 V, -40 C) and ff and fs
-(1.98 V, 85 C).
+Every figure below comes from one run of `bash .ci/run` on a clean clone of
+commit cb8c574 with an empty HOME (`signoff run -j 5 signoff/baoread.toml`,
+58.7 min wall, 249 CPU min), which ended SIGNOFF OPEN with every failure on the
+open list. The column slice is the extracted layout with its capacitance, and
+the decoder, control, reference and kick replica are schematics. The corners
+are tt (1.80 V, 27 C), ss and sf (1.62 V, -40 C) and ff and fs (1.98 V, 85 C).
+Every margin is the worse of the two sampling instants, when SAE crosses half
+supply and when the latch outputs have split by half supply.
 
 | Row | Limit | Bench and corner | Figure |
 |---|---|---|---|
-| function_typical, bit errors with REF on pins | 0 | pattern, tt | 0 of 512 bits, Q held through 272 bit checks |
-| calibrated_errors | 0 | calibrated, tt / ss / sf / ff / fs | 0 of 512 bits at each, Q held between reads |
-| window_codes | at least 5 | calibrated, tt / ss / sf / ff / fs | 16 / 16 / 15 / 16 / 16 codes |
-| code_clearance | at least 2 | calibrated, tt / ss / sf / ff / fs | 7 codes at each |
-| read_margin | at least 100 mV | calibrated, tt / ss / sf / ff / fs | 316.9 / 281.4 / 285.1 / 359.5 / 350.2 mV |
-| read_margin_mismatch | at least 60 mV | mismatch, tt, samples 1 and 2 | 323.5 mV and 331.5 mV (window 15 codes, code 7) |
-| access_time | at most 4.5 ns | access, ss at -40 C and 85 C | 2.82 ns and 2.97 ns |
-| access_time_stretch | at most 3.0 ns | access, ss at -40 C and 85 C | 2.97 ns at 85 C |
-| ripple_errors, ripple_margin | 0, above 50 mV | ripple, ss / ff | 0 / 0 errors, 233.6 / 312.7 mV |
-| power | at most 0.8 mW | power, tt | 0.579 mW |
-| low_supply_stretch | 0 errors | calibrated, tt at 1.5 V | 0 errors, 267.7 mV, window 16 codes |
-| setup_errors (own row) | 0 | setup, ss, inputs 1.0 ns before CLK | 0 of 512 bits, 318.5 mV |
+| function_typical | 0 errors | pattern, tt, REF on pins at code 7 | 0 of 512 bits, Q held through 272 bit checks |
+| calibrated_errors | 0 errors | calibrated, tt / ss / sf / ff / fs | 0 of 512 bits at each, Q held between reads |
+| window_codes | at least 5 | calibrated, every corner | 16 codes (0 to 15) at each |
+| code_clearance | at least 2 | calibrated, every corner | 7 codes at each (code 7) |
+| read_margin | at least 100 mV | calibrated, tt / ss / sf / ff / fs | 298.8 / 262.9 / 259.4 / 325.9 / 331.1 mV |
+| read_margin_mismatch | at least 60 mV | mismatch, tt, 10 samples | 288.4 mV at worst (sample 8) |
+| mismatch_errors, mismatch_window (own rows) | 0 errors, at least 5 codes | mismatch, tt, 10 samples | 0 errors and 16 codes in every sample |
+| access_time | at most 4.5 ns | access, ss at -40 C and 85 C | 2.90 ns and 3.05 ns |
+| access_time_stretch | at most 3.0 ns | access, ss at -40 C and 85 C | 3.05 ns at 85 C, missed (stretch) |
+| ripple_errors, ripple_margin | 0 errors, above 50 mV | ripple, ss / ff | 0 / 0 errors, 233.9 / 297.7 mV |
+| power | at most 0.8 mW | power, tt | 0.661 mW |
+| low_supply_stretch | 0 errors | calibrated, tt at 1.5 V | 0 errors, 250.7 mV, window 16 codes |
+| setup_errors (own row) | 0 errors | calibrated, ss, inputs at the setup and hold limits | 0 of 512 bits |
 
-The window reaches code 0 at every corner run, so it is bounded by the
-ladder's range rather than by the zeros word, and the code chosen is 7. The
-mismatch figure comes from two of the ten samples that the sign-off runs.
-The rows of the model, the start-up FSM and its flow have no bench yet and are
-listed in `signoff/pending` with every other open item.
+The window reaches both ends of the ladder at every corner and in every
+mismatch sample, so the code chosen is 7 and the decision margin (chosen tap to
+the nearest failing tap) is at least 300 mV, a bound set by the ladder's range.
+The ones side sets every margin; the zeros side is 1.27 V to 1.59 V, because
+the bitline of a 0 is fully discharged at sense enable. The rows of the model,
+the start-up FSM and its flow have no bench yet and are listed in
+`signoff/pending` with every other open item.
 
-## 4. Set-up and use
+Block benches, run on the schematic by `benches/blocks/run_block.sh` through
+the make targets below and recorded under `doc/records`, give the following.
+
+| Figure | Target | Result |
+|---|---|---|
+| SAE after the bitline of a 0, 3 sigma weak stack | `make read-timing` | 0.32 ns at least (ff, 85 C, 1.98 V), 0.70 ns at ss, -40 C |
+| Latch offset before trim, 64 latches | `make senseamp-offset` | 0.1 mV mean, 16.5 mV sigma at tt; 0.2 mV, 16.2 mV at ss; ff not recorded (open item) |
+| Latch hysteresis towards the value held | `make senseamp-offset` | 8.8 mV at tt, 6.1 mV at ss |
+| VREF decoupling, every code | `make reference-codes` | 0.698 pF to 0.708 pF |
+| VREF 1 mV settling of one code step | `make reference-codes` | 15.5 ns at worst (sf, -40 C) |
+| VREF kickback at sense enable, 10 ns reads | `make kickback` | 19.9 mV at worst (fs, 85 C, code 0) |
+
+## 4. Layout
+
+The column slice is drawn by `layout/baoread_column.py` (`make layout`) and
+signed off on its own by `signoff run signoff/column.toml`: zero errors in the
+kit's KLayout deck and in Magic's full rules, an LVS match, and the column
+read margin met on the extracted netlist (361.5 / 323.8 / 400.0 mV at tt / ss
+/ ff in the slice's own bench). Its planted fault, a missing via between RBL
+and the latch input, fails LVS. The slice abuts its neighbours through its word
+lines, periphery lines and rails.
+
+| Item | Size |
+|---|---|
+| bit cell (column pitch by row pitch) | 3.70 um by 3.26 um, 12.06 um2 |
+| slice, 16 cells and periphery | 3.70 um by 86.19 um, 321.1 um2 (periphery 34.03 um high) |
+| area a bit, periphery included | 19.9 um2 |
+
+![Column slice layout, on its side](doc/figures/column_layout.png)
+
+## 5. Set-up and use
 
 The sign-off command `signoff` is a required tool. It supplies the kit's
-models, runs every bench at its corners and judges each figure against the
-specification's limits. Its last line is the verdict, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failure is on the list of open items
-in `signoff/pending`. ngspice 45, GNU Make and Python 3 with the packages in
-`requirements.txt` are needed too, and the SKY130 kit must be under
-`$PDK_ROOT`.
+models, runs every bench at its corners, runs DRC, LVS and extraction of the
+drawn slice, and judges each figure against the specification's limits. Its
+last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failure is on the list of open items in `signoff/pending`.
+ngspice 45, Magic, Netgen, KLayout's Python module (`$PYTHON_EXE`), GNU Make
+and Python 3 with the packages in `requirements.txt` are needed too, and the
+SKY130 kit must be under `$PDK_ROOT`.
 
 The main job, the checkerboard pattern at the typical corner with the reference
-code on pins:
+code on pins, on the extracted slice:
 
     make pattern
 
-The tests, which are what CI runs (margin extractor unit tests, then the whole
-sign-off run):
+The tests, which are what CI runs (unit tests of the margin extractor, the
+trim search and the offset driver, then the whole sign-off of the slice and of
+the macro):
 
     make test
 
 `make bench BENCH=access CORNER=ss_n40C_1v62` runs one bench at one corner.
-`make reference-codes` and `make kickback` run block benches whose results are
-recorded under `doc/records`. `signoff run` starts six simulations side by
-side, because every ngspice run of the macro holds about 3.1 GB of the kit's
-models.
+`make reference-codes`, `make kickback`, `make senseamp-offset`,
+`make control-timing`, `make read-timing` and `make crossings` run block
+benches whose results are recorded under `doc/records`, failures too. `make
+signoff` runs one simulation a core, and no more than free memory holds at
+3.5 GB a run, because every ngspice run of the macro holds about 3.1 GB of the
+kit's models.
 
-## 5. Benches and CPU time
+## 6. Benches and CPU time
 
-Each bench's CPU time below was measured by `signoff sim` at one corner, with
-five or six other simulations running on the same 8 cores, so a quiet machine
-is somewhat faster. A macro cycle costs 12 s to 16 s of CPU.
+The CPU time of each bench below is from the CI run of section 3, five
+simulations at a time on 8 cores. Every macro transient uses ngspice's KLU
+solver, which halved its CPU time against the default at the same result.
 
 | Bench | Runs in the sign-off | CPU a run | CPU in all |
 |---|---|---|---|
-| pattern | tt | 18 min | 18 min |
-| setup | ss | 16 min | 16 min |
-| access | ss at -40 C and 85 C | 2 min | 4 min |
-| power | tt | 3.4 min | 3.4 min |
-| calibrated | tt, ss, sf, ff, fs, and tt at 1.5 V | 24 min to 32 min | 165 min |
-| ripple | ss, ff | 32 min to 34 min | 66 min |
-| mismatch | 10 samples at tt | 14.5 min | 145 min |
+| column (slice, DRC, LVS, extraction, fault) | tt, ss, ff | under 0.5 min | 0.5 min |
+| pattern | tt | 12.5 min | 12.5 min |
+| access | ss at -40 C and 85 C | 1.5 min | 3.0 min |
+| power | tt | 2.1 min | 2.1 min |
+| calibrated | tt, ss, sf, ff, fs, and tt at 1.5 V | 20.8 min to 23.4 min | 133.6 min |
+| ripple | ss, ff | 24.2 min to 24.6 min | 48.8 min |
+| mismatch | 10 samples at tt, 3 probes each | 4.3 min to 5.0 min | 47.5 min |
 
-The whole sign-off run is about 420 min of CPU, which `make signoff` spreads
-over six simulations at a time.
+The whole CI run took 249 CPU min and 58.7 min wall, with one block bench
+running beside it for its first 12 minutes.
 
-## 6. Documents
+## 7. Documents
 
 | File | Contents |
 |---|---|
