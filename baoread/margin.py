@@ -129,17 +129,19 @@ def _vector(waves, name):
 # Margin
 # ------------------------------------------------------------------------------
 
-def sense_time(time, sae, vdd, start, stop):
-    """First rising crossing of SAE through half of the local supply in [start, stop)."""
-    level = sae - vdd / 2
+def _first_rise(time, level, start, stop):
+    """First crossing of level from below zero to zero or above in [start, stop), interpolated."""
     inside = np.nonzero((time >= start) & (time < stop))[0]
-    if inside.size < 2:
-        return None
     for k in inside[1:]:
         if level[k - 1] < 0 <= level[k]:
             fraction = -level[k - 1] / (level[k] - level[k - 1])
             return time[k - 1] + fraction * (time[k] - time[k - 1])
     return None
+
+
+def sense_time(time, sae, vdd, start, stop):
+    """First rising crossing of SAE through half of the local supply in [start, stop)."""
+    return _first_rise(time, sae - vdd / 2, start, stop)
 
 
 def split_time(time, outp, outn, vdd, start, stop):
@@ -147,12 +149,7 @@ def split_time(time, outp, outn, vdd, start, stop):
     level = np.abs(outp - outn) - vdd / 2
     if float(np.interp(start, time, level)) >= 0:
         return start
-    inside = np.nonzero((time >= start) & (time < stop))[0]
-    for k in inside[1:]:
-        if level[k - 1] < 0 <= level[k]:
-            fraction = -level[k - 1] / (level[k] - level[k - 1])
-            return time[k - 1] + fraction * (time[k] - time[k - 1])
-    return None
+    return _first_rise(time, level, start, stop)
 
 
 def _word_errors(time, vdd, q, read):
