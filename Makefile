@@ -67,16 +67,11 @@ bench: all
 # Recorded block runs
 # ------------------------------------------------------------------------------
 
-# Each target writes its record under doc/records, failures too. A run that
-# fails is marked before the filter, so the filter can't hide it.
+# Each target writes its record under doc/records, failures too, with up to
+# JOBS runs side by side.
 # $(call record,TARGET,DECK,RUNS,FILTER,FILE): one block bench over its runs
 define record
-	@mkdir -p doc/records
-	@{ echo "# Written by make $(1) ($(2)), schematic"; \
-	  for run in $(3); do \
-	    echo "== $(basename $(notdir $(2))) $$run"; \
-	    { $(BLOCK) $(2) $$run || echo "run failed"; } | $(4); \
-	  done; } | tee doc/records/$(5)
+	@benches/blocks/record.sh $(1) $(2) $(5) $(JOBS) "$(4)" "$(BLOCK)" $(3)
 endef
 
 REFERENCE_RUNS := "tt 27 1.80" "ss -40 1.62" "sf -40 1.62" "tt 27 1.5" "ff 85 1.98" "fs 85 1.98"
@@ -134,14 +129,7 @@ CROSSING_RUNS  := "ss -40 1.62" "ff 85 1.62" "ss -40 1.62 res=low" "ff 85 1.98 r
                   "sf -40 1.62" "sf 85 1.62" "fs -40 1.98" "fs 85 1.98"
 
 crossings:
-	@mkdir -p doc/records
-	@{ echo "# Written by make crossings (benches/blocks), schematic"; \
-	  for deck in $(CROSSING_DECKS); do \
-	    for run in $(CROSSING_RUNS); do \
-	      echo "== $$(basename $$deck .sp) $$run"; \
-	      { $(BLOCK) $$deck $$run || echo "run failed"; } | grep -v '_code[0-9]* = '; \
-	    done; \
-	  done; } | tee doc/records/crossings.txt
+	@benches/blocks/record.sh crossings "$(CROSSING_DECKS)" crossings.txt $(JOBS) "grep -v '_code[0-9]* = '" "$(BLOCK)" $(CROSSING_RUNS)
 
 clean:
 	rm -rf build tests/cases/out

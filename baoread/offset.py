@@ -62,6 +62,15 @@ def sample_offsets(text):
     return after[0], after[1]
 
 
+def band_reads(text):
+    """Reads 0.5 mV from a bisected offset that went the other way, in one sample."""
+    values = figures(text)
+    count = number(values, "band_reads")
+    if count != int(count) or count < 0:
+        raise OffsetError(f"garbled figure: band_reads = {values['band_reads']}")
+    return int(count)
+
+
 def summary(after_zero, after_one):
     """Mean and sample standard deviation of the pooled offsets, in mV."""
     after_zero, after_one = np.asarray(after_zero, float), np.asarray(after_one, float)
@@ -96,7 +105,7 @@ def main(arguments):
     if len(seeds) != 1 or not seeds[0][6:].isdigit() or int(seeds[0][6:]) < 1:
         sys.exit("offset: give the sample count once, as seeds=N")
 
-    after_zero, after_one, wall = [], [], 0.0
+    after_zero, after_one, wall, band = [], [], 0.0, 0
     try:
         for seed in range(1, int(seeds[0][6:]) + 1):
             output = run_sample(deck, corner, seed, pairs)
@@ -104,12 +113,14 @@ def main(arguments):
             after_zero.append(zero)
             after_one.append(one)
             wall += number(figures(output), "wall_seconds")
+            band += band_reads(output)
             print(f"sample_seed{seed}_offset_mean_mv = {np.mean((zero + one) / 2):.2f}")
         result = summary(np.concatenate(after_zero), np.concatenate(after_one))
     except OffsetError as error:
         sys.exit(f"offset: {error}")
 
     print(f"samples = {len(after_zero)}")
+    print(f"band_reads = {band}")
     for name, value in result.items():
         print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"wall_seconds = {wall:.1f}")

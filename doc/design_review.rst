@@ -173,10 +173,12 @@ slice inside the schematic decoder, control and reference.
        operating point only through ngspice's transient fallback, which the
        runner marks as failed; the bench writes every cell before it reads
        it, so their figures stand; access rows at ss, both temperatures,
-       on the extracted slice. The access reached on the extracted slice
-       (2.90 ns and 3.05 ns at ss, -40 C and 85 C, in the CI run of the
-       README) meets the 4.5 ns limit but misses the 2.5 ns aim, because the
-       extracted latch is slower from SAE to Q, and stays on the open list.
+       on the extracted slice. With this chain alone the extracted slice
+       gave 2.90 ns and 3.05 ns at ss, -40 C and 85 C, because the wires of
+       the latch outputs slowed the extracted latch. The output wires were
+       shortened and thinned and the latch tail widened (failure note 10),
+       and the access rows on the extracted slice give the figures of the
+       README, within the 2.5 ns aim.
    * - L2
      - medium
      - The window runs from the lowest tap, so the calibration sees only the
@@ -218,10 +220,10 @@ slice inside the schematic decoder, control and reference.
      - ``benches/blocks/senseamp_offset.sp`` with ``baoread/offset.py``
        bisects 16 latches with mismatch at 0.8 VDD, one run folder a seed.
      - ``make senseamp-offset``, recorded in
-       ``doc/records/senseamp_offset.txt``: 0.1 mV mean and 16.5 mV standard
-       deviation at tt and 0.2 mV and 16.2 mV at ss, with 8.8 mV and 6.1 mV
-       of hysteresis towards the value held. The ff run fails the bench's
-       own 0.5 mV consistency check and stays on the open list.
+       ``doc/records/senseamp_offset.txt``: 0.1 mV mean and 17.0 mV standard
+       deviation at tt, 16.5 mV at ss and 17.6 mV at ff, with 13.9 mV, 8.7 mV
+       and 20.7 mV of hysteresis towards the value held (failure note 7,
+       which also gives the non-monotonic band that the bench counts).
    * - L7
      - high
      - No row held the mismatch bench to bit errors or to a window, and a
@@ -245,11 +247,10 @@ slice inside the schematic decoder, control and reference.
      - The kickback bench reads every 10 ns with the latch gates, the VREF
        wire and the kick replica. Decoupling of 0.67 pF gave 44.4 mV and of
        1.2 pF 33.5 mV (over the 6 ns time constant). A kick replica beside the
-       reference gives 19.9 mV at worst at the corners.
+       reference, retimed for the final latch tail, gives 17.7 mV at worst at
+       the corners (sf, -40 C, code 15).
      - ``make kickback``, recorded in ``doc/records/kickback.txt``; failure
-       note 6. The crossings at 85 C, 1.98 V with high resistors give 20.1 mV
-       at ff (``make crossings``) and 20.3 mV at fs (section 4, K1), and stay
-       on the open list.
+       notes 6 and 11; ``make crossings`` at the crossings.
    * - L10
      - low
      - The last reference step of the calibration has about 14.8 ns to
@@ -269,9 +270,10 @@ shortest bench of each block (array, decoder, control, reference, and the 16
 latches on the reference) at ss, -40 C, 1.62 V; ff, 85 C, 1.62 V; ss with low
 resistors; ff with high resistors; and sf and fs at both temperatures, on the
 schematic, recorded in ``doc/records/crossings.txt``. Every block works at
-every crossing, and every reference budget holds there. The one miss is the
-kickback at ff, 85 C, 1.98 V with high resistors (20.1 mV, K1), which is on the
-open list. ``make read-timing`` covers the read path at the same crossings.
+every crossing, and every reference budget holds there. The kickback is
+14.4 mV at worst there (fs, 85 C, 1.98 V), and the settling 15.9 ns (sf,
+-40 C, 1.62 V). ``make read-timing`` covers the read path at the same
+crossings.
 
 4. Review of the kick replica
 -----------------------------
@@ -295,17 +297,23 @@ the change.
      - low
      - Kickback at sense enable is 20.34 mV at fs and 20.00 mV at ff, 85 C,
        1.98 V, code 0, with high resistors, against 20 mV.
-     - None yet. Retuning the replica must keep the dip at sf, -40 C, code
-       15 (16.0 mV) in view. Listed as open with its figure.
+     - The replica edge was made faster when the latch tail was shortened
+       (failure note 6). The crossings now give 13.3 mV at ff with high
+       resistors (``make crossings``) and 14.7 mV at fs with high resistors
+       (the same bench by hand), and the dip at sf, -40 C, code 15 is
+       17.7 mV.
      - ``make crossings`` runs the kickback bench at ff, 85 C, 1.98 V with
        high resistors; read margin rows carry the kick.
    * - K2
      - low
      - With the 16 latches and the VREF wire on VREF, 1 mV settling at sf,
        -40 C is 16.2 ns against 16 ns.
-     - None yet; the time constant (4.92 ns) meets its 6 ns budget. Listed
-       as open with its figure.
-     - The calibrated rows at sf carry the settling of every code step.
+     - More tap fingers at the low codes and 62.4 um2 of decoupling in place
+       of 67 um2 (failure note 11). The reference bench now carries the 16
+       latch inputs and 38.4 fF of wire and gives 15.9 ns at sf, -40 C, with
+       0.734 pF to 0.744 pF on VREF.
+     - ``make reference-codes``; the calibrated rows at sf carry the
+       settling of every code step.
    * - K3
      - medium
      - With all decoupling on VSS, VREF lags a 100 mV supply step by 53 mV,

@@ -6,8 +6,9 @@ Design failures
 ===============
 
 Each entry names what failed, its cause and the fix. Figures name the bench
-and corner that showed them. Entries 1 to 7 and 10 are from the
-schematic, and entries 8 and 9 from DRC and LVS of the drawn slice.
+and corner that showed them. Entries 1 to 7 and 11 are from the schematic,
+entries 8 and 9 from DRC and LVS of the drawn slice, and entry 10 from the
+extracted slice.
 
 
 1. Input latch setup at the slow corner
@@ -60,6 +61,7 @@ That bench was not committed, and entry 7 shows that its systematic part came
 from the bench.
 The decision takes 0.78 ns at ss, -40 C, 1.62 V for 100 mV at the inputs,
 against 0.30 ns before. The systematic part is taken up by calibration.
+Entry 10 later shortened the tail to l=0.5 um at the same offset spread.
 
 4. Reference kickback
 ---------------------
@@ -108,23 +110,48 @@ worst (fs, 85 C, 1.98 V, code 0), 16 mV or less at -40 C, and a step of up to
 54.5 mV after SAE falls that is gone by the next read. The replica changes the
 architecture, so it was reviewed before it went into the macro. The review
 found 20.3 mV at fs, 85 C, 1.98 V with high resistors, and ``make crossings``
-gives 20.1 mV at ff there, so the 20 mV budget is still missed at those
-crossings and stays on the open list.
+gives 20.1 mV at ff there, so the 20 mV budget was still missed at those
+crossings.
+
+The faster latch of entry 10 (tail w=0.42 um, l=0.5 um) draws its charge sooner. With the
+replica unchanged, ``make kickback`` gave 26.8 mV at sf, -40 C, 1.62 V, code
+15, a dip that peaks 0.4 ns after SAE before the replica has given its charge
+back, while the two crossings fell to 10.6 mV and 12.2 mV. More replica
+devices did not help (26.6 mV with 14 and 26.4 mV with 16), so the replica
+edge was made faster. The first buffer inverter got a w=0.84 um pull-down and
+the second a w=1.26 um, l=0.15 um pull-up (22.5 mV at sf, code 15 with a
+w=0.84 um pull-up, and 19.7 mV at ff, 85 C with high resistors at w=1.68 um).
+The final tail (w=0.55 um) moves the balance towards the cold corner, 17.7 mV
+at sf, -40 C, code 15 and 14.4 mV at fs, 85 C, code 0. With the decoupling of
+entry 11, ``make kickback`` gives at most the figure in the README at every
+corner and code, and ``make crossings`` the figures at the crossings, each
+under 20 mV.
 
 7. Sense amplifier hysteresis
 -----------------------------
 
-``make senseamp-offset`` (64 latches at each corner) gives an offset of 0.1 mV
-mean and 16.5 mV standard deviation at tt, and shows that each latch favours
-the value that its SR latch holds, by 8.8 mV at tt and 6.1 mV at ss, -40 C.
-At ff, 85 C, 1.98 V one amplifier of the first seed fails the bench's own
-check, a read 0.5 mV either side of its bisected offset, so no ff figure is
-recorded and the case stays on the open list. The NAND inputs of the SR latch load OUTP and OUTN by a
-capacitance that depends on their state. The systematic 40 mV of entry 3 came
-from a bench without a held value, where the SR latch starts at its metastable
-point and kicks the latch as it resolves. The hysteresis is left in the
-design. The calibration reads the ones word right after the zeros word, so
-the ones edge of the window is found in the worse case of the two.
+``make senseamp-offset`` (64 latches at each corner) shows that each latch
+favours the value that its SR latch holds. With the l=1 um tail this was 8.8 mV
+at tt and 6.1 mV at ss, -40 C, and 12.8 mV at ff, 85 C, 1.98 V, and with the
+w=0.55 um, l=0.5 um tail of entry 10 it is 13.9 mV, 8.7 mV and 20.7 mV. The NAND inputs of
+the SR latch load OUTP and OUTN by a capacitance that depends on their state.
+The systematic 40 mV of entry 3 came from a bench without a held value, where
+the SR latch starts at its metastable point and kicks the latch as it
+resolves.
+
+At ff, one amplifier of seed 1 (l=1 um tail) failed the bench's closing check,
+a read 0.5 mV either side of its bisected offset. A sweep of that amplifier in
+0.1 mV steps, with the SR latch holding a 1, read 1 at -15.8 mV, 0 from
+-15.7 mV to -15.3 mV and 1 from -15.2 mV, alike at 20 ps and 5 ps time steps,
+so its decision is not monotonic within about 0.6 mV of the threshold. The
+bench now counts the reads at 0.5 mV as band_reads and holds only the reads
+at 2 mV to agreement, and the record gives every corner (one band read
+at ff with the final tail).
+
+The hysteresis is left in the design. The calibration reads the ones word
+right after the zeros word, so the ones edge of the window is found in the
+worse case of the two. Buffering OUTP and OUTN ahead of the SR latch would
+remove it at the cost of a stage in the read path.
 
 8. Input gate shorted to sense enable in the slice layout
 ---------------------------------------------------------
@@ -159,4 +186,70 @@ The chain was cut to three stages with l=0.35 um loads. The read timing bench
 the sign-off gives 2.90 ns and 3.05 ns there. Its waveforms from a
 ``signoff sim`` of the access bench at ss show the extracted latch taking
 1.67 ns and 1.90 ns from SAE to Q, against 0.94 ns and 1.10 ns on the
-schematic, so the 2.5 ns aim stays open.
+schematic.
+
+The read timing bench with the extracted slice in place of the column
+schematic (ss, 85 C, 1.62 V, not a make target) gave 3.09 ns. With the wire
+capacitance on OUTP and OUTN left out of the extracted netlist it gave
+2.43 ns, and with only their 3.8 fF of mutual capacitance left out 2.80 ns.
+Both outputs ran down the latch to the SR latch on metal 3 from the top of
+the p side, beside each other for 15 um, and on metal 2 at minimum spacing for
+10 um. Three changes followed.
+
+1. Both outputs leave metal 2 at its lower end, so the metal 3 pair is 5 um
+   long: 6.8 fF and 6.1 fF on OUTP and OUTN and 2.5 fF between them (8.8 fF,
+   7.7 fF and 3.8 fF before), and 2.92 ns.
+2. The metal 2 lines run at minimum width between via pads: 2.24 fF between
+   them and 2.90 ns. The waveforms then gave 1.08 ns from SAE to the outputs
+   at half supply and 0.65 ns through the SR latch and Q driver.
+3. The latch tail went from l=1 um to l=0.5 um: 2.45 ns at 85 C and 2.43 ns at
+   -40 C. The offset spread stayed at 16.8 mV at tt.
+
+The access bench of the sign-off (``signoff sim signoff/baoread.toml access
+--corner ss_n40C_1v62``) then gave 2.48 ns and 2.51 ns at -40 C and 85 C, over
+the 2.5 ns aim by 12 ps, since its worst column is slower than column 0 of the
+block bench. The tail was widened from w=0.42 um to w=0.55 um, which gave
+2.32 ns in the block bench and 2.32 ns and 2.33 ns in the access bench, and
+16.96 mV of offset spread at tt over two seeds. Wider NAND pull-ups (0.84 um)
+gave 2.80 ns with the l=1 um tail and were not kept, because they load OUTP
+and OUTN. The kick replica was retimed for the faster tail (entry 6), and
+entry 7 gives the hysteresis.
+
+11. Reference settling with the latch load
+------------------------------------------
+
+With the 16 latch inputs in reset and the VREF wire on VREF,
+``make reference-codes`` gave 1 mV settling of a one-code step in 16.2 ns at
+sf, -40 C, 1.62 V (code 6) against 16 ns, with the l=1 um latch tail. The
+settling is about 3.5 time constants at every code from 2 to 9. The attempts
+below used the old replica and the l=1 um tail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Settling, sf, -40 C
+     - Kick, ff / fs, 85 C, 1.98 V, code 0, high resistors
+     - Kick, sf, -40 C, code 15
+   * - Taps 2 to 9 raised to 32, 22, 15, 11, 8, 6, 5 and 4 fingers, 11 replica devices
+     - 16.15 ns
+     - 18.8 / 18.7 mV
+     - 15.9 mV
+   * - As above with taps 2, 3, 4, 10 and 12 at 40, 24, 16, 4 and 3 fingers
+     - 16.13 ns
+     - not run
+     - not run
+   * - As above with 62.4 um2 of decoupling (w=3.9 um) and 10 replica devices
+     - 15.63 ns
+     - 18.4 / 18.1 mV
+     - 16.6 mV
+
+A tap finger that is on adds about 2 fF to VREF at its own code, so at code 2
+the time constant stops falling near 40 fingers (4.56 ns). Only less
+decoupling met the settling budget, and it raises the kick in proportion. The
+kept design has the fingers and decoupling of the last attempt with twelve
+replica devices and the faster replica edge of entry 6. With the l=0.5 um tail
+it gave 15.63 ns at sf, -40 C and 16.9 mV and 18.7 mV at the two crossings
+with 18.4 fF of wire on VREF. The benches now carry 38.4 fF, the periphery
+wire and the VREF capacitance of 16 extracted slices, and the records give
+the figures with that load.

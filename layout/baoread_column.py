@@ -92,9 +92,9 @@ def via(cell, x, y, m1pad=True, m2pad=True):
         square(cell, "m2", x, y, 0.32)
 
 
-def via2(cell, x, y):
+def via2(cell, x, y, m2_width=0.37):
     square(cell, "via2", x, y, 0.20)
-    square(cell, "m2", x, y, 0.37)
+    box(cell, "m2", x - m2_width / 2, y - 0.185, x + m2_width / 2, y + 0.185)
     square(cell, "m3", x, y, 0.33)
 
 
@@ -440,12 +440,14 @@ SAE_TOP_Y = 9.88
 SAE_X = 1.85
 VREF_Y = 1.435
 OUTN_X = 0.285
-OUTP_X = 0.685
+OUTP_X = 0.695
 DN_X = 1.27
 DP_X = 2.43
 TAIL_X = 1.85
 OUTN_M3 = 0.285
 OUTP_M3 = 0.92
+OUTN_DROP_Y = 5.05
+OUTP_DROP_Y = 2.90
 
 
 def stub(cell, x1, x2, y):
@@ -472,13 +474,16 @@ def draw_senseamp():
     height = 15.855
 
     # ---------------------------------------------------------------- N side
-    # tail on SAE
-    (vss_t, tail), (tail_gate,), _ = strip(cell, 0.425, 0.74, 0.42, [1.0], [True, True])
-    polycon(cell, tail_gate, SAE_Y, li_wide=True)
+    # tail on SAE, its drain left of the TAIL line so that the diffusion
+    # clears the VREF gate contact of the input quad
+    (vss_t, tail), (tail_gate,), _ = strip(cell, 0.755, 0.74, 0.55, [0.5], [True, True])
+    polycon(cell, tail_gate, SAE_Y)
     mcon(cell, tail_gate, SAE_Y, pad=False)
     box(cell, "m1", 0.0, SAE_Y - 0.115, WIDTH, SAE_Y + 0.115)
     box(cell, "li", vss_t - 0.085, 0.0, vss_t + 0.085, 1.0)
-    stack(cell, tail, 0.95)
+    mcon(cell, tail, 0.95)
+    stub(cell, tail, TAIL_X, 0.95)
+    via(cell, TAIL_X, 0.95)
 
     # input quad: U is DP [RBL] TAIL [VREF] DN, T is DN [VREF] TAIL [RBL] DP
     tight = (0.04, 0.04)
@@ -642,8 +647,14 @@ def draw_senseamp():
     mcon(cell, outp_b, b_y + 0.25, pad=False)
     stub(cell, OUTP_X, outp_b, b_y + 0.25)
     via(cell, OUTP_X, b_y + 0.25, m1pad=False, m2pad=False)
-    vline(cell, OUTN_X, 4.89, a2_y + 0.41)
-    vline(cell, OUTP_X, 4.365, a2_row + 0.16)
+    # OUTN and OUTP run at minimum width between via pads, which halves
+    # their coupling along the 10 um that they share
+    vline(cell, OUTN_X, 4.89, a2_y + 0.41, width=0.14)
+    vline(cell, OUTP_X, OUTP_DROP_Y - 0.13, a2_row + 0.16, width=0.14)
+    for shape in list(cell.shapes(index("via")).each()):
+        centre = shape.dbox.center()
+        if min(abs(centre.x - OUTN_X), abs(centre.x - OUTP_X)) < 1e-6:
+            box(cell, "m2", centre.x - 0.13, centre.y - 0.16, centre.x + 0.13, centre.y + 0.16)
 
     # supplies of the p side
     for y, reset in ((a1_y, 0.42), (b_y, 0.84), (a2_y, 0.42)):
@@ -655,12 +666,14 @@ def draw_senseamp():
     box(cell, "li", vdd_r - 0.085, 9.29, vdd_r + 0.085, 9.87)
     box(cell, "li", vdd_r - 0.085, 9.70, vdd_d + 0.085, 9.87)
 
-    # OUTN and OUTP down to the set-reset latch on metal 3
-    box(cell, "m2", OUTP_X - 0.13, a2_row - 0.13, OUTP_M3 + 0.13, a2_row + 0.13)
-    via2(cell, OUTP_M3, a2_row)
-    via2(cell, OUTN_X, a2_y + 0.25)
-    vline(cell, OUTN_M3, 0.0, a2_y + 0.415, layer="m3", width=0.30)
-    vline(cell, OUTP_M3, 0.0, a2_row + 0.165, layer="m3", width=0.30)
+    # OUTN and OUTP down to the set-reset latch on metal 3. Both leave metal 2
+    # at its lower end, so that the metal 3 pair runs beside each other for 5 um
+    # and not for the whole cell.
+    box(cell, "m2", OUTP_X - 0.13, OUTP_DROP_Y - 0.13, OUTP_M3 + 0.13, OUTP_DROP_Y + 0.13)
+    via2(cell, OUTP_M3, OUTP_DROP_Y)
+    via2(cell, OUTN_X, OUTN_DROP_Y, m2_width=0.28)
+    vline(cell, OUTN_M3, 0.0, OUTN_DROP_Y + 0.165, layer="m3", width=0.30)
+    vline(cell, OUTP_M3, 0.0, OUTP_DROP_Y + 0.165, layer="m3", width=0.30)
 
     # pass-through
     vline(cell, DL_X, 0.0, height)

@@ -11,9 +11,9 @@
 * tail
 * Deliberately weak. Both inputs sit near VDD, so a strong tail drives the pair
 * into triode at once and leaves almost no gain ahead of the latch, whose own
-* mismatch then sets the offset. At l=1 the tail node stays up and the pair
-* keeps its gain, for about 0.5 ns more decision time at ss, -40 C.
-xtail  TAIL  SAE   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* mismatch then sets the offset. w=0.55 l=0.5 gives the same offset spread as
+* w=0.42 l=1 and decides about 0.6 ns sooner at ss on the extracted slice.
+xtail  TAIL  SAE   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.5  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 
 * input pair
 * RBL and VREF sit between 0.5 VDD and VDD, so NMOS inputs are always well on.

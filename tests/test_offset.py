@@ -18,12 +18,12 @@ OFFSETS = [-3.0, 1.0, 5.0, 9.0]
 HYSTERESIS = 2.0
 
 
-def output(after_zero, after_one, bracket_errors=0, check_errors=0, count=None):
+def output(after_zero, after_one, bracket_errors=0, check_errors=0, count=None, band="0"):
     lines = [f"offset_after0_mv_amp{k} = {value:.4f}" for k, value in enumerate(after_zero)]
     lines += [f"offset_after1_mv_amp{k} = {value:.4f}" for k, value in enumerate(after_one)]
     lines += [f"amplifiers = {len(after_zero) if count is None else count}",
               f"bracket_errors = {bracket_errors}", f"check_errors = {check_errors}",
-              "wall_seconds = 12.5"]
+              f"band_reads = {band}", "wall_seconds = 12.5"]
     return "\n".join(lines) + "\n"
 
 
@@ -129,6 +129,23 @@ def test_offset_outside_the_bracket_fails():
 def test_failed_closing_check_fails():
     with pytest.raises(offset.OffsetError, match="check_errors"):
         offset.sample_offsets(output(OFFSETS, OFFSETS, check_errors=2))
+
+
+def test_band_reads_are_counted_and_do_not_fail_the_sample():
+    text = output(OFFSETS, OFFSETS, band="3")
+    assert offset.band_reads(text) == 3
+    assert offset.sample_offsets(text)[0] == pytest.approx(OFFSETS)
+
+
+def test_missing_band_reads_fail():
+    text = "\n".join(line for line in known().splitlines() if not line.startswith("band_reads"))
+    with pytest.raises(offset.OffsetError, match="band_reads"):
+        offset.band_reads(text)
+
+
+def test_fractional_band_reads_fail():
+    with pytest.raises(offset.OffsetError, match="garbled"):
+        offset.band_reads(output(OFFSETS, OFFSETS, band="1.5"))
 
 
 def test_one_amplifier_gives_no_spread():

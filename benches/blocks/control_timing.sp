@@ -99,7 +99,7 @@ xdut CLK A0 A1 A2 A3 EN WE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 
 * SAE and WDE gates as the columns present them
 .subckt sense_enable_load SAE VDD VSS
-xtail  VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtail  VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.5  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 xrsp   VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrsn   VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrip   VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -15,14 +15,14 @@ vdd vdd 0 {vdd}
 * ------------------------------------------------------------------------------
 * Reference and its VREF load
 * ------------------------------------------------------------------------------
-* The macro hangs the 16 latch inputs, the kick replica and 92 um of wire at
-* 0.2 fF/um on VREF.
+* The macro hangs the 16 latch inputs, the kick replica and 38.4 fF of wire on
+* VREF: 20 um in the periphery at 0.2 fF/um and 2.15 fF in each extracted slice.
 vr0 r0 0 {vdd*(code-2*floor(code/2))}
 vr1 r1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vr2 r2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vr3 r3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 xref r0 r1 r2 r3 vref vdd 0 baoread_reference
-cvref vref 0 18.4f
+cvref vref 0 38.4f
 xkick sae vref vdd 0 baoread_kick_replica
 
 * ------------------------------------------------------------------------------

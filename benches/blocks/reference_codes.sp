@@ -4,10 +4,11 @@ reference ladder error, source resistance and settling at every code
 * ------------------------------------------------------------------------------
 .include corner.spice
 .include $ROOT/netlist/baoread_reference.sp
+.include $ROOT/netlist/baoread_senseamp.sp
 
 .option reltol=1e-4 bypass=1
 .csparam supply_value={vdd}
-.save v(vref) v(VDD) i(vsupply) i(vground)
+.save v(vref) v(VDD) i(vsupply) i(vground) i(vlatch)
 
 * ------------------------------------------------------------------------------
 * Supplies and block
@@ -19,6 +20,48 @@ xreference ref0 ref1 ref2 ref3 vref VDD VSS baoread_reference
 * Kick replica with SAE low, as between reads, where its channels add to the
 * decoupling
 xkick    VSS vref VDD VSS baoread_kick_replica
+
+* ------------------------------------------------------------------------------
+* Macro load on VREF
+* ------------------------------------------------------------------------------
+* 16 latches in reset with RBL precharged, and 38.4 fF of wire: 20 um in the
+* periphery at 0.2 fF/um and 2.15 fF in each extracted slice. The
+* latches take VDD through vlatch, so that their SR latches, which the operating
+* point can leave metastable, stay out of the ladder current.
+vlatch   VDD vddlatch 0
+cwire    vref VSS 38.4f
+xsense0   vddlatch vref VSS q0   vddlatch VSS baoread_senseamp
+cq0       q0   VSS 10f
+xsense1   vddlatch vref VSS q1   vddlatch VSS baoread_senseamp
+cq1       q1   VSS 10f
+xsense2   vddlatch vref VSS q2   vddlatch VSS baoread_senseamp
+cq2       q2   VSS 10f
+xsense3   vddlatch vref VSS q3   vddlatch VSS baoread_senseamp
+cq3       q3   VSS 10f
+xsense4   vddlatch vref VSS q4   vddlatch VSS baoread_senseamp
+cq4       q4   VSS 10f
+xsense5   vddlatch vref VSS q5   vddlatch VSS baoread_senseamp
+cq5       q5   VSS 10f
+xsense6   vddlatch vref VSS q6   vddlatch VSS baoread_senseamp
+cq6       q6   VSS 10f
+xsense7   vddlatch vref VSS q7   vddlatch VSS baoread_senseamp
+cq7       q7   VSS 10f
+xsense8   vddlatch vref VSS q8   vddlatch VSS baoread_senseamp
+cq8       q8   VSS 10f
+xsense9   vddlatch vref VSS q9   vddlatch VSS baoread_senseamp
+cq9       q9   VSS 10f
+xsense10  vddlatch vref VSS q10  vddlatch VSS baoread_senseamp
+cq10      q10  VSS 10f
+xsense11  vddlatch vref VSS q11  vddlatch VSS baoread_senseamp
+cq11      q11  VSS 10f
+xsense12  vddlatch vref VSS q12  vddlatch VSS baoread_senseamp
+cq12      q12  VSS 10f
+xsense13  vddlatch vref VSS q13  vddlatch VSS baoread_senseamp
+cq13      q13  VSS 10f
+xsense14  vddlatch vref VSS q14  vddlatch VSS baoread_senseamp
+cq14      q14  VSS 10f
+xsense15  vddlatch vref VSS q15  vddlatch VSS baoread_senseamp
+cq15      q15  VSS 10f
 
 * AC probe current for impedance and capacitance, zero at DC
 iprobe   0 vref dc 0 ac 1
@@ -64,7 +107,7 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
 
   op
   let offset = (v(vref) - (32 + $code)/48*supply_value)/(supply_value/48)
-  let current = -i(vsupply)*1e6
+  let current = -(i(vsupply) + i(vlatch))*1e6
   set offset = "$&offset"
   if abs(offset) > $error_max
     set error_max = "$&offset"

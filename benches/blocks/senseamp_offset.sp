@@ -184,13 +184,18 @@ set num_threads=1
 * Bisection of RBL - VREF after a 0 and after a 1
 * ------------------------------------------------------------------------------
 * Passes 0 and 1 check that +-150 mV brackets every offset, passes 2 to 13
-* halve the bracket to 0.07 mV, and passes 14 and 15 read 0.5 mV either side
-* of the result. Vectors are kept in the const plot, because each tran starts
-* a new plot and hides the last one.
+* halve the bracket to 0.07 mV, passes 14 and 15 read 0.5 mV either side of
+* the result and passes 16 and 17 read 2 mV either side. Within about 1 mV of
+* its threshold a latch that holds a 1 can decide against the trend at ff
+* (seed 1 reads 1 at -15.8 mV and 0 from -15.7 mV to -15.3 mV), so the reads
+* at 0.5 mV are counted as band_reads and only those at 2 mV must agree.
+* Vectors are kept in the const plot, because each tran starts a new plot and
+* hides the last one.
 let common = 0.8*supply_value
 let steps = 12
 let bracket_errors = 0
 let check_errors = 0
+let band_reads = 0
 
 foreach previous 0 1
   let preset = 0.3*$previous - 0.15
@@ -199,7 +204,7 @@ foreach previous 0 1
   let high = 0*vector(16) + 0.15
   let pass = 0
 
-  while pass < steps + 4
+  while pass < steps + 6
     let trial = (low + high)/2
     if pass = 0
       let trial = high
@@ -212,6 +217,12 @@ foreach previous 0 1
     end
     if pass = steps + 3
       let trial = (low + high)/2 - 0.5e-3
+    end
+    if pass = steps + 4
+      let trial = (low + high)/2 + 2e-3
+    end
+    if pass = steps + 5
+      let trial = (low + high)/2 - 2e-3
     end
     foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let level = common + trial[$k]/2
@@ -244,9 +255,15 @@ foreach previous 0 1
       end
     end
     if pass = steps + 2
-      let check_errors = check_errors + 16 - ones
+      let band_reads = band_reads + 16 - ones
     end
     if pass = steps + 3
+      let band_reads = band_reads + ones
+    end
+    if pass = steps + 4
+      let check_errors = check_errors + 16 - ones
+    end
+    if pass = steps + 5
       let check_errors = check_errors + ones
     end
     destroy all
@@ -265,5 +282,6 @@ end
 echo "amplifiers = 16"
 echo "bracket_errors = $&bracket_errors"
 echo "check_errors = $&check_errors"
+echo "band_reads = $&band_reads"
 .endc
 .end

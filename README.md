@@ -108,11 +108,11 @@ the make targets below and recorded under `doc/records`, give the following.
 | Figure | Target | Result |
 |---|---|---|
 | SAE after the bitline of a 0, 3 sigma weak stack | `make read-timing` | 0.32 ns at least (ff, 85 C, 1.98 V), 0.70 ns at ss, -40 C |
-| Latch offset before trim, 64 latches | `make senseamp-offset` | 0.1 mV mean, 16.5 mV sigma at tt; 0.2 mV, 16.2 mV at ss; ff not recorded (open item) |
-| Latch hysteresis towards the value held | `make senseamp-offset` | 8.8 mV at tt, 6.1 mV at ss |
-| VREF decoupling, every code | `make reference-codes` | 0.698 pF to 0.708 pF |
-| VREF 1 mV settling of one code step | `make reference-codes` | 15.5 ns at worst (sf, -40 C) |
-| VREF kickback at sense enable, 10 ns reads | `make kickback` | 19.9 mV at worst (fs, 85 C, code 0) |
+| Latch offset before trim, 64 latches | `make senseamp-offset` | 0.1 mV mean and 17.0 mV sigma at tt, 0.1 mV and 16.5 mV at ss, 0.1 mV and 17.6 mV at ff |
+| Latch hysteresis towards the value held | `make senseamp-offset` | 13.9 mV at tt, 8.7 mV at ss, 20.7 mV at ff |
+| VREF capacitance with the latch inputs and wire, every code | `make reference-codes` | 0.734 pF to 0.744 pF |
+| VREF 1 mV settling of one code step | `make reference-codes` | 15.9 ns at worst (sf, -40 C) |
+| VREF kickback at sense enable, 10 ns reads | `make kickback` | 17.7 mV at worst (sf, -40 C, code 15) |
 
 ## 4. Layout
 
@@ -158,9 +158,9 @@ the macro):
 `make reference-codes`, `make kickback`, `make senseamp-offset`,
 `make control-timing`, `make read-timing` and `make crossings` run block
 benches whose results are recorded under `doc/records`, failures too. `make
-signoff` runs one simulation a core, and no more than free memory holds at
-3.5 GB a run, because every ngspice run of the macro holds about 3.1 GB of the
-kit's models.
+signoff` and these targets run one simulation a core, and no more than free
+memory holds at 3.5 GB a run, because every ngspice run of the macro holds
+about 3.1 GB of the kit's models. `JOBS=N` sets the number by hand.
 
 ## 6. Benches and CPU time
 
