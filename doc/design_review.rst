@@ -192,8 +192,9 @@ slice inside the schematic decoder, control and reference.
      - The VREF decoupling was 0.45 pF at tt and at 1.5 V against 0.6 pF. The
        PMOS devices to VDD lose capacitance as VREF nears VDD.
      - Four NMOS to VSS, gate at VREF, in strong inversion at every code:
-       0.698 pF to 0.708 pF at every corner and code. The failure note that
-       quoted the sf figure for every corner is corrected.
+       0.698 pF to 0.708 pF at every corner and code, and 0.734 pF to
+       0.744 pF with the latch inputs and wire after the change of K2. The
+       failure note that quoted the sf figure for every corner is corrected.
      - ``make reference-codes``, recorded in ``doc/records/reference_codes.txt``;
        ripple rows at ss and ff (section 4, K3).
    * - L4
@@ -322,6 +323,6 @@ the change.
        ones margin.
      - Kept, because the ripple rows hold: the ripple bench runs the
        calibration and the pattern with the specified ripple, and gives 0
-       errors and 233.9 mV at ss and 297.7 mV at ff on the extracted slice in
+       errors and 229.5 mV at ss and 291.3 mV at ff on the extracted slice in
        the CI run of the README.
      - ripple rows at ss and ff.

@@ -70,9 +70,9 @@ sampled at edge i + 1.
 ## 3. Results
 
 Every figure below comes from one run of `bash .ci/run` on a clean clone of
-commit cb8c574 with an empty HOME (`signoff run -j 5 signoff/baoread.toml`,
-58.7 min wall, 249 CPU min), which ended SIGNOFF OPEN with every failure on the
-open list. The column slice is the extracted layout with its capacitance, and
+commit 00d9616 with an empty HOME (`signoff run -j 6 signoff/baoread.toml`,
+59.1 min wall for the whole of `.ci/run`, 283.6 CPU min), which ended SIGNOFF
+OPEN with every failure on the open list. The column slice is the extracted layout with its capacitance, and
 the decoder, control, reference and kick replica are schematics. The corners
 are tt (1.80 V, 27 C), ss and sf (1.62 V, -40 C) and ff and fs (1.98 V, 85 C).
 Every margin is the worse of the two sampling instants, when SAE crosses half
@@ -84,19 +84,22 @@ supply and when the latch outputs have split by half supply.
 | calibrated_errors | 0 errors | calibrated, tt / ss / sf / ff / fs | 0 of 512 bits at each, Q held between reads |
 | window_codes | at least 5 | calibrated, every corner | 16 codes (0 to 15) at each |
 | code_clearance | at least 2 | calibrated, every corner | 7 codes at each (code 7) |
-| read_margin | at least 100 mV | calibrated, tt / ss / sf / ff / fs | 298.8 / 262.9 / 259.4 / 325.9 / 331.1 mV |
-| read_margin_mismatch | at least 60 mV | mismatch, tt, 10 samples | 288.4 mV at worst (sample 8) |
-| mismatch_errors, mismatch_window (own rows) | 0 errors, at least 5 codes | mismatch, tt, 10 samples | 0 errors and 16 codes in every sample |
-| access_time | at most 4.5 ns | access, ss at -40 C and 85 C | 2.90 ns and 3.05 ns |
-| access_time_stretch | at most 3.0 ns | access, ss at -40 C and 85 C | 3.05 ns at 85 C, missed (stretch) |
-| ripple_errors, ripple_margin | 0 errors, above 50 mV | ripple, ss / ff | 0 / 0 errors, 233.9 / 297.7 mV |
-| power | at most 0.8 mW | power, tt | 0.661 mW |
-| low_supply_stretch | 0 errors | calibrated, tt at 1.5 V | 0 errors, 250.7 mV, window 16 codes |
+| read_margin | at least 100 mV | calibrated, tt / ss / sf / ff / fs | 289.0 / 258.3 / 253.8 / 318.4 / 325.4 mV |
+| read_margin_mismatch | at least 60 mV | mismatch, tt, 10 samples | 279.5 mV at worst (sample 10) |
+| mismatch_errors, mismatch_window (own rows) | 0 errors, at least 5 codes | mismatch, tt, 10 samples | 0 errors in every sample, windows of 14 to 16 codes |
+| access_time | at most 4.5 ns | access, ss at -40 C and 85 C | 2.32 ns and 2.33 ns |
+| access_time_stretch | at most 3.0 ns | access, ss at -40 C and 85 C | 2.33 ns at 85 C |
+| ripple_errors, ripple_margin | 0 errors, above 50 mV | ripple, ss / ff | 0 / 0 errors, 229.5 / 291.3 mV |
+| power | at most 0.8 mW | power, tt | 0.652 mW |
+| low_supply_stretch | 0 errors | calibrated, tt at 1.5 V | 0 errors, 245.5 mV, window 16 codes |
 | setup_errors (own row) | 0 errors | calibrated, ss, inputs at the setup and hold limits | 0 of 512 bits |
 
-The window reaches both ends of the ladder at every corner and in every
-mismatch sample, so the code chosen is 7 and the decision margin (chosen tap to
-the nearest failing tap) is at least 300 mV, a bound set by the ladder's range.
+The window reaches both ends of the ladder at every corner, so the code chosen
+is 7. In eight of the ten mismatch samples the ones word fails at code 15 or
+at codes 14 and 15, so their windows are 14 or 15 codes and the code chosen is
+7, or 6 in sample 2. The decision margin (chosen tap to the nearest failing
+tap) is 262.5 mV at worst (sample 2), and 300 mV, a bound set by the ladder's
+range, in the two samples whose window spans the ladder.
 The ones side sets every margin; the zeros side is 1.27 V to 1.59 V, because
 the bitline of a 0 is fully discharged at sense enable. The rows of the model,
 the start-up FSM and its flow have no bench yet and are listed in
@@ -119,7 +122,7 @@ the make targets below and recorded under `doc/records`, give the following.
 The column slice is drawn by `layout/baoread_column.py` (`make layout`) and
 signed off on its own by `signoff run signoff/column.toml`: zero errors in the
 kit's KLayout deck and in Magic's full rules, an LVS match, and the column
-read margin met on the extracted netlist (361.5 / 323.8 / 400.0 mV at tt / ss
+read margin met on the extracted netlist (360.2 / 323.0 / 397.4 mV at tt / ss
 / ff in the slice's own bench). Its planted fault, a missing via between RBL
 and the latch input, fails LVS. The slice abuts its neighbours through its word
 lines, periphery lines and rails.
@@ -164,22 +167,24 @@ about 3.1 GB of the kit's models. `JOBS=N` sets the number by hand.
 
 ## 6. Benches and CPU time
 
-The CPU time of each bench below is from the CI run of section 3, five
+The CPU time of each bench below is from the CI run of section 3, six
 simulations at a time on 8 cores. Every macro transient uses ngspice's KLU
 solver, which halved its CPU time against the default at the same result.
 
 | Bench | Runs in the sign-off | CPU a run | CPU in all |
 |---|---|---|---|
 | column (slice, DRC, LVS, extraction, fault) | tt, ss, ff | under 0.5 min | 0.5 min |
-| pattern | tt | 12.5 min | 12.5 min |
-| access | ss at -40 C and 85 C | 1.5 min | 3.0 min |
-| power | tt | 2.1 min | 2.1 min |
-| calibrated | tt, ss, sf, ff, fs, and tt at 1.5 V | 20.8 min to 23.4 min | 133.6 min |
-| ripple | ss, ff | 24.2 min to 24.6 min | 48.8 min |
-| mismatch | 10 samples at tt, 3 probes each | 4.3 min to 5.0 min | 47.5 min |
+| pattern | tt | 13.7 min | 13.7 min |
+| access | ss at -40 C and 85 C | 1.4 min to 1.6 min | 3.0 min |
+| power | tt | 2.4 min (wall time of its one thread) | 2.4 min |
+| calibrated | tt, ss, sf, ff, fs, and tt at 1.5 V | 23.0 min to 25.5 min | 144.6 min |
+| ripple | ss, ff | 27.8 min to 28.0 min | 55.8 min |
+| mismatch | 10 samples at tt, 3 to 5 probes each | 5.0 min to 8.1 min | 62.8 min |
 
-The whole CI run took 249 CPU min and 58.7 min wall, with one block bench
-running beside it for its first 12 minutes.
+The whole CI run took 283.6 CPU min and 59.1 min wall, with nothing else
+running. The mismatch samples whose window ends inside the ladder need two
+more probes for the edge search, which is most of the rise from the 249 CPU
+min of the run before.
 
 ## 7. Documents
 
