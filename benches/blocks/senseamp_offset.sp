@@ -187,8 +187,9 @@ set num_threads=1
 * halve the bracket to 0.07 mV, passes 14 and 15 read 0.5 mV either side of
 * the result and passes 16 and 17 read 2 mV either side. Within about 1 mV of
 * its threshold a latch that holds a 1 can decide against the trend at ff
-* (seed 1 reads 1 at -15.8 mV and 0 from -15.7 mV to -15.3 mV), so the reads
-* at 0.5 mV are counted as band_reads and only those at 2 mV must agree.
+* (amplifier 2 of seed 1, with a tail of l=1, read 1 at -15.8 mV and 0 from
+* -15.7 mV to -15.3 mV), so the reads at 0.5 mV are counted as band_reads and
+* only those at 2 mV must agree.
 * Vectors are kept in the const plot, because each tran starts a new plot and
 * hides the last one.
 let common = 0.8*supply_value
