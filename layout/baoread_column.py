@@ -649,12 +649,14 @@ def draw_senseamp():
     via(cell, OUTP_X, b_y + 0.25, m1pad=False, m2pad=False)
     # OUTN and OUTP run at minimum width between via pads, which halves
     # their coupling along the 10 um that they share
-    vline(cell, OUTN_X, 4.89, a2_y + 0.41, width=0.14)
-    vline(cell, OUTP_X, OUTP_DROP_Y - 0.13, a2_row + 0.16, width=0.14)
+    spans = {OUTN_X: (4.89, a2_y + 0.41), OUTP_X: (OUTP_DROP_Y - 0.13, a2_row + 0.16)}
+    for x, (y1, y2) in spans.items():
+        vline(cell, x, y1, y2, width=0.14)
     for shape in list(cell.shapes(index("via")).each()):
         centre = shape.dbox.center()
-        if min(abs(centre.x - OUTN_X), abs(centre.x - OUTP_X)) < 1e-6:
-            box(cell, "m2", centre.x - 0.13, centre.y - 0.16, centre.x + 0.13, centre.y + 0.16)
+        for x, (y1, y2) in spans.items():
+            if abs(centre.x - x) < 1e-6 and y1 <= centre.y <= y2:
+                box(cell, "m2", centre.x - 0.13, centre.y - 0.16, centre.x + 0.13, centre.y + 0.16)
 
     # supplies of the p side
     for y, reset in ((a1_y, 0.42), (b_y, 0.84), (a2_y, 0.42)):
