@@ -8,7 +8,7 @@ TYPICAL := tt_027C_1v80
 BLOCK   := benches/blocks/run_block.sh
 
 .PHONY: all netlists decks layout layout-figure pattern test unit signoff bench reference-codes kickback \
-        control-timing senseamp-offset read-timing crossings clean
+        kick-budget control-timing senseamp-offset read-timing crossings fsm flow clean
 
 all: netlists decks layout
 
@@ -88,6 +88,15 @@ KICKBACK_RUNS := "tt 27 1.80 code=0" "tt 27 1.80 code=7" "tt 27 1.80 code=8" "tt
 kickback:
 	$(call record,kickback,benches/blocks/macro_kickback.sp,$(KICKBACK_RUNS),cat,kickback.txt)
 
+# The 20 mV kickback budget at its worst recorded case (sf, -40 C, code 15)
+kick-budget:
+	@mkdir -p build
+	@$(BLOCK) benches/blocks/macro_kickback.sp sf -40 1.62 code=15 > build/kick_budget.txt \
+	  || { cat build/kick_budget.txt; echo "the kickback bench failed"; exit 2; }
+	@cat build/kick_budget.txt
+	@grep -q '^pass_kick_20_mv = [01]$$' build/kick_budget.txt || { echo "the kickback bench gave no verdict"; exit 2; }
+	@grep -q '^pass_kick_20_mv = 1$$' build/kick_budget.txt || { echo "kickback over its 20 mV budget"; exit 1; }
+
 OFFSET_RUNS := "tt 27 1.80 seeds=4" "ss -40 1.62 seeds=4" "ff 85 1.98 seeds=4"
 
 # The offset driver takes the block runner's arguments, runs one mismatch
@@ -130,6 +139,18 @@ CROSSING_RUNS  := "ss -40 1.62" "ff 85 1.62" "ss -40 1.62 res=low" "ff 85 1.98 r
 
 crossings:
 	@benches/blocks/record.sh crossings "$(CROSSING_DECKS)" crossings.txt $(JOBS) "grep -v '_code[0-9]* = '" "$(BLOCK)" $(CROSSING_RUNS)
+
+# ------------------------------------------------------------------------------
+# Start-up FSM
+# ------------------------------------------------------------------------------
+
+# Testbench, reset test and lint in Icarus and Verilator
+fsm:
+	bash benches/fsm/run.sh
+
+# Stock OpenROAD flow on sky130_fd_sc_hd, timed at the slow and fast corners
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build tests/cases/out

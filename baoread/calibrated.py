@@ -1,31 +1,32 @@
 # ------------------------------------------------------------------------------
-# calibrated.py    Calibration transient, then the pattern at its code
+# calibrated.py    Start-up calibration and pattern in one transient
 # ------------------------------------------------------------------------------
 """The calibrated and ripple benches.
 
-The calibration transient follows the start-up schedule: the two calibration
-words, then for each code a REF launch and reads of both words, each compared
-two edges after its launch. The window is the longest run of passing codes
-(the lowest on a tie) and the code is its midpoint, rounded down. A second
-transient writes and reads the checkerboard and its inverse at that code.
-Every input but REF changes at the hold limit after each CLK edge and settles
-at the setup limit before the next, so both limits are held in every run.
+One transient runs the start-up FSM from reset through READY and then the
+checkerboard and its inverse at the user port, which the FSM passes to the
+macro. The window is found again from Q at each compare of the sweep, and the
+FSM's chosen code is read from the REF pins, so the bench checks the FSM's
+choice as well as the reads after it. The user port moves at the setup and
+hold limits at the macro pins, and the FSM's own outputs move 0.2 ns after
+the CLK edge there.
 """
 
 import argparse
+import os
 import sys
 
 import numpy as np
 
-from . import margin, run, stimulus
+from . import cosim, margin, run, stimulus
 
-ALL_CODES = list(range(16))
+CODES = 16
 
 
-def word_at(waves, sample_s, columns=stimulus.COLUMNS):
+def word_at(waves, sample_s, columns=stimulus.COLUMNS, prefix="v(q"):
     time, supply = waves["time"], waves["v(vddm)"]
     half = float(np.interp(sample_s, time, supply)) / 2
-    return sum(int(float(np.interp(sample_s, time, waves[f"v(q{bit})"])) > half) << bit for bit in range(columns))
+    return sum(int(float(np.interp(sample_s, time, waves[f"{prefix}{bit})"])) > half) << bit for bit in range(columns))
 
 
 def passing_codes(waves, commands):
@@ -51,36 +52,136 @@ def window(passes):
     return best
 
 
+# ------------------------------------------------------------------------------
+# Command streams
+# ------------------------------------------------------------------------------
+
+def calibration_commands():
+    """What the FSM puts on the macro pins, by the edge that captures it, up to READY."""
+    nop, read, write = stimulus.nop, stimulus.read, stimulus.write
+    commands = [nop(0), nop(0), write(stimulus.ONES_WORD, 0xFFFF, 0), write(stimulus.ZEROS_WORD, 0x0000, 0)]
+    for code in range(CODES):
+        commands += [nop(code), read(stimulus.ONES_WORD, code), read(stimulus.ZEROS_WORD, code)]
+    commands += [nop(CODES - 1), nop(CODES - 1)]
+    assert len(commands) == cosim.READY_EDGE - 1
+    return commands
+
+
+def user_commands():
+    """The user port: idle until READY, then the checkerboard and its inverse."""
+    pattern = stimulus.pattern(0)[1:]
+    return [stimulus.nop(0)] * cosim.FIRST_USER_CAPTURE + pattern
+
+
+# ------------------------------------------------------------------------------
+# Pin timing
+# ------------------------------------------------------------------------------
+
+def _crossings(time, wave, level):
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (level[index] - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def pin_timing(waves, split_s):
+    """Delays from the CLK pin's rising edge to each macro input crossing half supply.
+
+    Returns the earliest and latest move of the FSM's own outputs before
+    split_s, and the least hold and setup of every move after it.
+    """
+    time, half = waves["time"], waves["v(vddm)"] / 2
+    clock = waves["v(clk)"]
+    above = clock > half
+    rising = np.nonzero(~above[:-1] & above[1:])[0]
+    edges = time[rising] + (half[rising] - clock[rising]) / (clock[rising + 1] - clock[rising]) * (time[rising + 1] - time[rising])
+    own, hold, setup = [], [], []
+    for pin in cosim.MACRO_PINS:
+        for moment in _crossings(time, waves[f"v({pin})"], half):
+            before = edges[edges <= moment]
+            after = edges[edges > moment]
+            if not len(before):
+                continue
+            if moment < split_s:
+                own.append(moment - before[-1])
+            else:
+                hold.append(moment - before[-1])
+                if len(after):
+                    setup.append(after[0] - moment)
+    if not own or not hold or not setup:
+        raise margin.WaveformError("the macro pins never moved in one of the two phases")
+    return min(own), max(own), min(hold), min(setup)
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--ripple", action="store_true", help="100 mV square ripple on the supply through 2 Ohm")
     arguments = parser.parse_args()
 
     try:
-        commands = stimulus.calibration(ALL_CODES)
-        waves, cpu_calibration = run.simulate("calibration", "baoread calibration sweep", commands, arguments.ripple)
-        passes = passing_codes(waves, commands)
+        place = run.folder()
+        vdd = float(run.environment("SIGNOFF_VDD"))
+        begun = os.times()
+        library, order = cosim.build(place)
+        delays = cosim.driver_delays(place, vdd)
+        delay = cosim.output_delay(delays)
+        lead = delay + cosim.DAC_EDGE / 2 + min(delays["data_rise"], delays["data_fall"]) - delays["clk_rise"]
+
+        user = user_commands()
+        macro = calibration_commands() + user[cosim.READY_EDGE - 1:]
+        deck = cosim.fsm_deck("baoread start-up calibration and pattern through the FSM", user, library, order, delay, lead,
+                              "calibrated.txt", arguments.ripple)
+        (place / "calibrated.sp").write_text(deck)
+        waves, cpu = run.simulate_deck(place, "calibrated")
+        ended = os.times()
+
+        passes = passing_codes(waves, calibration_commands())
         found = window(passes)
         low, high = found if found else (0, -1)
-        code = (low + high) // 2 if found else stimulus.WORDS // 2
 
-        pattern = stimulus.pattern(code)
-        reads, holds = stimulus.schedule(pattern)
-        waves, cpu_pattern = run.simulate("pattern", "baoread pattern at the calibrated code", pattern, arguments.ripple)
+        time = waves["time"]
+        ready_at = margin.sense_time(time, waves["v(ready)"], waves["v(vddm)"], 0.0, time[-1])
+        if ready_at is None:
+            raise margin.WaveformError("READY never rose")
+        ready_edge = int(round((ready_at - stimulus.FIRST_EDGE) / stimulus.PERIOD - 0.5))
+        if ready_edge != cosim.READY_EDGE:
+            raise margin.WaveformError(f"READY rose after edge {ready_edge}, not {cosim.READY_EDGE}, so the pattern is out of step")
+        settled = stimulus.edge(cosim.FIRST_USER_CAPTURE)
+        chosen = word_at(waves, settled, 4, "v(ref")
+        failed = int(float(np.interp(settled, time, waves["v(calfail)"])) > float(np.interp(settled, time, waves["v(vddm)"])) / 2)
+
+        reads, holds = stimulus.schedule(macro)
+        reads = [read for read in reads if read.edge_s > settled]
+        holds = [hold for hold in holds if hold.edge_s > reads[0].edge_s]
         result = margin.measure(waves, reads)
         held = margin.hold_errors(waves, holds)
+        own_early, own_late, hold_min, setup_min = pin_timing(waves, stimulus.edge(cosim.READY_EDGE) + stimulus.PERIOD / 2)
     except (run.SimulationError, margin.WaveformError) as error:
         sys.exit(f"calibrated: {error}")
 
+    midpoint = (low + high) // 2 if found else 7
     print(f"passing_mask = {sum(int(good) << k for k, good in enumerate(passes))}")
     print(f"window_low_code = {low}")
     print(f"window_high_code = {high}")
     print(f"window_codes = {high - low + 1 if found else 0}")
-    print(f"chosen_code = {code}")
-    print(f"code_clearance_codes = {min(code - low, high - code) if found else -1}")
+    print(f"chosen_code = {chosen}")
+    print(f"fsm_code_errors = {int(chosen != midpoint)}")
+    print(f"cal_fail = {failed}")
+    print(f"ready_edge = {ready_edge}")
+    print(f"code_clearance_codes = {min(chosen - low, high - chosen) if found else -1}")
     print(*result.lines(held), sep="\n")
     print(f"hold_errors = {held}")
-    print(f"cpu_seconds = {cpu_calibration + cpu_pattern:.0f}")
+    print(f"fsm_output_delay_min_ns = {own_early * 1e9:.3f}")
+    print(f"fsm_output_delay_max_ns = {own_late * 1e9:.3f}")
+    print(f"pin_hold_min_ns = {hold_min * 1e9:.3f}")
+    print(f"pin_setup_min_ns = {setup_min * 1e9:.3f}")
+    print(f"cosim_delay_ns = {delay * 1e9:.4f}")
+    print(f"cpu_seconds = {(ended.children_user + ended.children_system) - (begun.children_user + begun.children_system):.0f}")
+    print(f"transient_cpu_seconds = {cpu:.0f}")
 
 
 if __name__ == "__main__":

@@ -74,6 +74,11 @@ def simulate(name, title, commands, ripple=False, offset=None):
     """Runs one transient and returns its waveforms and CPU seconds."""
     place = folder()
     (place / f"{name}.sp").write_text(deck(title, commands, f"{name}.txt", ripple, offset))
+    return simulate_deck(place, name)
+
+
+def simulate_deck(place, name):
+    """Runs name.sp in place, which writes name.txt, and returns its waveforms and CPU seconds."""
     begun = os.times()
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=place, capture_output=True, text=True)
     ended = os.times()

@@ -82,7 +82,7 @@ def calibration(codes=range(16)):
 def trim_probe(code):
     """One probe of a trim search: calibration words written and read back at one code."""
     return [nop(code), write(ONES_WORD, 0xFFFF, code), write(ZEROS_WORD, 0x0000, code),
-            read(ONES_WORD, code), read(ZEROS_WORD, code), nop(code), nop(code)]
+            read(ONES_WORD, code), read(ZEROS_WORD, code), nop(code)]
 
 
 def alternating(ref, cycles=10):
@@ -133,7 +133,7 @@ def stop_time(commands):
 PIN_ORDER = ["a0", "a1", "a2", "a3", "en", "we"] + [f"d{bit}" for bit in range(COLUMNS)] + [f"ref{bit}" for bit in range(4)]
 
 
-def _pwl(points):
+def pwl(points):
     return "pwl(" + " ".join(f"{time * 1e9:.4f}n {level}" for time, level in points) + ")"
 
 
@@ -146,18 +146,18 @@ HOLD = 0.2e-9
 STEADY_PINS = {f"ref{bit}" for bit in range(4)}
 
 
-def _level(bit):
+def level(bit):
     return "{vdd}" if bit else "0"
 
 
-def _pin_points(levels, offset, timing_limits, steady):
+def pin_points(levels, offset, timing_limits, steady):
     """Breakpoints of one pin: (time, level) pairs with EDGE_TIME ramps."""
-    points, value = [(0.0, _level(levels[0]))], levels[0]
+    points, value = [(0.0, level(levels[0]))], levels[0]
 
     def move(time, new):
         nonlocal value
         if new != value:
-            points.extend([(time - EDGE_TIME / 2, _level(value)), (time + EDGE_TIME / 2, _level(new))])
+            points.extend([(time - EDGE_TIME / 2, level(value)), (time + EDGE_TIME / 2, level(new))])
             value = new
 
     for cycle in range(1, len(levels)):
@@ -187,9 +187,9 @@ def sources(commands, offset=None, timing_limits=False):
              "xdrvclk   clks 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_4"]
     for pin in PIN_ORDER:
         levels = [command.pins()[pin] for command in commands]
-        points, value = _pin_points(levels, offset, timing_limits, pin in STEADY_PINS)
-        points.append((stop, _level(value)))
-        lines.append(f"v{pin:<8s} {pin}s 0 {_pwl(points)}")
+        points, value = pin_points(levels, offset, timing_limits, pin in STEADY_PINS)
+        points.append((stop, level(value)))
+        lines.append(f"v{pin:<8s} {pin}s 0 {pwl(points)}")
         lines.append(f"xdrv{pin:<5s} {pin}s 0 0 vdrv vdrv {pin} sky130_fd_sc_hd__buf_2")
     return "\n".join(lines)
 
@@ -224,18 +224,19 @@ def saved(latches=True):
     return names
 
 
-def transient(commands, waveform_file, also_saved=(), measures=(), latches=True):
+def transient(commands, waveform_file, also_saved=(), measures=(), latches=True, settings=()):
     names = " ".join(saved(latches))
     return "\n".join([
         f".save {' '.join([names, *also_saved])}",
         "",
         ".control",
         "set num_threads=1",
+        *settings,
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 100p {stop_time(commands) * 1e9:.4f}n 0 250p",
+        f"tran 100p {stop_time(commands) * 1e9:.4f}n 0 1n",
         *measures,
-        f"wrdata {waveform_file} {names}",
+        f"wrdata {waveform_file} {' '.join([names, *also_saved])}",
         ".endc",
     ])
 

@@ -7,8 +7,8 @@ Design failures
 
 Each entry names what failed, its cause and the fix. Figures name the bench
 and corner that showed them. Entries 1 to 7 and 11 are from the schematic,
-entries 8 and 9 from DRC and LVS of the drawn slice, and entry 10 from the
-extracted slice.
+entries 8 and 9 from DRC and LVS of the drawn slice, entries 10, 13 and 14
+from the extracted slice, and entry 12 from the FSM's own layout.
 
 
 1. Input latch setup at the slow corner
@@ -253,3 +253,42 @@ it gave 15.63 ns at sf, -40 C and 16.9 mV and 18.7 mV at the two crossings
 with 18.4 fF of wire on VREF. The benches now carry 38.4 fF, the periphery
 wire and the VREF capacitance of 16 extracted slices, and the records give
 the figures with that load.
+
+12. Window search deeper than a clock period
+--------------------------------------------
+
+The first run of the start-up FSM through the stock flow (``bash flow/run.sh``,
+final layout at ss, 100 C, 1.60 V with a 5 % derate) gave -9.62 ns of setup
+slack from the pass mask to the chosen code. The longest passing run was
+found at the end of the sweep by one combinational loop over the 16 codes,
+which synthesis built as a chain of 16 increment and compare stages, about
+19 ns deep at that corner.
+
+The FSM now follows the run as each code's zeros read is compared, one code
+every third edge, and keeps only the current run and the best run. The
+midpoint is a 5-bit subtraction and a 4-bit addition. No timing exception is
+needed, and the FSM bench gives the same 0 failures in 1700 checks.
+
+13. FSM reset by its own read data in the co-simulation
+-------------------------------------------------------
+
+The first calibrated run with the FSM in the transient (tt, 27 C, 1.80 V)
+stopped at edge 6: every FSM output fell to 0 and READY never rose. The
+Verilator shim of ngspice's vlnggen sets an input bit with a shift of a 32-bit
+int, so in the 40-bit input vector of the wrapper the bits of Q[15:8] landed
+on CLK, RST_N and the user port. The first read of the ones word drove RST_N
+low.
+
+The wrapper has two input vectors, of 24 and 16 bits, and the bench reads
+their order from the inputs.h that vlnggen writes.
+
+14. Co-simulation doubled the time points of the macro
+------------------------------------------------------
+
+With any XSPICE device in a circuit, ngspice cuts the truncation-error factor
+trtol from 7 to 1 for the whole circuit. The first 20 cycles of the FSM
+transient took 307 s of CPU and 162 time points a cycle, against about 90 in
+the transients that drive the pins from sources. The FSM deck sets
+``xtrtol=7``, so the macro keeps the time-step control of the other benches;
+the bridges and d_cosim place their own breakpoints at every digital event.
+The same 20 cycles then took 180 s.
