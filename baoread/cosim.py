@@ -119,12 +119,13 @@ def _vector(names):
 
 def _user_sources(commands, lead):
     """The user port as seen by the FSM. Every pin moves lead earlier than it
-    must at the macro, because the FSM and its pin driver lie between."""
+    must at the macro, because the FSM and its pin driver lie between. The
+    port idles until the command launched at READY."""
     stop = stimulus.stop_time(commands)
     lines = []
     for pin in USER_PINS:
         levels = [command.pins()[pin] for command in commands]
-        points, value = stimulus.pin_points(levels, None, True, False)
+        points, value = stimulus.pin_points(levels, None, True, False, READY_EDGE + 1)
         points = [(max(time - lead, 0.0), level) for time, level in points] + [(stop, stimulus.level(value))]
         lines.append(f"vu{pin:<7s} u{pin} 0 {stimulus.pwl(points)}")
     return lines

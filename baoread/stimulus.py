@@ -150,8 +150,12 @@ def level(bit):
     return "{vdd}" if bit else "0"
 
 
-def pin_points(levels, offset, timing_limits, steady):
-    """Breakpoints of one pin: (time, level) pairs with EDGE_TIME ramps."""
+def pin_points(levels, offset, timing_limits, steady, first_limited=1):
+    """Breakpoints of one pin: (time, level) pairs with EDGE_TIME ramps.
+
+    Under timing_limits the pin holds its level, without the complement,
+    before cycle first_limited.
+    """
     points, value = [(0.0, level(levels[0]))], levels[0]
 
     def move(time, new):
@@ -161,11 +165,11 @@ def pin_points(levels, offset, timing_limits, steady):
             value = new
 
     for cycle in range(1, len(levels)):
-        if timing_limits and not steady:
+        if timing_limits and not steady and cycle >= first_limited:
             move(edge(cycle - 1) + HOLD, 1 - levels[cycle - 1])
             move(edge(cycle) - SETUP, levels[cycle])
         else:
-            move(edge(cycle - 1) + offset, levels[cycle])
+            move(edge(cycle - 1) + (HOLD if timing_limits else offset), levels[cycle])
     if timing_limits and not steady:
         move(edge(len(levels) - 1) + HOLD, 1 - levels[-1])
     return points, value
