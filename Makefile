@@ -8,7 +8,8 @@ TYPICAL := tt_027C_1v80
 BLOCK   := benches/blocks/run_block.sh
 
 .PHONY: all netlists decks layout layout-figure pattern test unit signoff bench reference-codes kickback \
-        kick-budget control-timing senseamp-offset read-timing crossings fsm flow clean
+        kick-budget control-timing senseamp-offset read-timing crossings fsm flow model-mismatch model-supply \
+        plots clean
 
 all: netlists decks layout
 
@@ -151,6 +152,22 @@ fsm:
 # Stock OpenROAD flow on sky130_fd_sc_hd, timed at the slow and fast corners
 flow:
 	bash flow/run.sh
+
+# ------------------------------------------------------------------------------
+# Read model records and datasheet curves
+# ------------------------------------------------------------------------------
+
+# 100 mismatch samples drawn from the model's spreads, and the read error rate
+# against supply, both at tt from block simulations alone
+model-mismatch:
+	$(PYTHON) -m model.records mismatch doc/records/model_mismatch.txt
+
+model-supply:
+	$(PYTHON) -m model.records supply doc/records/model_supply.txt
+
+# From the run folders of the last whole sign-off of the macro
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build tests/cases/out

@@ -43,8 +43,12 @@ A run named here is a ``signoff sim`` or ``signoff run`` of
        and an unlatched REF moves during the last read of a code.
      - REF is latched with the other inputs, each code takes 3 cycles, and Q
        is compared two edges after its read was launched.
-     - The calibrated bench follows this schedule at every corner. The FSM is
-       not built yet and is listed as pending.
+     - ``rtl/baoread_cal.sv`` launches REF, reads both words and compares
+       each Q two edges after its launch. The FSM testbench
+       (``benches/fsm/run.sh``) checks every launch against a macro model of
+       the same latency, and the planted fault that compares one edge early
+       fails it. The calibrated and ripple benches run the FSM through
+       d_cosim in the transistor transient at every corner.
    * - R3
      - high
      - Input latches that open at the falling CLK edge pass the next word's
@@ -69,10 +73,11 @@ A run named here is a ``signoff sim`` or ``signoff run`` of
      - At least 0.6 pF of MOS decoupling split between VDD and VSS, source
        resistance at most 8 kOhm, time constant at most 6 ns.
      - ``make kickback``, 16 sense amplifiers on the reference at ff and tt,
-       recorded in ``doc/records/kickback.txt``. It gives 72 mV at sense
-       enable at ff, code 15, so the budget is missed and stays open. The
-       read margin and window rows carry the kickback. The model is not built
-       yet.
+       recorded in ``doc/records/kickback.txt`` (17.7 mV at worst after the
+       changes of section 4), and ``make kick-budget`` at its worst case. The
+       model carries the kick of each data pattern, taken from its own run of
+       the reference with 16 latches, and the model_agreement row compares it
+       with the transistors at every corner.
    * - R6
      - medium
      - At sf the inverter chain is faster than the NMOS read stack, so SAE
@@ -90,7 +95,8 @@ A run named here is a ``signoff sim`` or ``signoff run`` of
      - low
      - CAL_FAIL was raised only when no code passed.
      - CAL_FAIL is raised whenever the longest run is shorter than 5 codes.
-     - Belongs to the FSM, which is not built yet and is listed as pending.
+     - FSM testbench cases with no passing code, one code, a split window,
+       windows of 4 and 5 codes, windows at each end and the full width.
 
 2. Second review cases
 ----------------------
@@ -111,11 +117,14 @@ what was run for each.
        in Python, so an FSM that compares one edge early, modelled with the
        same wrong latency, passes every row. A second pattern transient also
        bypasses the FSM's final REF and its user multiplexer.
-     - Not built yet. The FSM must run through d_cosim in one transient of the
-       transistor macro, from reset through READY into the pattern applied at
-       its user port, and the calibrated and ripple figures must come from that
-       run. The case is on the pending list under the FSM.
-     - Pending.
+     - Fixed. The FSM runs through d_cosim (Verilator) in one transient of the
+       macro from reset through READY into the checkerboard and its inverse
+       applied at its user port, and the calibrated and ripple figures come
+       from that run. The bench also reads the window from Q at each compare
+       and the FSM's chosen code from the REF pins.
+     - calibrated and ripple rows; the project's rows fsm_code_agreement and
+       fsm_calibration_failed; the planted fault that compares one edge early
+       fails the FSM bench.
    * - 2
      - At the end of a write cycle, input latches that wait only for the word
        lines and write drivers pass the next read command while the sense
@@ -136,8 +145,10 @@ what was run for each.
        arriving 1.0 ns before the edge.
      - calibrated and ripple rows at their corners, the project's setup_errors
        row at ss, -40 C, and ``make control-timing`` (0.17 ns of hold slack
-       at ff, 0.25 ns of setup slack at ss). The FSM's own outputs are not
-       built yet.
+       at ff, 0.25 ns of setup slack at ss). In the calibrated transient the
+       FSM's outputs reach the macro pins 0.2 ns after CLK there, and the
+       bench prints the earliest and latest move; the flow constrains them
+       to the same 0.2 ns hold and 1.0 ns setup.
 
 3. Review of the first landing
 ------------------------------
@@ -185,8 +196,9 @@ slice inside the schematic decoder, control and reference.
        ones-side edge and picks code 7 everywhere.
      - No change of rule. The mismatch bench prints the ones and zeros sides
        apart and a decision margin that carries the latch offset.
-     - mismatch bench figures; the datasheet and the model are not written
-       yet and are on the open list.
+     - mismatch bench figures; the model predicts the ones-side edge and the
+       margin at the chosen code, and the datasheet states which edge bounds
+       the window (section 5).
    * - L3
      - medium
      - The VREF decoupling was 0.45 pF at tt and at 1.5 V against 0.6 pF. The
@@ -213,8 +225,10 @@ slice inside the schematic decoder, control and reference.
      - The mismatch bench read only words 0 and 15.
      - The margin extractor prints the ones and zeros margins apart with their
        worst columns. Carrying the zeros side to the weakest of 256 read
-       stacks belongs to the model.
-     - margin extractor tests; the model is on the open list.
+       stacks is done by the model from the read-stack spread of its own
+       mismatch run.
+     - margin extractor tests; model bench figure
+       model_zeros_margin_weakest_mv at every corner.
    * - L6
      - medium
      - The latch offset was measured outside the repository.
@@ -240,7 +254,8 @@ slice inside the schematic decoder, control and reference.
      - The extractor also takes RBL - VREF when each column's latch outputs
        split by half supply, and every margin row reports the worse instant.
      - ``tests/test_margin.py`` (kick cases in both polarities); every margin
-       row. The model is on the open list.
+       row; the model takes its margin at the same two instants, and the
+       model_agreement row compares the worse of them.
    * - L9
      - medium
      - Decoupling alone cannot hold the kick of 16 latches to 20 mV, and the
@@ -257,7 +272,8 @@ slice inside the schematic decoder, control and reference.
      - The last reference step of the calibration has about 14.8 ns to
        settle before the first user read at ss.
      - The FSM waits one idle cycle before READY.
-     - The FSM is not built yet and is on the open list.
+     - FSM testbench (REF unchanged and EN low in the idle cycle, READY at
+       edge 55); calibrated rows from the FSM transient.
 
 The lesser points of the same reading were handled as follows. The control
 bench loads SAE with the gates of 16 latches and WDE with 16 write drivers,

@@ -7,8 +7,8 @@ Design failures
 
 Each entry names what failed, its cause and the fix. Figures name the bench
 and corner that showed them. Entries 1 to 7 and 11 are from the schematic,
-entries 8 and 9 from DRC and LVS of the drawn slice, entries 10, 13 and 14
-from the extracted slice, and entry 12 from the FSM's own layout.
+entries 8 and 9 from DRC and LVS of the drawn slice, entries 10, 13, 14, 15
+and 16 from the extracted slice, and entry 12 from the FSM's own layout.
 
 
 1. Input latch setup at the slow corner
@@ -292,3 +292,25 @@ the transients that drive the pins from sources. The FSM deck sets
 ``xtrtol=7``, so the macro keeps the time-step control of the other benches;
 the bridges and d_cosim place their own breakpoints at every digital event.
 The same 20 cycles then took 180 s.
+
+15. Latch cross-coupled pairs drawn unlike each other (open)
+------------------------------------------------------------
+
+The model's latch block, cut from the extracted slice, showed a systematic
+offset with no mismatch: 1.6 mV at ss, -40 C, 1.62 V, with +7.4 mV after a
+held 0 and -4.3 mV after a held 1, and the drains 52 mV apart in the
+integration phase at sf, -40 C. The drawn slice has the OUTP side of the
+cross-coupled pair (xcnn, xcpn) as single w=1 um fingers and the OUTN side
+(xcnp, xcpp) as two w=0.5 um fingers each, which LVS merges, so the two sides
+differ in their narrow-width behaviour. The offset is small against the
+17 mV to 21 mV spread, and every row holds. The fix is to draw both sides
+with the same finger count, interdigitated. It is not drawn yet.
+
+16. Latch decision time near threshold
+--------------------------------------
+
+At ss, -40 C, a latch driven within about 1 mV of its threshold needs more
+than 1.5 ns to resolve. A first cut of the model's latch block read Q 1.8 ns
+after SAE rose and counted a slow decision as one for the held value, which
+gave 36 mV of apparent hysteresis. With the macro's 4.9 ns of SAE the same
+latches gave 5.5 mV. The latch block uses the macro's timing.

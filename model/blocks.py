@@ -1,0 +1,494 @@
+# ------------------------------------------------------------------------------
+# blocks.py    Block simulations that parameterise the read model
+# ------------------------------------------------------------------------------
+"""Fills the block decks under benches/model, runs each in its own folder and
+turns its waveforms and printed values into model parameters.
+
+Every block includes the corner header and the cell netlist that it is given,
+so the parameters belong to that corner and to that netlist (the extracted
+column under signoff). Nothing is read from an earlier run.
+"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from baoread import margin, run, stimulus
+from . import netlists
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATES = ROOT / "benches" / "model"
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+ERRORS = re.compile(r"(?im)^(error\b.*|.*\bfailed\b.*|.*singular matrix.*|.*timestep too small.*|"
+                    r".*no such command.*|.*undefined parameter.*|.*unable to open.*)$")
+
+# The column block and the comparison both run the calibration words at the
+# middle of the ladder
+COLUMN_CODE = 7
+LADDER_UNITS, BOTTOM_UNITS = 48, 32
+
+
+class BlockError(Exception):
+    pass
+
+
+class Blocks:
+    """One set of block runs: a corner header, a cell netlist and a folder."""
+
+    def __init__(self, header, netlist, folder, vdd):
+        self.header, self.netlist, self.folder = Path(header), Path(netlist), Path(folder)
+        self.vdd = float(vdd)
+        self.text = self.netlist.read_text(errors="replace")
+        self.extracted = netlists.column_is_extracted(self.text)
+        self.latch = netlists.latch(self.text)
+        self.cpu = 0.0
+
+    # --------------------------------------------------------------------------
+    # Running
+    # --------------------------------------------------------------------------
+
+    def deck(self, template, fields):
+        text = (TEMPLATES / template).read_text()
+        fields = {"HEADER": str(self.header), "NETLIST": str(self.netlist), "LATCH": self.latch} | fields
+        for name, value in fields.items():
+            text = text.replace(f"@{name}@", str(value))
+        leftover = re.findall(r"@[A-Z]+@", text)
+        if leftover:
+            raise BlockError(f"{template}: no value for {', '.join(sorted(set(leftover)))}")
+        return run.flatten_probes(text) if self.extracted else text
+
+    def simulate(self, name, template, fields, header=None):
+        """Runs one deck in folder/name and returns its output. Any ngspice error raises BlockError."""
+        place = self.folder / name
+        place.mkdir(parents=True, exist_ok=True)
+        text = self.deck(template, fields)
+        if header is not None:
+            text = text.replace(f".include {self.header}", f".include {header}", 1)
+        (place / "deck.sp").write_text(text)
+        begun = os.times()
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=place, capture_output=True, text=True)
+        ended = os.times()
+        self.cpu += (ended.children_user + ended.children_system) - (begun.children_user + begun.children_system)
+        output = done.stdout + done.stderr
+        (place / "run.log").write_text(output)
+        found = ERRORS.findall(output)
+        if done.returncode != 0 or found:
+            raise BlockError(f"ngspice failed on {place / 'deck.sp'}: {(found or ['exit code %d' % done.returncode])[0]}")
+        return output
+
+    def waves(self, name, file):
+        try:
+            return margin.load(self.folder / name / file)
+        except margin.WaveformError as error:
+            raise BlockError(str(error)) from None
+
+
+def printed(output, names):
+    """The values printed as name = number, each one required and finite."""
+    found = {}
+    for line in output.splitlines():
+        match = LINE.match(line)
+        if match:
+            found[match[1].lower()] = match[2]
+    values = {}
+    for name in names:
+        if name not in found:
+            raise BlockError(f"the block printed no {name}")
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            values[name] = math.nan
+        if not math.isfinite(values[name]):
+            raise BlockError(f"the block printed {name} = {found[name]}")
+    return values
+
+
+def crossing(time, values, level, start, stop, rising):
+    """First crossing of level in [start, stop) in the given direction, interpolated, or None."""
+    inside = np.nonzero((time >= start) & (time < stop))[0]
+    for k in inside[1:]:
+        before, after = values[k - 1] - level, values[k] - level
+        if (before < 0 <= after) if rising else (before > 0 >= after):
+            return float(time[k - 1] + before / (before - after) * (time[k] - time[k - 1]))
+    return None
+
+
+def required(value, what):
+    if value is None:
+        raise BlockError(f"no {what}")
+    return value
+
+
+def tap_fraction(code):
+    return (BOTTOM_UNITS + code) / LADDER_UNITS
+
+
+# ------------------------------------------------------------------------------
+# Column slice
+# ------------------------------------------------------------------------------
+
+PROFILE_STEP = 10e-12
+PROFILE_SPAN = 2.5e-9
+
+
+def _column_vectors():
+    vectors = ["v(clk)", "v(vddm)", "v(xdut.sae)", "v(xdut.preb)", "v(xdut.rwl0)", "v(xdut.rwl15)", "v(xdut.vref)",
+               "v(xdut.xcolumn0.rbl)", "v(xdut.xcolumn0.xsense.outp)", "v(xdut.xcolumn0.xsense.outn)", "v(q0)", "i(vhold)"]
+    return vectors + [f"v(xdut.xcolumn0.xcell{row}.q)" for row in range(1, 15)]
+
+
+def column(blocks, code=COLUMN_CODE):
+    """Timing, precharged level and coupled charge of a bitline read as in the macro's trim probe."""
+    commands = stimulus.trim_probe(code)
+    reads, _ = stimulus.schedule(commands)
+    vectors = _column_vectors()
+    blocks.simulate("column", "column.sp", {
+        "SLICE": netlists.slice_macro(blocks.text),
+        "SUPPLY": stimulus.supply(),
+        "SOURCES": stimulus.sources(commands, None, timing_limits=True),
+        "SAVED": " ".join(vectors),
+        "STOP": f"{stimulus.stop_time(commands) * 1e9:.4f}n",
+    })
+    waves = blocks.waves("column", "column.txt")
+    time, vdd = waves["time"], blocks.vdd
+    half = vdd / 2
+
+    def instants(read):
+        start, stop = read.edge_s - 1e-9, read.edge_s + stimulus.PERIOD
+        edge = required(crossing(time, waves["v(clk)"], half, start, stop, True), "CLK edge")
+        sense = required(crossing(time, waves["v(xdut.sae)"], half, edge, stop, True), "SAE at half supply")
+        split = required(crossing(time, np.abs(waves["v(xdut.xcolumn0.xsense.outp)"] - waves["v(xdut.xcolumn0.xsense.outn)"]),
+                                  half, sense, stop, True), "latch split")
+        precharge = required(crossing(time, waves["v(xdut.preb)"], half, edge - 0.5e-9, stop, True), "PREB rise")
+        return edge, precharge, sense, split
+
+    ones, zeros = reads
+    edge, precharge, sense, split = instants(ones)
+    wordline = required(crossing(time, waves["v(xdut.rwl0)"], half, edge, edge + stimulus.PERIOD, True), "RWL0 rise")
+    wordline_full = required(crossing(time, waves["v(xdut.rwl0)"], 0.9 * vdd, wordline, edge + stimulus.PERIOD, True),
+                             "RWL0 at 90 %")
+    sae_low = required(crossing(time, waves["v(xdut.sae)"], 0.1 * vdd, edge, sense, True), "SAE at 10 %")
+    sae_high = required(crossing(time, waves["v(xdut.sae)"], 0.9 * vdd, sense, split + 2e-9, True), "SAE at 90 %")
+
+    # Charge into the held bitline, less its steady leakage, which is taken in
+    # the first cycle, before any input moves
+    current = waves["i(vhold)"]
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    quiet = (time >= 1e-9) & (time <= stimulus.edge(0) - 0.5e-9)
+    if quiet.sum() < 2:
+        raise BlockError("too few samples in the first cycle to take the bitline's leakage")
+    leakage = float(np.polyfit(time[quiet], charge[quiet], 1)[0])
+
+    def coupled(start, when):
+        return (float(np.interp(when, time, charge)) - float(np.interp(start, time, charge))
+                - leakage * (when - start))
+
+    idle_edge = stimulus.edge(0)
+    idle_precharge = required(crossing(time, waves["v(xdut.preb)"], half, idle_edge - 0.5e-9, idle_edge + 5e-9, True),
+                              "PREB rise in the idle cycle")
+    precharge_charge = coupled(idle_edge - 0.05e-9, idle_precharge + (sense - precharge))
+    before_sense = coupled(edge - 0.05e-9, sense)
+    delays = np.arange(0.0, PROFILE_SPAN + PROFILE_STEP / 2, PROFILE_STEP)
+    kick = [coupled(sense, sense + delay) for delay in delays]
+
+    zero_edge, _, zero_sense, zero_split = instants(zeros)
+    rbl = waves["v(xdut.xcolumn0.rbl)"]
+    return {
+        "column_code": code,
+        "precharge_ns": (precharge - edge) * 1e9,
+        "wordline_ns": (wordline - edge) * 1e9,
+        "wordline_full_ns": (wordline_full - edge) * 1e9,
+        "sense_ns": (sense - edge) * 1e9,
+        "split_ns": (split - edge) * 1e9,
+        "zeros_sense_ns": (zero_sense - zero_edge) * 1e9,
+        "zeros_split_ns": (zero_split - zero_edge) * 1e9,
+        "sae_rise_ns": (sae_high - sae_low) * 1e9,
+        "precharged_v": float(np.interp(edge, time, rbl)),
+        "precharge_coupling_fc": precharge_charge * 1e15,
+        "wordline_coupling_fc": (before_sense - precharge_charge) * 1e15,
+        "kick_delay_ns": list(delays * 1e9),
+        "kick_rbl_fc": [-value * 1e15 for value in kick],
+        "held_leakage_na": -leakage * 1e9,
+        "check_rbl_one_sense_v": float(np.interp(sense, time, rbl)),
+        "check_rbl_one_split_v": float(np.interp(split, time, rbl)),
+        "check_vref_sense_v": float(np.interp(sense, time, waves["v(xdut.vref)"])),
+        "check_rbl_zero_sense_v": float(np.interp(zero_sense, time, rbl)),
+        "other_cells_ones": sum(int(float(np.interp(edge, time, waves[f"v(xdut.xcolumn0.xcell{row}.q)"])) > half)
+                                for row in range(1, 15)),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Bitline
+# ------------------------------------------------------------------------------
+
+def _points(output, name):
+    """Pairs printed as name = level current, in order."""
+    pairs = [line.split("=", 1)[1].split() for line in output.splitlines() if line.startswith(f"{name} =")]
+    try:
+        data = np.array([[float(word) for word in pair] for pair in pairs])
+    except ValueError:
+        raise BlockError(f"unreadable {name} lines") from None
+    if data.ndim != 2 or data.shape[0] < 10 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise BlockError(f"too few {name} lines, or garbled ones")
+    return data[:, 0], data[:, 1]
+
+
+def bitline(blocks):
+    """Capacitance of RBL, the net current into it while it holds a 1, and the current of a read of a 0."""
+    nodesets = []
+    for column, selected in ((0, 1), (1, 0)):
+        for row in range(16):
+            stored = selected if row == 0 else 0
+            nodesets.append(f".nodeset v(xcolumn{column}.xcell{row}.q)={{{stored}*vdd}} "
+                            f"v(xcolumn{column}.xcell{row}.qb)={{{1 - stored}*vdd}}")
+    output = blocks.simulate("bitline", "bitline.sp", {"NODESETS": "\n".join(nodesets), "TAP": tap_fraction(COLUMN_CODE)})
+    values = printed(output, ["cell_one_q", "cell_zero_q", "cell_other_q", "bitline_ff", "bitline_sensing_ff",
+                              "sensing_drain_v", "bitline_low_ff"])
+    half = blocks.vdd / 2
+    if not (values["cell_one_q"] > half > values["cell_zero_q"] and values["cell_other_q"] < half):
+        raise BlockError("the bitline block's cells do not hold the data that their nodesets ask for")
+    if values["sensing_drain_v"] > 0.2 * blocks.vdd:
+        raise BlockError("the bitline block's latch did not decide for the 1 with SAE high")
+
+    # i(v) of a holding source is the current that the column pushes into it
+    level_one, current_one = _points(output, "hold_point")
+    level_zero, current_zero = _points(output, "read_point")
+    return {
+        "bitline_ff": values["bitline_ff"],
+        "bitline_sensing_ff": values["bitline_sensing_ff"],
+        "bitline_low_ff": values["bitline_low_ff"],
+        "hold_level_v": list(level_one),
+        "hold_current_ua": list(-current_one * 1e6),
+        "read_level_v": list(level_zero),
+        "read_current_ua": list(-current_zero * 1e6),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Reference
+# ------------------------------------------------------------------------------
+
+KICK_CODES = (7, 15)
+SENSE_TIMES = (10e-9, 25e-9, 40e-9)
+PATTERNS = ("ones", "zeros", "checker")
+SENSE_HIGH = 5e-9
+KICK_START, KICK_STOP = -0.5e-9, 2.5e-9
+
+
+def _latch_lines(bitline_f):
+    lines = []
+    for index in range(16):
+        points = ["0 {vdd}"]
+        for when, pattern in zip(SENSE_TIMES, PATTERNS):
+            if pattern == "zeros" or (pattern == "checker" and index % 2 == 0):
+                points += [f"{(when - 0.8e-9) * 1e9:.2f}n {{vdd}}", f"{(when - 0.4e-9) * 1e9:.2f}n 0",
+                           f"{(when + SENSE_HIGH + 0.2e-9) * 1e9:.2f}n 0", f"{(when + SENSE_HIGH + 0.5e-9) * 1e9:.2f}n {{vdd}}"]
+        lines += [f"vrbl{index:<6d} rbls{index} 0 pwl({' '.join(points)})",
+                  f"rrbl{index:<6d} rbls{index} rbl{index} 1k",
+                  f"crbl{index:<6d} rbl{index} 0 {bitline_f:.4g}",
+                  f"xlatch{index:<4d} rbl{index} vref sae q{index} vdd 0 model_latch",
+                  f"cq{index:<8d} q{index} 0 10f"]
+    return "\n".join(lines)
+
+
+def _sense_points(rise):
+    points = []
+    for when in SENSE_TIMES:
+        points += [f"{(when - rise / 2) * 1e9:.4f}n 0", f"{(when + rise / 2) * 1e9:.4f}n {{vdd}}",
+                   f"{(when + SENSE_HIGH - rise / 2) * 1e9:.4f}n {{vdd}}", f"{(when + SENSE_HIGH + rise / 2) * 1e9:.4f}n 0"]
+    return " ".join(points)
+
+
+def reference(blocks, bitline_f, sae_rise):
+    """Tap voltage, source resistance and capacitance at every code, and the kick of 16 latches at some."""
+    output = blocks.simulate("reference", "reference.sp", {
+        "LATCHES": _latch_lines(bitline_f),
+        "SAE": _sense_points(sae_rise),
+        "KICKCODES": " ".join(map(str, KICK_CODES)),
+    })
+    codes, taps = _points(output, "tap_point")
+    _, sources = _points(output, "source_point")
+    _, capacitances = _points(output, "capacitance_point")
+    if list(codes) != list(range(16)):
+        raise BlockError("the reference block did not report every code")
+    if np.any(sources <= 0) or np.any(capacitances <= 0):
+        raise BlockError("the reference block gave a source resistance or capacitance that is not positive")
+
+    # The kick is read at the reference block's own sense and split instants,
+    # so that a difference of SAE edge or latch speed against the macro moves
+    # the instant and not the value. Latch 1 decides a 1 in every read but the
+    # zeros, latch 0 a 0 in every read but the ones.
+    half = blocks.vdd / 2
+    delays = np.arange(KICK_START, KICK_STOP + PROFILE_STEP / 2, PROFILE_STEP)
+    profiles, at_sense, at_split, splits = {}, {}, {}, {}
+    for code in KICK_CODES:
+        waves = blocks.waves("reference", f"kick{code}.txt")
+        time, vref = waves["time"], waves["v(vref)"]
+        for when, pattern in zip(SENSE_TIMES, PATTERNS):
+            sense = required(crossing(time, waves["v(sae)"], half, when - 1e-9, when + 2e-9, True),
+                             f"SAE in the {pattern} read at code {code}")
+            base = float(np.interp(when - 1.2e-9, time, vref))
+            profiles[f"{pattern}_{code}"] = list((np.interp(sense + delays, time, vref) - base) * 1e3)
+            at_sense[f"{pattern}_{code}"] = (float(np.interp(sense, time, vref)) - base) * 1e3
+            for latch, side in ((1, "one"), (0, "zero")):
+                if (pattern, side) in (("ones", "zero"), ("zeros", "one")):
+                    continue
+                split = required(crossing(time, np.abs(waves[f"v(xlatch{latch}.outp)"] - waves[f"v(xlatch{latch}.outn)"]),
+                                          half, sense, when + SENSE_HIGH, True), f"latch split at code {code}")
+                at_split[f"{pattern}_{side}_{code}"] = (float(np.interp(split, time, vref)) - base) * 1e3
+                splits[f"{pattern}_{side}_{code}"] = (split - sense) * 1e9
+    return {
+        "tap_v": list(taps),
+        "source_kohm": list(sources / 1e3),
+        "vref_pf": list(capacitances * 1e12),
+        "kick_codes": list(KICK_CODES),
+        "kick_vref_delay_ns": list(delays * 1e9),
+        "kick_vref_mv": profiles,
+        "kick_sense_mv": at_sense,
+        "kick_split_mv": at_split,
+        "split_after_sense_ns": splits,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Latch offset and read-stack spread under mismatch
+# ------------------------------------------------------------------------------
+
+LATCHES = 20
+STACKS = 64
+BRACKET = 0.1
+HALVINGS = 8
+MISMATCH_SEED = 7
+
+
+def mismatch_header(text, seed):
+    """The corner header with the kit's mismatch switched on and a seed of our own.
+
+    The signoff header carries MC_MM_SWITCH=0 and seed 1, the header of the
+    records names the kit's library section; either is turned into its
+    mismatch form, as the block runner does with the _mm section.
+    """
+    if re.search(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", text):
+        text = re.sub(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", ".param MC_MM_SWITCH=1", text)
+    elif re.search(r'(?im)^\.lib\s+"?\S+sky130\.lib\.spice"?\s+(tt|ss|ff|sf|fs)\s*$', text):
+        text = re.sub(r'(?im)^(\.lib\s+"?\S+sky130\.lib\.spice"?\s+)(tt|ss|ff|sf|fs)\s*$', r"\1\2_mm", text)
+    else:
+        raise BlockError("the corner header neither switches mismatch off nor names a library section")
+    if re.search(r"(?im)^\.option\s+seed\s*=\s*\d+", text):
+        text = re.sub(r"(?im)^\.option\s+seed\s*=\s*\d+", f".option seed={seed}", text)
+    else:
+        text += f"\n.option seed={seed}\n"
+    return text
+
+
+def latch(blocks, bitline_f, seed=MISMATCH_SEED, count=LATCHES):
+    """Offsets of count latches after a 0 and after a 1, and the read-stack current spread, in one sample."""
+    place = blocks.folder / "latch"
+    place.mkdir(parents=True, exist_ok=True)
+    # Mismatch for this block only: a copy of the corner header with the kit's
+    # mismatch switch on and a seed of our own
+    header = place / "mismatch_header.spice"
+    header.write_text(mismatch_header(blocks.header.read_text(), seed))
+
+    latches, alters, decisions, prints, saved = [], [], [], [], []
+    for index in range(count):
+        latches += [f"vrbl{index:<5d} rbls{index} previous dc {{@COMMON@*vdd}}",
+                    f"rrbl{index:<5d} rbls{index} rbl{index} 1k",
+                    f"crbl{index:<5d} rbl{index} 0 @BITLINE@",
+                    f"vvref{index:<4d} vrefs{index} 0 dc {{@COMMON@*vdd}}",
+                    f"rvref{index:<4d} vrefs{index} vref{index} 1k",
+                    f"cvref{index:<4d} vref{index} 0 @BITLINE@",
+                    f"xlatch{index:<3d} rbl{index} vref{index} sae q{index} vdd 0 model_latch",
+                    f"cq{index:<7d} q{index} 0 10f"]
+        alters += [f"    let level = common + trial[{index}]/2", f"    alter vrbl{index} dc = level",
+                   f"    let level = common - trial[{index}]/2", f"    alter vvref{index} dc = level"]
+        decisions.append(f"    let decision[{index}] = mean(v(q{index})*window)/mean(window) gt supply_value/2")
+        prints += [f"  let value = offset[{index}]", f'  echo "offset_point = $previous {index} $&value"']
+        saved.append(f"v(q{index})")
+    stacks, stack_prints = [], []
+    for index in range(STACKS):
+        stacks += [f"vstack{index:<4d} vdd rbls{index}x 0",
+                   netlists.device(f"xstacktop{index}", "nfet", f"rbls{index}x", "vdd", f"rs{index}x", 0.84, 0.15),
+                   netlists.device(f"xstackbot{index}", "nfet", f"rs{index}x", "vdd", "0", 0.84, 0.15)]
+        stack_prints += [f"let current = i(vstack{index})", f'echo "stack_point = {index} $&current"']
+        saved.append(f"i(vstack{index})")
+
+    fields = {
+        "LATCHES": "\n".join(latches), "ALTERS": "\n".join(alters), "DECISIONS": "\n".join(decisions),
+        "OFFSETPRINT": "\n".join(prints), "STACKS": "\n".join(stacks), "STACKPRINT": "\n".join(stack_prints),
+        "QS": " ".join(saved), "COUNT": count, "BRACKET": BRACKET, "STEPS": HALVINGS,
+        "COMMON": f"{tap_fraction(COLUMN_CODE):.6f}", "BITLINE": f"{bitline_f:.4g}",
+    }
+    output = blocks.simulate("latch", "latch.sp", fields, header=header)
+    values = printed(output, ["bracket_errors"])
+    if values["bracket_errors"] != 0:
+        raise BlockError(f"{values['bracket_errors']:.0f} latch offsets lie outside +-{BRACKET * 1e3:.0f} mV")
+
+    offsets = np.full((2, count), np.nan)
+    for line in output.splitlines():
+        if line.startswith("offset_point ="):
+            previous, index, value = line.split("=", 1)[1].split()
+            offsets[int(float(previous)), int(float(index))] = float(value)
+    if not np.all(np.isfinite(offsets)):
+        raise BlockError("the latch block did not report every offset")
+    _, currents = _points(output, "stack_point")
+    currents = np.abs(currents)
+    both = offsets.mean(axis=0)
+    return {
+        "latches": count,
+        "mismatch_seed": seed,
+        "offset_after0_mv": float(offsets[0].mean()),
+        "offset_after1_mv": float(offsets[1].mean()),
+        "offset_mean_mv": float(both.mean()),
+        "offset_sigma_mv": float(both.std(ddof=1)),
+        "hysteresis_mv": float((offsets[0] - offsets[1]).mean() / 2),
+        "stacks": STACKS,
+        "read_current_sigma": float(currents.std(ddof=1) / currents.mean()),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Latch noise
+# ------------------------------------------------------------------------------
+
+def noise(blocks, integration_s):
+    """Input-referred noise of the latch while it integrates, from 1 kHz to 1/(2 T).
+
+    ngspice has no periodic noise analysis, so the figure is an estimate: the
+    small-signal noise of the latch held in its integration phase (tail on,
+    reset devices on, cross-coupled NMOS held on, equal inputs at the
+    column's tap), referred to the input and integrated over a band set by T,
+    the time from the sense instant to the split. The devices that hold the
+    bias add noise that a real decision does not see, so the estimate errs
+    high.
+    """
+    band = 1 / (2 * integration_s)
+    output = blocks.simulate("noise", "noise.sp", {"COMMON": f"{tap_fraction(COLUMN_CODE):.6f}", "BAND": f"{band:.4g}",
+                                                    "LATCH": netlists.integrating_latch(blocks.text)})
+    values = printed(output, ["balance_v", "drain_v", "gain", "input_noise_v"])
+    # The drains may stand some tens of mV apart, because the two sides of
+    # the drawn latch differ, but both must stay up and the pair must gain
+    if abs(values["balance_v"]) > 0.1 * blocks.vdd or values["drain_v"] < 0.3 * blocks.vdd or values["gain"] < 1:
+        raise BlockError(f"the noise block's latch is not balanced with gain (drains {values['balance_v']:.3f} V apart, "
+                         f"gain {values['gain']:.3g})")
+    return {"noise_mv": values["input_noise_v"] * 1e3, "noise_band_hz": band, "noise_gain": values["gain"]}
+
+
+# ------------------------------------------------------------------------------
+# All blocks of one corner
+# ------------------------------------------------------------------------------
+
+def measure(blocks, corner):
+    """Runs every block and returns the parameter table, in the units it is stored in."""
+    found = {"vdd": blocks.vdd, "corner": corner, "column": "extracted" if blocks.extracted else "schematic"}
+    found |= column(blocks)
+    found |= bitline(blocks)
+    found |= reference(blocks, found["bitline_ff"] * 1e-15, found["sae_rise_ns"] * 1e-9)
+    found |= latch(blocks, found["bitline_ff"] * 1e-15)
+    found |= noise(blocks, (found["split_ns"] - found["sense_ns"]) * 1e-9)
+    return found

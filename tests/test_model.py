@@ -1,0 +1,137 @@
+# ------------------------------------------------------------------------------
+# test_model.py    Known answers of the read model
+# ------------------------------------------------------------------------------
+
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from model import read
+
+CASES = Path(__file__).parent / "cases" / "model"
+
+
+@pytest.fixture
+def plain():
+    """30 fF bitline, +20 mV at precharge off, -10 mV at the word line, 50 mV of latch kick by the split."""
+    return read.load(CASES / "margin.json")
+
+
+# ------------------------------------------------------------------------------
+# Margin
+# ------------------------------------------------------------------------------
+
+def test_stored_one(plain):
+    found = read.margins(plain, 7)
+    assert found.rbl_one[0] == pytest.approx(1.810, abs=1e-6)
+    assert found.rbl_one[1] == pytest.approx(1.760, abs=1e-6)
+    assert found.ones_sense == pytest.approx(0.3425, abs=1e-6)
+    assert found.ones_split == pytest.approx(0.3125, abs=1e-6)
+    assert found.ones == pytest.approx(0.3125, abs=1e-6)
+
+
+def test_input_channel_adds_to_bitline():
+    # 3 fF of input channel once the latch has drawn its whole 1.5 fC: the
+    # bitline holds 54 fC + 0.3 fC - 1.5 fC and the channel's 3 fF at the supply
+    values = json.loads((CASES / "margin.json").read_text())
+    thicker = read.from_dict(values | {"bitline_sensing_ff": 33.0})
+    assert read.rbl_one(thicker, 1.3e-9) == pytest.approx(58.2 / 33, abs=1e-6)
+
+
+def test_stored_zero(plain):
+    found = read.margins(plain, 7)
+    assert found.rbl_zero == pytest.approx((0.0, 0.0), abs=1e-9)
+    assert found.zeros_sense == pytest.approx(1.4525, abs=1e-6)
+    assert found.zeros_split == pytest.approx(1.4425, abs=1e-6)
+
+
+def test_worst_side_and_code(plain):
+    assert read.margins(plain, 7).worst == pytest.approx(0.3125, abs=1e-6)
+    assert read.margins(plain, 15).worst == pytest.approx(1.760 - 1.7625 - (-0.015), abs=1e-6)
+
+
+def test_weak_stack_still_discharges(plain):
+    assert read.weakest_strength(plain) == pytest.approx(1 - 2.78 * 0.03, abs=2e-3)
+    found = read.margins(plain, 7, strength=read.weakest_strength(plain))
+    assert found.zeros == pytest.approx(1.4425, abs=1e-6)
+
+
+def test_checkerboard_kick(plain):
+    found = read.margins(plain, 7, pattern="checker")
+    assert found.vref_one == pytest.approx((1.4625 - 0.002, 1.4625 - 0.018), abs=1e-9)
+    assert found.vref_zero == pytest.approx((1.4625 - 0.002, 1.4625 - 0.016), abs=1e-9)
+
+
+def test_code_step_settles(plain):
+    tau = 4e3 * 0.75e-12
+    assert read.settle_residual(plain, 8, 7, 2 * tau) == pytest.approx(-0.0375 * math.exp(-2), rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Window
+# ------------------------------------------------------------------------------
+
+def test_window_edges_inside_ladder():
+    # RBL of a 0 stops at about 1.3 V and RBL of a 1 decides at 1.785 V, against
+    # thresholds of 80 mV after a 0 and -40 mV after a 1
+    parameters = read.load(CASES / "window.json")
+    found, code = read.calibrate(parameters)
+    assert found == (4, 13)
+    assert code == 8
+
+
+def test_window_picks_longest_run():
+    ones = [True] * 16
+    zeros = [True, True, False, False] + [True] * 6 + [False] + [True] * 5
+    assert read.window(ones, zeros) == (4, 9)
+    assert read.midpoint((4, 9)) == 6
+    assert read.window([False] * 16, zeros) is None
+
+
+# ------------------------------------------------------------------------------
+# Error rate
+# ------------------------------------------------------------------------------
+
+def test_error_rate_of_known_margin():
+    # 100 mV over 20 mV is 5 sigma: 2.8665e-7
+    assert read.read_error_log10(0.100, 10.0, 0.0, 0.0, 0.020) == pytest.approx(math.log10(2.8665e-7), abs=1e-3)
+
+
+def test_error_rate_counts_offset_and_both_sides():
+    ones_only = read.read_error_log10(0.110, 10.0, 0.010, 0.0, 0.020)
+    assert ones_only == pytest.approx(math.log10(2.8665e-7), abs=1e-3)
+    both = read.read_error_log10(0.100, 0.100, 0.0, 0.0, 0.020)
+    assert both == pytest.approx(math.log10(2 * 2.8665e-7), abs=1e-3)
+
+
+def test_error_rate_far_tail():
+    # 40 sigma: the series and the exact tail agree where both hold
+    assert read.read_error_log10(0.800, 10.0, 0.0, 0.0, 0.020) == pytest.approx(-349.43, abs=0.02)
+    assert read.log_normal_tail(25.0) == pytest.approx(math.log(3.0567e-138), abs=1e-3)
+    assert read.log_normal_tail(25.0 - 1e-9) == pytest.approx(read.log_normal_tail(25.0), abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+
+def test_missing_file():
+    with pytest.raises(read.ParameterError, match="no such parameter file"):
+        read.load(CASES / "absent.json")
+
+
+def test_truncated_file():
+    with pytest.raises(read.ParameterError, match="not a parameter file"):
+        read.load(CASES / "truncated.json")
+
+
+def test_missing_parameter():
+    with pytest.raises(read.ParameterError, match="bitline_ff"):
+        read.load(CASES / "no_bitline.json")
+
+
+def test_garbled_value():
+    with pytest.raises(read.ParameterError, match="sense_ns"):
+        read.load(CASES / "garbled_value.json")

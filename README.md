@@ -142,9 +142,12 @@ models, runs every bench at its corners, runs DRC, LVS and extraction of the
 drawn slice, and judges each figure against the specification's limits. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is on the list of open items in `signoff/pending`.
-ngspice 45, Magic, Netgen, KLayout's Python module (`$PYTHON_EXE`), GNU Make
-and Python 3 with the packages in `requirements.txt` are needed too, and the
-SKY130 kit must be under `$PDK_ROOT`.
+ngspice 45 with its vlnggen script, Verilator 5 and a C++ compiler (the
+start-up FSM runs inside the transient through d_cosim), Icarus Verilog 13,
+Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
+Magic, Netgen, KLayout's Python module (`$PYTHON_EXE`), GNU Make and Python 3
+with the packages in `requirements.txt` are needed too, and the SKY130 kit
+must be under `$PDK_ROOT`.
 
 The main job, the checkerboard pattern at the typical corner with the reference
 code on pins, on the extracted slice:
@@ -152,8 +155,8 @@ code on pins, on the extracted slice:
     make pattern
 
 The tests, which are what CI runs (unit tests of the margin extractor, the
-trim search and the offset driver, then the whole sign-off of the slice and of
-the macro):
+trim search, the offset driver and the model, then the whole sign-off of the
+slice and of the macro, with the FSM bench, its flow and the planted faults):
 
     make test
 
