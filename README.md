@@ -65,45 +65,72 @@ CLK with at most 1.0 ns of setup and 0.2 ns of hold.
 | Q[15:0] | output | read data, held until the next read, 10 fF load each |
 
 A command captured at edge i executes in cycle i, and its read data can be
-sampled at edge i + 1.
+sampled at edge i + 1. The start-up FSM (`rtl/baoread_cal.sv`) sits between
+the user port and these pins. After reset it writes two calibration words,
+sweeps REF over the 16 codes, sets the midpoint of the passing window and
+raises READY at edge 55, then passes the user port to the macro. Its ports and
+sequence are in the datasheet.
 
 ## 3. Results
 
 Every figure below comes from one run of `bash .ci/run` on a clean clone of
-commit 00d9616 with an empty HOME (`signoff run -j 6 signoff/baoread.toml`,
-59.1 min wall for the whole of `.ci/run`, 283.6 CPU min), which ended SIGNOFF
-OPEN with every failure on the open list. The column slice is the extracted layout with its capacitance, and
-the decoder, control, reference and kick replica are schematics. The corners
-are tt (1.80 V, 27 C), ss and sf (1.62 V, -40 C) and ff and fs (1.98 V, 85 C).
-Every margin is the worse of the two sampling instants, when SAE crosses half
-supply and when the latch outputs have split by half supply.
+commit bc49a64 with an empty HOME (`signoff run -j 6 signoff/baoread.toml`,
+46.5 min wall for the whole of `.ci/run`, 221 CPU min), which ended SIGNOFF
+PASS for the slice and for the macro, with 30 of 30 rows met and every planted
+fault caught. The column slice is the extracted layout with its capacitance,
+and the decoder, control, reference and kick replica are schematics. The
+corners are tt (1.80 V, 27 C), ss and sf (1.62 V, -40 C) and ff and fs
+(1.98 V, 85 C). Every margin is the worse of the two sampling instants, when
+SAE crosses half supply and when the latch outputs have split by half supply.
+The datasheet, `doc/datasheet.rst`, gives the same figures with their
+conditions and curves.
 
 | Row | Limit | Bench and corner | Figure |
 |---|---|---|---|
 | function_typical | 0 errors | pattern, tt, REF on pins at code 7 | 0 of 512 bits, Q held through 272 bit checks |
-| calibrated_errors | 0 errors | calibrated, tt / ss / sf / ff / fs | 0 of 512 bits at each, Q held between reads |
+| calibrated_errors | 0 errors | calibrated (FSM in the transient), tt / ss / sf / ff / fs | 0 of 512 bits at each, Q held between reads |
 | window_codes | at least 5 | calibrated, every corner | 16 codes (0 to 15) at each |
-| code_clearance | at least 2 | calibrated, every corner | 7 codes at each (code 7) |
-| read_margin | at least 100 mV | calibrated, tt / ss / sf / ff / fs | 289.0 / 258.3 / 253.8 / 318.4 / 325.4 mV |
-| read_margin_mismatch | at least 60 mV | mismatch, tt, 10 samples | 279.5 mV at worst (sample 10) |
+| code_clearance | at least 2 | calibrated, every corner | 7 codes at each (code 7, chosen by the FSM) |
+| read_margin | at least 100 mV | calibrated, tt / ss / sf / ff / fs | 288.4 / 257.1 / 260.3 / 319.8 / 321.0 mV |
+| read_margin_mismatch | at least 60 mV | mismatch, tt, 10 samples | 283.3 mV at worst (sample 8) |
 | mismatch_errors, mismatch_window (own rows) | 0 errors, at least 5 codes | mismatch, tt, 10 samples | 0 errors in every sample, windows of 14 to 16 codes |
-| access_time | at most 4.5 ns | access, ss at -40 C and 85 C | 2.32 ns and 2.33 ns |
+| access_time | at most 4.5 ns | access, ss at -40 C and 85 C | 2.33 ns and 2.33 ns |
 | access_time_stretch | at most 3.0 ns | access, ss at -40 C and 85 C | 2.33 ns at 85 C |
-| ripple_errors, ripple_margin | 0 errors, above 50 mV | ripple, ss / ff | 0 / 0 errors, 229.5 / 291.3 mV |
-| power | at most 0.8 mW | power, tt | 0.652 mW |
-| low_supply_stretch | 0 errors | calibrated, tt at 1.5 V | 0 errors, 245.5 mV, window 16 codes |
-| setup_errors (own row) | 0 errors | calibrated, ss, inputs at the setup and hold limits | 0 of 512 bits |
+| ripple_errors, ripple_margin | 0 errors, above 50 mV | ripple (FSM in the transient), ss / ff | 0 / 0 errors, 230.9 / 286.4 mV |
+| power | at most 0.8 mW | power, tt | 0.651 mW |
+| model_agreement | at most 25 mV | model, tt / ss / sf / ff / fs | 0.9 / 2.2 / 7.1 / 4.6 / 3.6 mV |
+| fsm_failures, fsm_checks, fsm_reset_unknowns | 0, at least 1, 0 | fsm (Icarus) | 0 failures in 1700 checks, 0 unknown outputs |
+| flow_route_violations, flow slack | 0, at least 0 | fsm_flow, ss 100 C 1.60 V and ff -40 C 1.95 V, 5 % derate | 0 violations, setup 1.007 / 4.232 ns, hold 0.645 / 0.168 ns |
+| low_supply_stretch | 0 errors | calibrated, tt at 1.5 V | 0 errors, 245.2 mV, window 16 codes |
+| setup_errors (own row) | 0 errors | calibrated, ss, user port at the setup and hold limits | 0 of 512 bits |
+| fsm_code_agreement, fsm_calibration_failed (own rows) | 0, 0 | calibrated, every corner | the FSM's code equals the midpoint of the window read from Q, CAL_FAIL low |
 
 The window reaches both ends of the ladder at every corner, so the code chosen
 is 7. In eight of the ten mismatch samples the ones word fails at code 15 or
 at codes 14 and 15, so their windows are 14 or 15 codes and the code chosen is
 7, or 6 in sample 2. The decision margin (chosen tap to the nearest failing
-tap) is 262.5 mV at worst (sample 2), and 300 mV, a bound set by the ladder's
-range, in the two samples whose window spans the ladder.
-The ones side sets every margin; the zeros side is 1.27 V to 1.59 V, because
-the bitline of a 0 is fully discharged at sense enable. The rows of the model,
-the start-up FSM and its flow have no bench yet and are listed in
-`signoff/pending` with every other open item.
+tap) is 262.5 mV at worst (sample 2). The ones side sets every margin; the
+zeros side is 1.29 V to 1.58 V, because the bitline of a 0 is fully
+discharged at sense enable. The model's margins at code 7 are 290.9 / 262.0 /
+251.5 / 314.7 / 323.9 mV at tt / ss / sf / ff / fs, against 291.7 / 264.2 /
+258.6 / 319.2 / 320.4 mV from the model bench's own macro transient.
+`signoff/pending` lists no open item.
+
+Four planted faults, each a patch that the faults check applies to a copy,
+are caught in that run. Their checks are listed below.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `column_missing_rbl_via` (layout) | via from RBL to one finger of the latch input left out | LVS of the slice |
+| `bitcell_read_stack_on_q` (circuit) | read stack of the cell schematic gated by Q instead of QB | LVS of the slice |
+| `reference_thin_decoupling` (circuit) | the four VREF decoupling devices at the minimum width of 0.42 um instead of 3.9 um | `make kick-budget`, 41.8 mV against 20 mV at sf, -40 C, code 15 |
+| `fsm_compare_early` (logic) | each calibration read compared one edge after its launch | FSM bench, 281 failures |
+
+The thin decoupling moves the model's figures too. A model bench run by hand
+on the patched copy at sf, -40 C gives 0.328 pF on VREF instead of 0.765 pF
+and a kick of 41.8 mV instead of 20.6 mV at code 7, and the model still agrees
+with its macro transient within 3.9 mV (276.5 mV against 280.4 mV, since the
+dip of VREF widens the ones side).
 
 Block benches, run on the schematic by `benches/blocks/run_block.sh` through
 the make targets below and recorded under `doc/records`, give the following.
@@ -116,6 +143,8 @@ the make targets below and recorded under `doc/records`, give the following.
 | VREF capacitance with the latch inputs and wire, every code | `make reference-codes` | 0.734 pF to 0.744 pF |
 | VREF 1 mV settling of one code step | `make reference-codes` | 15.9 ns at worst (sf, -40 C) |
 | VREF kickback at sense enable, 10 ns reads | `make kickback` | 17.7 mV at worst (sf, -40 C, code 15) |
+| Window and margin over 100 mismatch samples, model | `make model-mismatch` | windows of 14 to 16 codes, code 6 or 7, 290.9 mV least margin, 261.2 mV least decision margin |
+| Read error rate from 1.5 V to 1.98 V at tt, model | `make model-supply` | window 0 to 15 and code 7 at every supply, margin 239.4 mV to 317.0 mV, error rate of a read 1e-31 or less |
 
 ## 4. Layout
 
@@ -172,27 +201,31 @@ about 3.1 GB of the kit's models. `JOBS=N` sets the number by hand.
 
 The CPU time of each bench below is from the CI run of section 3, six
 simulations at a time on 8 cores. Every macro transient uses ngspice's KLU
-solver, which halved its CPU time against the default at the same result.
+solver and a largest time step of 1 ns.
 
 | Bench | Runs in the sign-off | CPU a run | CPU in all |
 |---|---|---|---|
-| column (slice, DRC, LVS, extraction, fault) | tt, ss, ff | under 0.5 min | 0.5 min |
-| pattern | tt | 13.7 min | 13.7 min |
-| access | ss at -40 C and 85 C | 1.4 min to 1.6 min | 3.0 min |
-| power | tt | 2.4 min (wall time of its one thread) | 2.4 min |
-| calibrated | tt, ss, sf, ff, fs, and tt at 1.5 V | 23.0 min to 25.5 min | 144.6 min |
-| ripple | ss, ff | 27.8 min to 28.0 min | 55.8 min |
-| mismatch | 10 samples at tt, 3 to 5 probes each | 5.0 min to 8.1 min | 62.8 min |
+| column (slice, DRC, LVS, extraction, two faults) | tt, ss, ff | under 0.5 min | 0.5 min |
+| pattern | tt | 10.3 min | 10.3 min |
+| access | ss at -40 C and 85 C | 1.1 min to 1.3 min | 2.3 min |
+| power | tt | 1.9 min (wall time of its one thread) | 1.9 min |
+| calibrated (FSM in the transient, 122 cycles) | tt, ss, sf, ff, fs, and tt at 1.5 V | 16.5 min to 18.9 min | 106.4 min |
+| ripple (as calibrated, with the ripple) | ss, ff | 19.6 min to 20.3 min | 39.9 min |
+| mismatch | 10 samples at tt, 3 to 5 probes each | 3.1 min to 5.4 min | 41.4 min |
+| model (blocks and one trim probe) | tt, ss, sf, ff, fs | 2.5 min to 3.2 min | 14.0 min |
+| fsm (Icarus, lint) | one run | under 0.1 min | under 0.1 min |
+| fsm_flow (OpenROAD, sky130_fd_sc_hd) | one run on 2 cores | 1.9 min wall (2.8 CPU min in a run of the same script by hand) | about 2.8 min |
+| faults (FSM compare, thin decoupling) | one run each, side by side | 58 s wall for both | about 1.5 min |
 
-The whole CI run took 283.6 CPU min and 59.1 min wall, with nothing else
-running. The mismatch samples whose window ends inside the ladder need two
-more probes for the edge search, which is most of the rise from the 249 CPU
-min of the run before.
+The whole CI run took 221 CPU min and 46.5 min wall, with nothing else
+running. The sign-off of the macro itself took 45 min of it (2701 s for its
+rows and 58 s for its faults).
 
 ## 7. Documents
 
 | File | Contents |
 |---|---|
+| `doc/datasheet.rst` | datasheet with every figure, its run and its conditions |
 | `doc/design_review.rst` | review findings on the plan and the runs that cover them |
 | `doc/failures.rst` | design failures met, with cause and fix |
 | `doc/records/` | recorded block bench results |
