@@ -32,11 +32,11 @@ def sweep_margins(waves):
     commands = calibrated.calibration_commands()
     reads, _ = stimulus.schedule(commands)
     ones, zeros = {}, {}
-    for read in reads:
-        cycle = int(round((read.edge_s - stimulus.FIRST_EDGE) / stimulus.PERIOD))
+    for one in reads:
+        cycle = int(round((one.edge_s - stimulus.FIRST_EDGE) / stimulus.PERIOD))
         code = commands[cycle].ref
-        result = margin.measure(waves, [read])
-        target = ones if read.expected == 0xFFFF else zeros
+        result = margin.measure(waves, [one])
+        target = ones if one.expected == 0xFFFF else zeros
         target[code] = result.margin_mv
     codes = sorted(ones)
     return codes, [ones[code] for code in codes], [zeros[code] for code in codes]
