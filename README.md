@@ -152,9 +152,10 @@ The column slice is drawn by `layout/baoread_column.py` (`make layout`) and
 signed off on its own by `signoff run signoff/column.toml`: zero errors in the
 kit's KLayout deck and in Magic's full rules, an LVS match, and the column
 read margin met on the extracted netlist (360.2 / 323.0 / 397.4 mV at tt / ss
-/ ff in the slice's own bench). Its planted fault, a missing via between RBL
-and the latch input, fails LVS. The slice abuts its neighbours through its word
-lines, periphery lines and rails.
+/ ff in the slice's own bench). Its two planted faults, a missing via between
+RBL and the latch input and a cell schematic whose read stack is gated by Q,
+fail LVS. The slice abuts its neighbours through its word lines, periphery
+lines and rails.
 
 | Item | Size |
 |---|---|
@@ -192,8 +193,12 @@ slice and of the macro, with the FSM bench, its flow and the planted faults):
 `make bench BENCH=access CORNER=ss_n40C_1v62` runs one bench at one corner.
 `make reference-codes`, `make kickback`, `make senseamp-offset`,
 `make control-timing`, `make read-timing` and `make crossings` run block
-benches whose results are recorded under `doc/records`, failures too. `make
-signoff` and these targets run one simulation a core, and no more than free
+benches whose results are recorded under `doc/records`, failures too, and
+`make model-mismatch` and `make model-supply` write the model's records there.
+`make fsm` runs the FSM testbench and reset test, `make flow` takes the FSM
+through the stock OpenROAD flow, `make kick-budget` holds the kickback at its
+worst case to 20 mV, and `make plots` draws the datasheet's curves from the
+last sign-off run. `make signoff` and these targets run one simulation a core, and no more than free
 memory holds at 3.5 GB a run, because every ngspice run of the macro holds
 about 3.1 GB of the kit's models. `JOBS=N` sets the number by hand.
 
