@@ -57,12 +57,11 @@ def window(passes):
 # ------------------------------------------------------------------------------
 
 def calibration_commands():
-    """What the FSM puts on the macro pins, by the edge that captures it, up to READY."""
-    nop, read, write = stimulus.nop, stimulus.read, stimulus.write
-    commands = [nop(0), nop(0), write(stimulus.ONES_WORD, 0xFFFF, 0), write(stimulus.ZEROS_WORD, 0x0000, 0)]
-    for code in range(CODES):
-        commands += [nop(code), read(stimulus.ONES_WORD, code), read(stimulus.ZEROS_WORD, code)]
-    commands += [nop(CODES - 1), nop(CODES - 1)]
+    """What the FSM puts on the macro pins, by the edge that captures it, up to READY.
+
+    The edge before the first write is still in reset.
+    """
+    commands = [stimulus.nop(0)] + stimulus.calibration(range(CODES))
     assert len(commands) == cosim.READY_EDGE - 1
     return commands
 
@@ -77,9 +76,9 @@ def user_commands():
 # Pin timing
 # ------------------------------------------------------------------------------
 
-def _crossings(time, wave, level):
+def _crossings(time, wave, level, rising_only=False):
     above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = np.nonzero(~above[:-1] & above[1:] if rising_only else above[1:] != above[:-1])[0]
     fraction = (level[index] - wave[index]) / (wave[index + 1] - wave[index])
     return time[index] + fraction * (time[index + 1] - time[index])
 
@@ -91,10 +90,7 @@ def pin_timing(waves, split_s):
     split_s, and the least hold and setup of every move after it.
     """
     time, half = waves["time"], waves["v(vddm)"] / 2
-    clock = waves["v(clk)"]
-    above = clock > half
-    rising = np.nonzero(~above[:-1] & above[1:])[0]
-    edges = time[rising] + (half[rising] - clock[rising]) / (clock[rising + 1] - clock[rising]) * (time[rising + 1] - time[rising])
+    edges = _crossings(time, waves["v(clk)"], half, rising_only=True)
     own, hold, setup = [], [], []
     for pin in cosim.MACRO_PINS:
         for moment in _crossings(time, waves[f"v({pin})"], half):
@@ -127,9 +123,7 @@ def main():
         vdd = float(run.environment("SIGNOFF_VDD"))
         begun = os.times()
         library, order = cosim.build(place)
-        delays = cosim.driver_delays(place, vdd)
-        delay = cosim.output_delay(delays)
-        lead = delay + cosim.DAC_EDGE / 2 + min(delays["data_rise"], delays["data_fall"]) - delays["clk_rise"]
+        delay, lead = cosim.output_timing(cosim.driver_delays(place, vdd))
 
         user = user_commands()
         macro = calibration_commands() + user[cosim.READY_EDGE - 1:]

@@ -102,10 +102,17 @@ def driver_delays(place, vdd):
     return values
 
 
-def output_delay(delays):
-    """d_cosim delay that puts the earlier edge of an FSM output at the pin 0.2 ns after CLK at the pin."""
+def output_timing(delays):
+    """The d_cosim delay and the lead of the user port.
+
+    The delay puts the earlier edge of an FSM output at the pin 0.2 ns after
+    CLK at the pin. The lead is how much earlier than at the macro pins the
+    user port must move, because the FSM and a pin driver lie between it and
+    the pins while CLK passes its own driver.
+    """
     fastest = min(delays["data_rise"], delays["data_fall"])
-    return max(stimulus.HOLD - DAC_EDGE / 2 - fastest, 1e-12)
+    delay = max(stimulus.HOLD - DAC_EDGE / 2 - fastest, 1e-12)
+    return delay, delay + DAC_EDGE / 2 + fastest - delays["clk_rise"]
 
 
 # ------------------------------------------------------------------------------

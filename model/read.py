@@ -21,6 +21,8 @@ from pathlib import Path
 
 import numpy as np
 
+from baoread.calibrated import window as longest_run
+
 CODES = 16
 LADDER_UNITS, BOTTOM_UNITS = 48, 32
 OTHER_STACKS = 15
@@ -415,16 +417,7 @@ def window(ones_pass, zeros_pass):
     The ones edge is the highest code where the ones word still reads, the
     zeros edge the lowest where the zeros word reads.
     """
-    best, start = None, None
-    both = [ones and zeros for ones, zeros in zip(ones_pass, zeros_pass)] + [False]
-    for code, good in enumerate(both):
-        if good and start is None:
-            start = code
-        elif not good and start is not None:
-            if best is None or code - start > best[1] - best[0] + 1:
-                best = (start, code - 1)
-            start = None
-    return best
+    return longest_run([ones and zeros for ones, zeros in zip(ones_pass, zeros_pass)])
 
 
 def midpoint(found):
