@@ -18,51 +18,7 @@ module baoread_cal_reset_tb;
 
   logic              clk = 1'b0;
   logic              rst_n;
-  logic [3:0]        user_a;
-  logic              user_en;
-  logic              user_we;
-  logic [15:0]       user_d;
-  logic [15:0]       mem_q;
-  logic [3:0]        mem_a;
-  logic              mem_en;
-  logic              mem_we;
-  logic [15:0]       mem_d;
-  logic [3:0]        mem_ref;
-  logic              ready;
-  logic              cal_fail;
-  logic [15:0][15:0] pass_mask;
-  logic [15:0]       flip;
-
-  baoread_cal dut (
-    .clk      (clk),
-    .rst_n    (rst_n),
-    .user_a   (user_a),
-    .user_en  (user_en),
-    .user_we  (user_we),
-    .user_d   (user_d),
-    .mem_q    (mem_q),
-    .mem_a    (mem_a),
-    .mem_en   (mem_en),
-    .mem_we   (mem_we),
-    .mem_d    (mem_d),
-    .mem_ref  (mem_ref),
-    .ready    (ready),
-    .cal_fail (cal_fail)
-  );
-
-  baoread_macro_model macro (
-    .clk       (clk),
-    .a         (mem_a),
-    .en        (mem_en),
-    .we        (mem_we),
-    .d         (mem_d),
-    .ref_code  (mem_ref),
-    .pass_mask (pass_mask),
-    .flip      (flip),
-    .q         (mem_q)
-  );
-
-  always #(PERIOD / 2) clk = ~clk;
+  `include "baoread_cal_harness.svh"
 
   int cycle_count;
 

@@ -47,7 +47,7 @@ simulate() {
   local log=$run/$top.log
 
   rm -f "$run/$top.vvp" "$log"
-  if ! iverilog -g2012 -Wall -Wno-timescale -o "$run/$top.vvp" -s "$top" \
+  if ! iverilog -g2012 -Wall -Wno-timescale -I "$benches" -o "$run/$top.vvp" -s "$top" \
       "$model" "$rtl" "$bench" >"$run/$top.compile.log" 2>&1; then
     cat "$run/$top.compile.log" >&2
     die "compilation of $top failed"
