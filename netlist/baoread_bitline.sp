@@ -1,13 +1,14 @@
 * ------------------------------------------------------------------------------
-* baoread_bitline.sp    Read-bitline precharge, keeper and write driver
+* baoread_bitline.sp    Read-bitline precharge and keepers, write driver
 * ------------------------------------------------------------------------------
 
-.subckt baoread_bitline RBL WBL WBLB PREB WDE DL VDD VSS
+.subckt baoread_bitline RBL RBLB WBL WBLB PREB WDE DL VDD VSS
 
-* RBL precharge
+* RBL and RBLB precharge
 * 1 um restores a fully discharged 30 fF line in well under 1 ns at ss, so the
-* 5 ns low phase leaves RBL at VDD.
+* 5 ns low phase leaves both bitlines at VDD.
 xpre  RBL  PREB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpreb RBLB PREB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RBL keeper
 * Half keeper: on while RBL is high, off once a cell has pulled RBL past the
@@ -17,6 +18,11 @@ xpre  RBL  PREB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=
 xkn   KB   RBL  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkp   KB   RBL  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkeep RBL  KB   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* RBLB keeper, as on RBL
+xkbn  KBB  RBLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkbp  KBB  RBLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeepb RBLB KBB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * data inverter
 xdn   DLB  DL   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

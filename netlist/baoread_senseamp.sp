@@ -38,28 +38,43 @@ xrip   DP    SAE   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xrin   DN    SAE   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
+* Output buffers
+* ------------------------------------------------------------------------------
+
+* One inverter on each latch output, the same size on both sides, so OUTP and
+* OUTN carry equal loads whatever the SR latch holds. Loaded directly, the SR
+* latch gave the latch 9 mV to 21 mV of hysteresis towards the value held.
+xbpp   SP    OUTP  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbpn   SP    OUTP  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbnp   SN    OUTN  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbnn   SN    OUTN  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
 * SR latch
 * ------------------------------------------------------------------------------
 
-* NAND pair. OUTN falling sets a 1 (RBL above VREF), OUTP falling sets a 0.
-* Both outputs return high in reset, so the latch holds until the next read.
-xsap1  SET   OUTN  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsap2  SET   CLR   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsan1  SET   OUTN  SAS   VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xsan2  SAS   CLR   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+* NOR pair. SN rising (OUTN fell, RBL above VREF) pulls HB low and sets a 1,
+* SP rising pulls HT low and sets a 0. Both buffers return low in reset, so
+* the latch holds until the next read. The fast edge of either decision is an
+* nfet pulling down, and Q is taken from HB, so a 1 reaches Q through one
+* nfet and a 0 through the 1.26 um series pfets.
+xhtp1  HTS   SP    VDD   VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+xhtp2  HT    HB    HTS   VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+xhtn1  HT    SP    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhtn2  HT    HB    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-xcap1  CLR   OUTP  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap2  CLR   SET   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcan1  CLR   OUTP  CAS   VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xcan2  CAS   SET   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xhbp1  HBS   SN    VDD   VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+xhbp2  HB    HT    HBS   VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+xhbn1  HB    SN    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhbn2  HB    HT    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Q driver
 * ------------------------------------------------------------------------------
 
-* CLR is the complement of SET, so one inverter gives Q. 1 um and 0.5 um drive
+* HB is low for a stored 1, so one inverter gives Q. 1 um and 0.5 um drive
 * 10 fF in about 0.1 ns at ss.
-xqp    Q     CLR   VDD   VDD sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xqn    Q     CLR   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58
+xqp    Q     HB    VDD   VDD sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xqn    Q     HB    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58
 
 .ends baoread_senseamp

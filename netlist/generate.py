@@ -15,8 +15,9 @@ HERE = Path(__file__).resolve().parent
 ROWS = 16
 COLUMNS = 16
 # Pitches of the drawn slice (layout/baoread_column.py)
-COLUMN_PITCH_UM = 3.70
-ROW_PITCH_UM = 3.26
+COLUMN_PITCH_UM = 4.55
+ROW_PITCH_UM = 3.605
+SLICE_HEIGHT_UM = 129.85
 WIRE_FF_PER_UM = 0.2
 DIFFUSION_UM = 0.29
 
@@ -57,41 +58,59 @@ def wire(name, node, length_um):
 # Decoder
 # ------------------------------------------------------------------------------
 
-def decoder():
-    rwl = [f"RWL{i}" for i in range(ROWS)]
-    wwl = [f"WWL{i}" for i in range(ROWS)]
-    out = [banner("baoread_decoder.sp", "Static 4-to-16 row decoder and word-line drivers"),
-           "* Typed out by generate.py beside this file; edit the generator, not this file.\n",
-           ".subckt baoread_decoder A0 A1 A2 A3 RDEN WREN " + " ".join(rwl + wwl) + " VDD VSS\n"]
-
-    out.append("* address complements")
-    out.append("* Each true and complement line drives two predecoder gates.")
+def predecode(prefix, address):
+    """Address complements and two 2-to-4 predecoders; prefix names the port's nodes."""
+    out = ["* address complements",
+           "* Each true and complement line drives two predecoder gates."]
     for bit in range(4):
-        out += inverter(f"ai{bit}", f"A{bit}B", f"A{bit}", 0.42, 0.84)
+        out += inverter(f"{prefix}ai{bit}", f"{address}{bit}B", f"{address}{bit}", 0.42, 0.84)
 
     out.append("\n* predecoders")
     out.append("* A 1 um inverter drives eight row-gate inputs (about 25 fF) and 48 um of")
     out.append("* wire. The predecoders settle while CLK is low, so they are off the read path.")
     for group, (high, low) in (("l", (1, 0)), ("h", (3, 2))):
         for value in range(4):
-            upper = f"A{high}" if value & 2 else f"A{high}B"
-            lower = f"A{low}" if value & 1 else f"A{low}B"
-            out += nand(f"p{group}{value}", f"P{group.upper()}B{value}", [upper, lower], 0.84, 0.42)
-            out += inverter(f"pi{group}{value}", f"P{group.upper()}{value}", f"P{group.upper()}B{value}", 1.0, 2.0)
+            upper = f"{address}{high}" if value & 2 else f"{address}{high}B"
+            lower = f"{address}{low}" if value & 1 else f"{address}{low}B"
+            line = f"{prefix.upper()}P{group.upper()}{value}"
+            out += nand(f"{prefix}p{group}{value}", f"{prefix.upper()}P{group.upper()}B{value}", [upper, lower], 0.84, 0.42)
+            out += inverter(f"{prefix}pi{group}{value}", line, f"{prefix.upper()}P{group.upper()}B{value}", 1.0, 2.0)
 
     out.append("\n* predecode lines, 48 um each at 0.2 fF/um estimated")
-    out += [wire(f"P{group}{value}", f"P{group}{value}", ROWS * ROW_PITCH_UM) for group in "LH" for value in range(4)]
+    out += [wire(f"{prefix.upper()}P{group}{value}", f"{prefix.upper()}P{group}{value}", ROWS * ROW_PITCH_UM)
+            for group in "LH" for value in range(4)]
+    return out
 
-    out.append("\n* row gates and word-line drivers")
-    out.append("* The enable is the late input, so its nfet sits next to the output. The")
-    out.append("* driver carries 16 cell gates and 72 um of line (about 40 fF) and turns a")
-    out.append("* word line on in about 0.15 ns at ss.")
+
+def row_drivers(prefix, lines):
+    """Row gates and word-line drivers: (kind, enable, word lines) for each set of lines."""
+    out = ["\n* row gates and word-line drivers",
+           "* The enable is the late input, so its nfet sits next to the output. The",
+           "* driver carries 16 cell gates and 72 um of line (about 40 fF) and turns a",
+           "* word line on in about 0.15 ns at ss."]
     for row in range(ROWS):
         high, low = divmod(row, 4)
-        for kind, enable, line in (("r", "RDEN", rwl[row]), ("w", "WREN", wwl[row])):
+        for kind, enable, line in lines:
             gate = f"{kind}g{row}"
-            out += nand(gate, f"{kind.upper()}B{row}", [enable, f"PH{high}", f"PL{low}"], 1.26, 0.84)
-            out += inverter(f"{kind}d{row}", line, f"{kind.upper()}B{row}", 1.5, 3.0)
+            out += nand(gate, f"{kind.upper()}B{row}", [enable, f"{prefix.upper()}PH{high}", f"{prefix.upper()}PL{low}"], 1.26, 0.84)
+            out += inverter(f"{kind}d{row}", line[row], f"{kind.upper()}B{row}", 1.5, 3.0)
+    return out
+
+
+def decoder():
+    rwl = [f"RWL{i}" for i in range(ROWS)]
+    wwl = [f"WWL{i}" for i in range(ROWS)]
+    rwlb = [f"RWLB{i}" for i in range(ROWS)]
+    out = [banner("baoread_decoder.sp", "Row decoders and word-line drivers, both ports"),
+           "* Typed out by generate.py beside this file; edit the generator, not this file.\n",
+           ".subckt baoread_decoder A0 A1 A2 A3 RDEN WREN " + " ".join(rwl + wwl)
+           + " BA0 BA1 BA2 BA3 RDENB " + " ".join(rwlb) + " VDD VSS\n",
+           "* " + "-" * 78, "* Port A, read and write", "* " + "-" * 78 + "\n"]
+    out += predecode("", "A")
+    out += row_drivers("", (("r", "RDEN", rwl), ("w", "WREN", wwl)))
+    out += ["", "* " + "-" * 78, "* Port B, read only", "* " + "-" * 78 + "\n"]
+    out += predecode("b", "BA")
+    out += row_drivers("b", (("rb", "RDENB", rwlb),))
     out.append("\n.ends baoread_decoder\n")
     return "\n".join(out)
 
@@ -100,17 +119,22 @@ def decoder():
 # Column
 # ------------------------------------------------------------------------------
 
+COLUMN_PORTS = "PREB WDE DL SAE VREF Q SAEB VREFB BQ VDD VSS"
+
+
 def column():
     rwl = [f"RWL{i}" for i in range(ROWS)]
     wwl = [f"WWL{i}" for i in range(ROWS)]
-    out = [banner("baoread_column.sp", "Sixteen cells, bitline periphery and sense amplifier"),
+    rwlb = [f"RWLB{i}" for i in range(ROWS)]
+    out = [banner("baoread_column.sp", "Sixteen cells, bitline periphery, two sense amplifiers"),
            "* Typed out by generate.py beside this file; edit the generator, not this file.\n",
-           ".subckt baoread_column " + " ".join(rwl + wwl) + " PREB WDE DL SAE VREF Q VDD VSS\n",
+           ".subckt baoread_column " + " ".join(rwl + wwl + rwlb) + f" {COLUMN_PORTS}\n",
            "* cells"]
-    out += [f"xcell{row:<4d} {wwl[row]} WBL WBLB {rwl[row]} RBL VDD VSS baoread_bitcell" for row in range(ROWS)]
+    out += [f"xcell{row:<4d} {wwl[row]} WBL WBLB {rwl[row]} RBL {rwlb[row]} RBLB VDD VSS baoread_bitcell" for row in range(ROWS)]
     out += ["\n* periphery",
-            "xbitline  RBL WBL WBLB PREB WDE DL VDD VSS baoread_bitline",
+            "xbitline  RBL RBLB WBL WBLB PREB WDE DL VDD VSS baoread_bitline",
             "xsense    RBL VREF SAE Q VDD VSS baoread_senseamp",
+            "xsenseb   RBLB VREFB SAEB BQ VDD VSS baoread_senseamp",
             "\n.ends baoread_column\n"]
     return "\n".join(out)
 
@@ -123,35 +147,46 @@ def macro():
     a = [f"A{i}" for i in range(4)]
     d = [f"D{i}" for i in range(COLUMNS)]
     ref = [f"REF{i}" for i in range(4)]
+    ba = [f"BA{i}" for i in range(4)]
     q = [f"Q{i}" for i in range(COLUMNS)]
+    bq = [f"BQ{i}" for i in range(COLUMNS)]
     al = [f"AL{i}" for i in range(4)]
     dl = [f"DL{i}" for i in range(COLUMNS)]
     rl = [f"RL{i}" for i in range(4)]
+    bal = [f"BAL{i}" for i in range(4)]
     rwl = [f"RWL{i}" for i in range(ROWS)]
     wwl = [f"WWL{i}" for i in range(ROWS)]
+    rwlb = [f"RWLB{i}" for i in range(ROWS)]
     width = COLUMNS * COLUMN_PITCH_UM
-    out = [banner("baoread.sp", "Baoread 16 x 16 read-decoupled SRAM macro"),
+    out = [banner("baoread.sp", "Baoread 16 x 16 dual-read SRAM macro"),
            "* Typed out by generate.py beside this file; edit the generator, not this file.\n",
-           ".subckt baoread CLK " + " ".join(a + ["EN", "WE"] + d + ref + q) + " VDD VSS\n",
+           ".subckt baoread CLK " + " ".join(a + ["EN", "WE"] + d + ref + ba + ["BEN"] + q + bq) + " VDD VSS\n",
            "* control, decoder and reference",
-           "xcontrol  CLK " + " ".join(a + ["EN", "WE"] + d + ref + al + dl + rl) + " PREB RDEN WREN WDE SAE VDD VSS baoread_control",
-           "xdecoder  " + " ".join(al) + " RDEN WREN " + " ".join(rwl + wwl) + " VDD VSS baoread_decoder",
-           "xreference " + " ".join(rl) + " VREF VDD VSS baoread_reference",
+           "xcontrol  CLK " + " ".join(a + ["EN", "WE"] + d + ref + ba + ["BEN"] + al + dl + rl + bal)
+           + " PREB RDEN WREN WDE SAE RDENB SAEB VDD VSS baoread_control",
+           "xdecoder  " + " ".join(al) + " RDEN WREN " + " ".join(rwl + wwl) + " " + " ".join(bal)
+           + " RDENB " + " ".join(rwlb) + " VDD VSS baoread_decoder",
+           "xreference " + " ".join(rl) + " VREF VREFB VDD VSS baoread_reference",
            "xkick     SAE VREF VDD VSS baoread_kick_replica",
+           "xkickb    SAEB VREFB VDD VSS baoread_kick_replica",
            "\n* columns"]
     for col in range(COLUMNS):
-        out.append(f"xcolumn{col:<3d} " + " ".join(rwl + wwl) + f" PREB WDE {dl[col]} SAE VREF {q[col]} VDD VSS baoread_column")
+        out.append(f"xcolumn{col:<3d} " + " ".join(rwl + wwl + rwlb)
+                   + f" PREB WDE {dl[col]} SAE VREF {q[col]} SAEB VREFB {bq[col]} VDD VSS baoread_column")
     out.append("\n* estimated wires at 0.2 fF/um")
     out.append("* The drawn slices carry the word lines and the periphery lines across the")
     out.append(f"* {width:g} um array, and the bitlines, so only the runs outside it are estimated.")
     out.append("* periphery lines, 20 um from the control to the array")
     out += [wire(line, line, 20) for line in ("PREB", "WDE", "SAE", "VREF")]
+    out.append(f"* port B periphery lines, to the far side of the {SLICE_HEIGHT_UM:g} um slices where")
+    out.append("* port B's periphery sits")
+    out += [wire(line, line, 20 + SLICE_HEIGHT_UM) for line in ("SAEB", "VREFB")]
     out.append("* clock, 40 um from the pin to the control phases")
     out.append(wire("CLK", "CLK", 40))
     out.append("* enables and data, 50 um")
-    out += [wire(line, line, 50) for line in ["RDEN", "WREN"] + dl]
-    out.append("* address and code, 30 um")
-    out += [wire(line, line, 30) for line in al + rl]
+    out += [wire(line, line, 50) for line in ["RDEN", "WREN", "RDENB"] + dl]
+    out.append("* addresses and code, 30 um")
+    out += [wire(line, line, 30) for line in al + bal + rl]
     out.append("\n.ends baoread\n")
     return "\n".join(out)
 
