@@ -4,6 +4,7 @@
 
 import os
 import sys
+from collections import defaultdict
 
 import klayout.db as db
 
@@ -25,8 +26,8 @@ GATE_GAP = 0.055      # licon to gate
 END = 0.06            # diff beyond the last licon
 M2_WIDTH = 0.26
 
-WIDTH = 3.70          # column pitch
-CELL_HEIGHT = 3.26    # row pitch of the array
+WIDTH = 4.55          # column pitch
+CELL_HEIGHT = 3.605   # row pitch of the array
 ROWS = 16
 
 layout = db.Layout()
@@ -81,7 +82,7 @@ def polycon(cell, x, y, li_wide=False):
 def mcon(cell, x, y, pad=True):
     square(cell, "mcon", x, y, CUT)
     if pad:
-        square(cell, "m1", x, y, 0.32)
+        box(cell, "m1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
 
 def via(cell, x, y, m1pad=True, m2pad=True):
@@ -136,10 +137,6 @@ def extend_gate(cell, centre, length, y1, y2):
     box(cell, "poly", centre - length / 2, y1, centre + length / 2, y2)
 
 
-# ------------------------------------------------------------------------------
-# Rails with taps
-# ------------------------------------------------------------------------------
-
 def rail(cell, y, kind, x1=0.0, x2=WIDTH):
     """Supply rail on metal 1 over a tap strip; kind is 'p' (VSS) or 'n' (VDD)."""
     box(cell, "m1", x1, y - 0.14, x2, y + 0.14)
@@ -156,6 +153,33 @@ def rail(cell, y, kind, x1=0.0, x2=WIDTH):
         square(cell, "mcon", xc, y, CUT)
 
 
+def stub(cell, x1, x2, y):
+    box(cell, "m1", min(x1, x2) - 0.16, y - 0.13, max(x1, x2) + 0.16, y + 0.13)
+
+
+def vline(cell, x, y1, y2, layer="m2", width=M2_WIDTH):
+    box(cell, layer, x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
+
+
+def up_to_m3(cell, x, y, m1pad=True):
+    """Metal 1 to metal 3 at one point."""
+    if m1pad:
+        box(cell, "m1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+    square(cell, "via", x, y, 0.15)
+    box(cell, "m2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    square(cell, "via2", x, y, 0.20)
+    square(cell, "m3", x, y, 0.33)
+
+
+def close_npc(cell):
+    """Nitride cuts closer than their spacing rule are replaced by the box around them."""
+    layer = index("npc")
+    groups = db.Region(cell.shapes(layer)).sized(140).merged()
+    cell.shapes(layer).clear()
+    for group in groups.each():
+        cell.shapes(layer).insert(group.bbox().enlarged(-140, -140))
+
+
 # ------------------------------------------------------------------------------
 # Bit cell
 # ------------------------------------------------------------------------------
@@ -164,8 +188,13 @@ def rail(cell, y, kind, x1=0.0, x2=WIDTH):
 
 WWL_Y = 0.465
 RWL_Y = 2.84
+RWLB_Y = 3.21
 Q_TRACK = 1.435
 QB_TRACK = 1.775
+WBL_X = 0.285
+WBLB_X = 2.005
+RBL_X = 2.565
+RBLB_X = 4.265
 
 
 def draw_bitcell():
@@ -178,30 +207,38 @@ def draw_bitcell():
     loads, _, _ = strip(cell, 0.14 + 0.43, 2.10, 0.42, [0.15] * 2, [True] * 3)
     q_p, vdd_p, qb_p = loads
 
-    # read stack
-    stack, (rs1, rs2), _ = strip(cell, 2.42, 0.60, 0.84, [0.15, 0.15], [True, 0.27, True])
-    vss_r, _, rbl = stack
+    # both read stacks in one strip about a shared VSS contact
+    stack, (rwl, qa, qb, rwlb), _ = strip(cell, 2.42, 0.60, 0.84, [0.15] * 4, [True, 0.27, True, 0.27, True])
+    rbl, _, vss_r, _, rblb = stack
 
     # gates
     for x in (pd1, pd2):
         extend_gate(cell, x, 0.15, 1.29, 1.97)
-    extend_gate(cell, rs1, 0.15, 1.50, 1.70)
-    extend_gate(cell, rs2, 0.15, 1.50, 2.75)
+    for x in (qa, qb):
+        extend_gate(cell, x, 0.15, 1.50, 1.70)
+    box(cell, "poly", qa - 0.075, QB_TRACK - 0.165, qb + 0.075, QB_TRACK + 0.165)
+    extend_gate(cell, rwl, 0.15, 1.50, RWL_Y)
+    extend_gate(cell, rwlb, 0.15, 1.50, RWLB_Y - 0.03)
     for x in (ax1, ax2):
         polycon(cell, x, WWL_Y, li_wide=True)
         mcon(cell, x, WWL_Y, pad=False)
     polycon(cell, pd2, Q_TRACK, li_wide=True)
     polycon(cell, pd1 - 0.05, QB_TRACK, li_wide=True)
-    polycon(cell, rs1, QB_TRACK, li_wide=True)
-    polycon(cell, rs2, RWL_Y, li_wide=True)
-    mcon(cell, rs2, RWL_Y, pad=False)
+    polycon(cell, vss_r, QB_TRACK, li_wide=True)
+    polycon(cell, rwl, RWL_Y, li_wide=True)
+    mcon(cell, rwl, RWL_Y, pad=False)
+
+    # RWLB contact pulled down off its track to clear the VDD tap
+    polycon(cell, rwlb, RWLB_Y - 0.03, li_wide=True)
+    box(cell, "li", rwlb - 0.165, RWLB_Y - 0.115, rwlb + 0.165, RWLB_Y + 0.095)
+    mcon(cell, rwlb, RWLB_Y, pad=False)
     box(cell, "npc", pd1 - 0.235, Q_TRACK - 0.185, pd2 + 0.185, QB_TRACK + 0.185)
 
     # cross coupling
     box(cell, "li", q_n - 0.085, 1.0, q_n + 0.085, Q_TRACK + 0.085)
     box(cell, "li", q_n - 0.085, Q_TRACK - 0.085, pd2 + 0.165, Q_TRACK + 0.085)
     box(cell, "li", qb_p - 0.085, QB_TRACK - 0.085, qb_p + 0.085, 2.20)
-    box(cell, "li", pd1 - 0.215, QB_TRACK - 0.085, rs1 + 0.165, QB_TRACK + 0.085)
+    box(cell, "li", pd1 - 0.215, QB_TRACK - 0.085, vss_r + 0.165, QB_TRACK + 0.085)
     for x in (q_n, qb_n):
         mcon(cell, x, 0.95, pad=False)
         mcon(cell, x, 2.31, pad=False)
@@ -215,14 +252,14 @@ def draw_bitcell():
     rail(cell, height, "n")
 
     # bitlines
-    for x, y in ((wbl, 0.95), (wblb, 0.95), (rbl, 1.02)):
+    for x, y in ((wbl, 0.95), (wblb, 0.95), (rbl, 1.02), (rblb, 1.02)):
         mcon(cell, x, y, pad=False)
         via(cell, x, y, m2pad=False)
         box(cell, "m2", x - M2_WIDTH / 2, 0.0, x + M2_WIDTH / 2, height)
 
     # word lines
-    box(cell, "m1", 0.0, WWL_Y - 0.115, WIDTH, WWL_Y + 0.115)
-    box(cell, "m1", 0.0, RWL_Y - 0.115, WIDTH, RWL_Y + 0.115)
+    for y in (WWL_Y, RWL_Y, RWLB_Y):
+        box(cell, "m1", 0.0, y - 0.115, WIDTH, y + 0.115)
 
     # wells and implants
     box(cell, "nsdm", 0.0, 0.475, WIDTH, 1.565)
@@ -239,26 +276,28 @@ def place_array(top, bitcell):
     for row in range(ROWS):
         if row % 2 == 0:
             trans = db.DCplxTrans(1.0, 0.0, False, 0.0, row * CELL_HEIGHT)
-            wwl, rwl = row * CELL_HEIGHT + WWL_Y, row * CELL_HEIGHT + RWL_Y
+            at = lambda local: row * CELL_HEIGHT + local
         else:
             trans = db.DCplxTrans(1.0, 0.0, True, 0.0, (row + 1) * CELL_HEIGHT)
-            wwl, rwl = (row + 1) * CELL_HEIGHT - WWL_Y, (row + 1) * CELL_HEIGHT - RWL_Y
+            at = lambda local: (row + 1) * CELL_HEIGHT - local
         top.insert(db.DCellInstArray(bitcell.cell_index(), trans))
-        label(top, "m1", f"WWL{row}", 0.10, wwl)
-        label(top, "m1", f"RWL{row}", 0.10, rwl)
+        label(top, "m1", f"WWL{row}", 0.10, at(WWL_Y))
+        label(top, "m1", f"RWL{row}", 0.10, at(RWL_Y))
+        label(top, "m1", f"RWLB{row}", 0.10, at(RWLB_Y))
 
 
 # ------------------------------------------------------------------------------
 # Periphery rows
 # ------------------------------------------------------------------------------
 # Each row is drawn with VSS at its bottom edge and VDD at its top edge, and is
-# mirrored where needed so that neighbouring rows share a rail.
+# mirrored where needed so that neighbouring rows share a rail. Port A's rows
+# lie below the array and port B's above it, so each read bitline reaches its
+# own sense amplifier without crossing the other.
 
-RBL_X = 3.415
-WBL_X = 0.285
-WBLB_X = 2.005
+BL_X = 3.885          # read bitline through the periphery
 DL_X = 2.95
-VREF_X = 0.285
+PREB_Y = 3.99
+PREB_M3_X = 3.20
 
 
 def wells(cell, nsdm, psdm, nwell_bottom, height):
@@ -275,24 +314,24 @@ def stack(cell, x, y, m1pad=True):
     via(cell, x, y, m1pad=m1pad)
 
 
-def draw_precharge():
-    cell = layout.create_cell("baoread_precharge")
+def draw_precharge(name, array_x, passes):
+    cell = layout.create_cell(name)
     height = 4.41
 
     # keeper inverter and keeper
     (kb, vss), (gate,), _ = strip(cell, 0.185, 0.42, 0.42, [0.15], [True, True])
-    (_, vdd, rbl_p), _, _ = strip(cell, 0.185, 1.775, 0.42, [0.15, 2.0], [True] * 3)
+    (_, vdd, bl_p), _, _ = strip(cell, 0.185, 1.775, 0.42, [0.15, 2.0], [True] * 3)
     extend_gate(cell, gate, 0.15, 0.50, 1.70)
 
     # precharge
-    (vdd_pre, rbl_pre), (pre,), _ = strip(cell, 2.465, 2.67, 1.0, [0.15], [True, True])
+    (vdd_pre, bl_pre), (pre,), _ = strip(cell, 2.465, 2.67, 1.0, [0.15], [True, True])
 
-    # RBL into the keeper inverter, jogged clear of KB
+    # bitline into the keeper inverter, jogged clear of KB
     box(cell, "poly", gate - 0.075, 0.95, 0.925, 1.28)
     polycon(cell, 0.79, 1.115, li_wide=True)
     mcon(cell, 0.79, 1.115, pad=False)
-    box(cell, "m1", 0.63, 0.985, RBL_X + 0.16, 1.245)
-    via(cell, RBL_X, 1.115, m1pad=False)
+    box(cell, "m1", 0.63, 0.985, BL_X + 0.16, 1.245)
+    via(cell, BL_X, 1.115, m1pad=False)
 
     # KB to the keeper gate
     box(cell, "li", kb - 0.085, 0.50, kb + 0.085, 2.10)
@@ -300,32 +339,36 @@ def draw_precharge():
     polycon(cell, 1.90, 1.455, li_wide=True)
     box(cell, "li", kb - 0.085, 1.37, 2.065, 1.54)
 
-    # RBL from keeper and precharge to metal 2
-    box(cell, "li", rbl_p - 0.085, 1.85, rbl_p + 0.085, 3.50)
-    mcon(cell, rbl_pre, 3.17, pad=False)
-    box(cell, "m1", rbl_pre - 0.16, 3.01, RBL_X + 0.16, 3.33)
-    via(cell, RBL_X, 3.17, m1pad=False)
+    # bitline from keeper and precharge to metal 2
+    box(cell, "li", bl_p - 0.085, 1.85, bl_p + 0.085, 3.50)
+    mcon(cell, bl_pre, 3.17, pad=False)
+    box(cell, "m1", bl_pre - 0.16, 3.01, BL_X + 0.16, 3.33)
+    via(cell, BL_X, 3.17, m1pad=False)
 
-    # PREB
+    # PREB, also up to metal 3 for the other port's row
     box(cell, "poly", pre - 0.075, 3.79, 3.295, 4.155)
-    polycon(cell, 3.16, 3.99, li_wide=True)
-    mcon(cell, 3.16, 3.99, pad=False)
-    box(cell, "m1", 0.0, 3.875, WIDTH, 4.105)
+    polycon(cell, 3.16, PREB_Y, li_wide=True)
+    mcon(cell, 3.16, PREB_Y, pad=False)
+    box(cell, "m1", 0.0, PREB_Y - 0.115, WIDTH, PREB_Y + 0.115)
+    up_to_m3(cell, PREB_M3_X, PREB_Y)
 
     # supplies
     box(cell, "li", vss - 0.085, 0.0, vss + 0.085, 0.55)
     box(cell, "li", vdd - 0.085, 1.90, vdd + 0.085, height)
     box(cell, "li", vdd_pre - 0.085, 3.0, vdd_pre + 0.085, height)
 
-    # bitlines pass through
-    for x in (WBL_X, WBLB_X, RBL_X):
-        box(cell, "m2", x - M2_WIDTH / 2, 0.0, x + M2_WIDTH / 2, height)
+    # bitline from the array's track to the periphery's
+    vline(cell, array_x, 0.0, 0.68)
+    box(cell, "m2", min(array_x, BL_X) - 0.13, 0.42, max(array_x, BL_X) + 0.13, 0.68)
+    vline(cell, BL_X, 0.42, height)
+    for x in passes:
+        vline(cell, x, 0.0, height)
     wells(cell, (0.295, 0.965), (1.65, 3.795), 1.595, height)
     return cell, height
 
 
 WDE_Y = 0.465
-WDE_JUMPER_X = 1.30
+WDE_JUMPER_X = 4.345
 
 
 def nand_gates(cell, g1, g2, top):
@@ -381,7 +424,7 @@ def draw_write_true():
     for x in (vdd1, vdd2, vdd_i):
         box(cell, "li", x - 0.085, 4.0, x + 0.085, height)
 
-    for x in (WBLB_X, RBL_X):
+    for x in (WBLB_X, BL_X):
         box(cell, "m2", x - M2_WIDTH / 2, 0.0, x + M2_WIDTH / 2, height)
     wells(cell, (0.615, 2.865), (3.55, 4.80), 3.495, height)
     return cell, height
@@ -401,6 +444,7 @@ def draw_write_complement():
     mcon(cell, g2, 3.015, pad=False)
     box(cell, "m1", g2 - 0.16, 2.885, DL_X + 0.16, 3.145)
     via(cell, DL_X, 3.015, m1pad=False)
+    box(cell, "m2", DL_X - M2_WIDTH / 2, 0.0, DL_X + M2_WIDTH / 2, 3.175)
 
     # WBLB
     mcon(cell, wblb_n, 1.74, pad=False)
@@ -421,336 +465,328 @@ def draw_write_complement():
     for x in (vdd1, vdd2):
         box(cell, "li", x - 0.085, 3.6, x + 0.085, height)
 
-    for x in (DL_X, RBL_X):
-        box(cell, "m2", x - M2_WIDTH / 2, 0.0, x + M2_WIDTH / 2, height)
+    box(cell, "m2", BL_X - M2_WIDTH / 2, 0.0, BL_X + M2_WIDTH / 2, height)
     wells(cell, (0.615, 2.865), (3.21, 4.46), 3.155, height)
     return cell, height
 
 
 # ------------------------------------------------------------------------------
-# StrongARM latch
+# StrongARM latch and output buffers
 # ------------------------------------------------------------------------------
-# The input pair is a cross quad (U below, T above), and each cross-coupled
-# pair is split A B A about a common centre, every strip with its drain on the
-# same side. Dummies close every matched strip at both ends, and their gate,
-# source and drain sit on the rail, so LVS drops them.
+# Every matched pair is a column of four 0.5 um fingers, A B B A from the
+# bottom, all with the drain on the same side. A's gate is contacted below and
+# above the column and B's once between its two fingers. Dummy islands flank
+# each column, their gate and both ends on the rail, so LVS drops them. The two
+# output buffers share a pull-down strip at the bottom and a pull-up strip at
+# the top, mirror images about the supply contact, and each takes its input at
+# the end of its own column, so OUTP and OUTN see the same load.
 
-SAE_Y = 0.465
-SAE_TOP_Y = 9.88
-SAE_X = 1.85
-VREF_Y = 1.435
-OUTN_X = 0.285
-OUTP_X = 0.695
-DN_X = 1.27
-DP_X = 2.43
-TAIL_X = 1.85
-OUTN_M3 = 0.285
-OUTP_M3 = 0.92
-OUTN_DROP_Y = 5.05
-OUTP_DROP_Y = 2.90
+STACK_X = 1.86        # left edge of every finger
+TAIL_X = 1.065
+OUTP_X = 1.505
+OUTN_X = 1.985
+DP_X = 2.565
+DN_X = 3.425
+DRAIN_X = 2.565       # right-hand contact of every finger
+RISER_X = 4.25        # read bitline on metal 3 through the latch
+SAE_X = 2.995         # metal 3 midway between DP and DN
+GUARD_X = 2.905       # VSS on metal 2 between DP and DN
+VDD_X = 4.25          # metal 1 supply spine of the p side
+SP_X = 0.755          # metal 3 down to the SR latch
+SN_X = 2.175
+BUFFER_X = 1.17
+TIGHT = (0.04, 0.04)
+CLEAR = 0.285         # poly contact centre to the nearest diffusion
+CLEAR_P = 0.33        # the same to p diffusion, which Magic holds wider
+SAE_Y = 1.93
+VREF_Y = 5.315        # set by the input column below
 
 
-def stub(cell, x1, x2, y):
-    box(cell, "m1", min(x1, x2) - 0.16, y - 0.13, max(x1, x2) + 0.16, y + 0.13)
+def finger(cell, y, w=0.5, gate=0.3, ends=TIGHT):
+    (left, right), (centre,), _ = strip(cell, STACK_X, y, w, [gate], [True, True], ends=ends)
+    return left, right, centre
 
 
-def vline(cell, x, y1, y2, layer="m2", width=M2_WIDTH):
-    box(cell, layer, x - width / 2, y1, x + width / 2, y2)
+def abba(cell, bottom, clear=CLEAR):
+    """Fingers A B B A above a gate contact row; returns their bottoms and the contact rows."""
+    a1 = bottom + clear
+    b1 = a1 + 0.5 + 0.47
+    b2 = b1 + 0.5 + 2 * clear
+    a2 = b2 + 0.5 + 0.47
+    rows = (bottom, b1 + 0.5 + clear, a2 + 0.5 + clear)
+    for y in (a1, b1, b2, a2):
+        _, _, centre = finger(cell, y)
+    extend_gate(cell, centre, 0.3, rows[0], a1)
+    extend_gate(cell, centre, 0.3, b1 + 0.5, b2)
+    extend_gate(cell, centre, 0.3, a2 + 0.5, rows[2])
+    for y in rows:
+        polycon(cell, centre, y)
+        mcon(cell, centre, y)
+    return (a1, b1, b2, a2), rows, centre
 
 
-def dummy_island(cell, x, y, w, gate, tie_y, ends):
-    """Dummy device tied to VSS, its column at the slice edge run down to the rail."""
-    (left, right), (centre,), _ = strip(cell, x, y, w, [gate], [True, True], ends=ends)
-    edge, inner = (left, right) if x < WIDTH / 2 else (right, left)
+def dummy_island(cell, x, y, h, tie_y, rail_y):
+    """Dummy finger beside a column, gate and both ends tied to the rail at rail_y."""
+    (left, right), (centre,), _ = strip(cell, x, y, h, [0.3], [True, True], ends=TIGHT)
+    edge = left if x < WIDTH / 2 else right
+    extend_gate(cell, centre, 0.3, min(y, tie_y), max(y + h, tie_y))
     polycon(cell, centre, tie_y, li_wide=True)
-    box(cell, "poly", centre - gate / 2, y, centre + gate / 2, tie_y)
     box(cell, "li", left - 0.085, tie_y - 0.085, right + 0.085, tie_y + 0.085)
-    box(cell, "li", inner - 0.085, y, inner + 0.085, tie_y)
-    box(cell, "li", edge - 0.085, 0.0, edge + 0.085, tie_y)
+    for column in (left, right):
+        box(cell, "li", column - 0.085, min(tie_y, y), column + 0.085, max(tie_y, y + h))
+    box(cell, "li", edge - 0.085, min(tie_y, rail_y), edge + 0.085, max(tie_y, rail_y))
 
 
-def draw_senseamp():
+def draw_strongarm():
     cell = layout.create_cell("baoread_strongarm")
-    height = 15.855
+    reach = defaultdict(list)
+
+    def land(column, x, y):
+        mcon(cell, x, y)
+        if abs(x - column) > 1e-6:
+            side = 1 if column > x else -1
+            box(cell, "m1", min(x - 0.145 * side, column + 0.16 * side), y - 0.13,
+                max(x - 0.145 * side, column + 0.16 * side), y + 0.13)
+        via(cell, column, y, m1pad=False, m2pad=False)
+        reach[column].append(y)
+
+    def supply(x, y):
+        mcon(cell, x, y, pad=False)
+        box(cell, "m1", x - 0.145, y - 0.13, VDD_X + 0.13, y + 0.13)
+
+    def outputs(k, y, rows, gate):
+        """Drain and gates of one cross-coupled finger. OUTN's stubs are drawn as
+        long as OUTP's, although its column lies over the drains, so that both
+        outputs carry the same metal."""
+        land(OUTN_X if k in (0, 3) else OUTP_X, STACK_X + 0.125, y + 0.25)
+        if k in (0, 3):
+            box(cell, "m1", OUTP_X - 0.16, y + 0.12, OUTN_X, y + 0.38)
+        if k == 0:
+            for row in (rows[0], rows[2]):
+                stub(cell, gate, OUTP_X, row)
+                via(cell, OUTP_X, row, m1pad=False, m2pad=False)
+            stub(cell, gate, OUTP_X, rows[1])
+            via(cell, OUTN_X, rows[1], m1pad=False, m2pad=False)
+
+    def drain(k, y):
+        """Drain of one finger. DP's landing runs as far as DN's, so both
+        drains carry the same metal beside the gate rows."""
+        land(DP_X if k in (0, 3) else DN_X, DRAIN_X, y + 0.25)
+        box(cell, "m1", DRAIN_X - 0.145, y + 0.12, DN_X + 0.16, y + 0.38)
+
+    def buffers(y, gate_y):
+        w = 0.42 if y < gate_y else 0.84
+        (sp, rail_contact, sn), (gp, gn), _ = strip(cell, BUFFER_X, y, w, [0.15, 0.15], [True] * 3)
+        middle = y + w / 2
+        for gate, column in ((gp, OUTP_X), (gn, OUTN_X)):
+            extend_gate(cell, gate, 0.15, min(gate_y, y), max(gate_y, y + w))
+            box(cell, "poly", min(gate, column) - 0.075, gate_y - 0.1, max(gate, column) + 0.075, gate_y + 0.1)
+            polycon(cell, column, gate_y)
+            mcon(cell, column, gate_y)
+            via(cell, column, gate_y, m1pad=False, m2pad=False)
+            reach[column].append(gate_y)
+        mcon(cell, sp, middle)
+        stub(cell, sp, SP_X, middle)
+        up_to_m3(cell, SP_X, middle)
+        mcon(cell, sn, middle)
+        up_to_m3(cell, SN_X, middle)
+        return rail_contact, middle
 
     # ---------------------------------------------------------------- N side
-    # tail on SAE, its drain left of the TAIL line so that the diffusion
-    # clears the VREF gate contact of the input quad
-    (vss_t, tail), (tail_gate,), _ = strip(cell, 0.755, 0.74, 0.55, [0.5], [True, True])
+    # buffer pull-downs, gates contacted above
+    vss_b, _ = buffers(0.775, 0.775 + 0.42 + 0.295)
+    box(cell, "li", vss_b - 0.085, 0.0, vss_b + 0.085, 0.9)
+
+    # tail on SAE
+    tail_y = SAE_Y + CLEAR
+    (tail, vss_t), (tail_gate,), _ = strip(cell, 2.01, tail_y, 0.55, [0.5], [True, True])
+    extend_gate(cell, tail_gate, 0.5, SAE_Y, tail_y)
     polycon(cell, tail_gate, SAE_Y)
-    mcon(cell, tail_gate, SAE_Y, pad=False)
-    box(cell, "m1", 0.0, SAE_Y - 0.115, WIDTH, SAE_Y + 0.115)
-    box(cell, "li", vss_t - 0.085, 0.0, vss_t + 0.085, 1.0)
-    mcon(cell, tail, 0.95)
-    stub(cell, tail, TAIL_X, 0.95)
-    via(cell, TAIL_X, 0.95)
+    mcon(cell, tail_gate, SAE_Y)
+    box(cell, "m1", 0.0, SAE_Y - 0.13, WIDTH, SAE_Y + 0.13)
+    up_to_m3(cell, SAE_X, SAE_Y, m1pad=False)
+    box(cell, "li", vss_t - 0.085, 0.0, vss_t + 0.085, tail_y + 0.3)
+    land(TAIL_X, tail, tail_y + 0.275)
 
-    # input quad: U is DP [RBL] TAIL [VREF] DN, T is DN [VREF] TAIL [RBL] DP
-    tight = (0.04, 0.04)
-    (dp_u, tail_u, dn_u), (rbl_u, vref_u), _ = strip(cell, 1.145, 2.11, 0.5, [0.3, 0.3], [True] * 3, ends=tight)
-    (dn_t, tail_t, dp_t), (vref_t, rbl_t), _ = strip(cell, 1.145, 3.21, 0.5, [0.3, 0.3], [True] * 3, ends=tight)
-    vline(cell, TAIL_X, 0.79, 3.62)
-    stack(cell, tail_u, 2.36, m1pad=True)
-    stack(cell, tail_t, 3.46, m1pad=True)
+    # input pair: A is xinp on RBL, B is xinn on VREF, both with TAIL on the left
+    fingers, (low, vref_y, high), gate = abba(cell, tail_y + 0.55 + 0.51)
+    for k, y in enumerate(fingers):
+        land(TAIL_X, STACK_X + 0.125, y + 0.25)
+        drain(k, y)
+    # RBL climbs on metal 3, well clear of the DN column, and its lower stub
+    # reaches back over the tail landings as VREF does
+    stub(cell, TAIL_X, RISER_X, low)
+    up_to_m3(cell, RISER_X, low, m1pad=False)
+    stub(cell, gate, RISER_X, high)
+    up_to_m3(cell, RISER_X, high, m1pad=False)
+    box(cell, "m1", 0.0, vref_y - 0.13, WIDTH, vref_y + 0.13)
+    assert abs(vref_y - VREF_Y) < 1e-6
+    input_bottom = fingers[0]
 
-    # U gates: VREF on the full-width VREF line, RBL on the track above it
-    extend_gate(cell, vref_u, 0.3, 1.50, 2.0)
-    polycon(cell, vref_u, VREF_Y, li_wide=True)
-    mcon(cell, vref_u, VREF_Y, pad=False)
-    box(cell, "m1", 0.0, VREF_Y - 0.13, WIDTH, VREF_Y + 0.13)
-    via(cell, VREF_X, VREF_Y, m1pad=False, m2pad=False)
-    polycon(cell, rbl_u, 1.835, li_wide=True)
-    mcon(cell, rbl_u, 1.835, pad=False)
-    stub(cell, rbl_u, RBL_X, 1.835)
-    via(cell, RBL_X, 1.835, m1pad=False)
-    box(cell, "npc", 1.375, 1.25, 2.325, 2.02)
+    # cross-coupled nfets: A is xcnp (OUTN, gate OUTP, DP), B is xcnn (OUTP, gate OUTN, DN)
+    fingers, rows, gate = abba(cell, high + 0.54)
+    for k, y in enumerate(fingers):
+        outputs(k, y, rows, gate)
+        drain(k, y)
+    high = rows[2]
+    n_top = fingers[3] + 0.5
+    for x in (0.76, 2.96):
+        dummy_island(cell, x, input_bottom, n_top - input_bottom, input_bottom - CLEAR, 0.0)
 
-    # T gates: VREF to the left, RBL to the right, stubs of equal length
-    for x in (vref_t, rbl_t):
-        polycon(cell, x, 3.985, li_wide=True)
-        mcon(cell, x, 3.985, pad=False)
-    box(cell, "npc", 1.375, 3.80, 2.325, 4.71)
-    stub(cell, VREF_X, vref_t, 3.985)
-    stub(cell, rbl_t, RBL_X, 3.985)
-    via(cell, VREF_X, 3.985, m1pad=False, m2pad=False)
-    via(cell, RBL_X, 3.985, m1pad=False)
-    vline(cell, VREF_X, 1.275, 4.145)
-    vline(cell, RBL_X, 1.675, height)
-
-    # diagonal links of the quad: DN on li, DP on metal 1
-    box(cell, "li", dn_u - 0.085, 2.40, dn_u + 0.085, 2.995)
-    box(cell, "li", dn_t - 0.085, 2.825, dn_u + 0.085, 2.995)
-    box(cell, "li", dn_t - 0.085, 2.825, dn_t + 0.085, 3.40)
-    mcon(cell, dp_t, 3.46, pad=False)
-    mcon(cell, dp_u, 2.36, pad=False)
-    box(cell, "m1", dp_t - 0.115, 2.795, dp_t + 0.115, 3.575)
-    box(cell, "m1", dp_u - 0.115, 2.795, dp_t + 0.115, 3.025)
-    box(cell, "m1", dp_u - 0.115, 2.215, dp_u + 0.115, 3.025)
-    via(cell, dp_t, 3.46, m1pad=False)
-    box(cell, "m1", dp_t - 0.16, 3.30, dp_t + 0.16, 3.62)
-    stack(cell, dn_t, 3.46)
-    vline(cell, DP_X, 3.30, 9.325)
-    vline(cell, DN_X, 3.30, 9.325)
-
-    # cross-coupled nfets as A B A: xcnp in two halves around xcnn, drain left
-    # and source right in every strip
-    (outn_a1, dp_a1), (outp_a1,), _ = strip(cell, 1.725, 4.80, 0.5, [0.3], [True, True], ends=tight)
-    (outp_b, dn_b), (outn_b,), _ = strip(cell, 1.725, 6.08, 1.0, [0.3], [True, True], ends=tight)
-    strip(cell, 1.725, 7.86, 0.5, [0.3], [True, True], ends=tight)
-
-    # xcnp gates to OUTP, below the lower half and above the upper half
-    for edge, pad_y in ((4.80, 4.525), (8.36, 8.635)):
-        extend_gate(cell, outp_a1, 0.3, min(edge, pad_y), max(edge, pad_y))
-        polycon(cell, outp_a1, pad_y, li_wide=True)
-        mcon(cell, outp_a1, pad_y, pad=False)
-        stub(cell, OUTP_X, outp_a1, pad_y)
-        via(cell, OUTP_X, pad_y, m1pad=False, m2pad=False)
-
-    # xcnp drains to OUTN, sources to DP
-    for y in (5.05, 8.11):
-        mcon(cell, outn_a1, y, pad=False)
-        stub(cell, OUTN_X, outn_a1, y)
-        via(cell, OUTN_X, y, m1pad=False, m2pad=False)
-        stack(cell, dp_a1, y)
-
-    # xcnn gate to OUTN through a jog below its strip
-    box(cell, "poly", 1.415, 5.64, outn_b + 0.15, 5.97)
-    polycon(cell, 1.55, 5.805, li_wide=True)
-    mcon(cell, 1.55, 5.805, pad=False)
-    stub(cell, OUTN_X, 1.55, 5.805)
-    via(cell, OUTN_X, 5.805, m1pad=False, m2pad=False)
-
-    # xcnn drain to OUTP, source to DN
-    mcon(cell, outp_b, 6.92, pad=False)
-    stub(cell, OUTP_X, outp_b, 6.92)
-    via(cell, OUTP_X, 6.92, m1pad=False, m2pad=False)
-    mcon(cell, dn_b, 6.24, pad=False)
-    stub(cell, DN_X, dn_b, 6.24)
-    via(cell, DN_X, 6.24, m1pad=False, m2pad=False)
-
-    # N dummies beside every matched strip, their outer diffusion reaching the
-    # slice edge so that it merges with the neighbouring slice's
-    dummy_island(cell, 0.0, 2.11, 6.25, 0.3, 8.635, ends=(0.085, 0.04))
-    dummy_island(cell, 2.825, 2.11, 6.25, 0.3, 8.635, ends=(0.04, 0.085))
+    # VSS guard between the drain columns, taken from the tail source. It is
+    # set nearer DP because the outer edge of DN already faces the dummy island.
+    guard_y = tail_y + 0.235
+    mcon(cell, vss_t, guard_y, pad=False)
+    via(cell, GUARD_X, guard_y)
+    vline(cell, GUARD_X, guard_y, fingers[3] + 0.41, width=0.14)
 
     # ---------------------------------------------------------------- P side
-    # input resets, DN [SAE] VDD [SAE] DP
-    (dn_r, vdd_r, dp_r), (rin, rip), _ = strip(cell, 1.125, 9.14, 0.42, [0.15, 0.15], [True] * 3)
-    stack(cell, dn_r, 9.35)
-    mcon(cell, dp_r, 9.35, pad=False)
-    via(cell, DP_X, 9.35, m1pad=False)
-    box(cell, "m1", dp_r - 0.16, 9.19, DP_X + 0.16, 9.51)
+    # input resets, DP [SAE] VDD [SAE] DN, and the SAE bar shared with the
+    # output resets
+    reset_y = n_top + CLEAR + CLEAR_P
+    (dp_r, vdd_r, dn_r), (rip, rin), _ = strip(cell, DRAIN_X - 0.145, reset_y, 0.42, [0.15, 0.15], [True] * 3)
+    land(DP_X, dp_r, reset_y + 0.21)
+    land(DN_X, dn_r, reset_y + 0.21)
+    bar_y = reset_y + 0.42 + CLEAR_P
+    output_reset = STACK_X + 0.125 + 0.215
+    for x in (rip, rin):
+        extend_gate(cell, x, 0.15, reset_y + 0.42, bar_y)
+    box(cell, "poly", output_reset - 0.075, bar_y - 0.165, rin + 0.075, bar_y + 0.165)
+    polycon(cell, 2.47, bar_y, li_wide=True)
+    mcon(cell, 2.47, bar_y, pad=False)
 
-    # SAE bar over the reset gates
-    box(cell, "poly", 0.885, SAE_TOP_Y - 0.165, rip + 0.075, SAE_TOP_Y + 0.165)
-    for x in (rin, rip):
-        extend_gate(cell, x, 0.15, 9.59, 9.79)
-    polycon(cell, 1.05, SAE_TOP_Y, li_wide=True)
-    mcon(cell, 1.05, SAE_TOP_Y, pad=False)
-    box(cell, "m1", 0.0, SAE_TOP_Y - 0.13, WIDTH, SAE_TOP_Y + 0.13)
-    for y in (SAE_Y, SAE_TOP_Y):
-        via(cell, SAE_X, y, m1pad=True, m2pad=False)
-        via2(cell, SAE_X, y)
-    vline(cell, SAE_X, SAE_Y, SAE_TOP_Y, layer="m3", width=0.30)
+    # SAE climbs on metal 3 midway between DP and DN, clear of both outputs,
+    # and its landing on the bar spans both reset drains
+    box(cell, "m1", 2.47 - 0.145, bar_y - 0.13, DN_X + 0.16, bar_y + 0.13)
+    square(cell, "via", SAE_X, bar_y, 0.15)
+    via2(cell, SAE_X, bar_y, m2_width=0.28)
+    vline(cell, SAE_X, SAE_Y - 0.165, bar_y + 0.165, layer="m3", width=0.30)
 
-    # cross-coupled pfets as A B A: xcpp in two halves around xcpn, each strip
-    # closed by dummies. The xcpp halves carry half of the OUTN reset each, and
-    # the xcpn strip carries the OUTP reset.
-    def pstrip(y, wide, reset):
-        box(cell, "diff", 0.18, y, 1.595, y + wide)
-        return strip(cell, 0.18, y, reset, [0.3, 0.3, 0.15, 0.3], [True, True, [0.045], True, True])
+    # output resets, xrsn then xrsp, on one gate
+    first = bar_y + CLEAR_P
+    second = first + 0.84 + 0.27
+    for y, column in ((first, OUTN_X), (second, OUTP_X)):
+        left, right, _ = finger(cell, y, w=0.84, gate=0.15, ends=(0.04, 0.06))
+        land(column, left, y + 0.42)
+        box(cell, "m1", OUTP_X - 0.16, y + 0.29, OUTN_X, y + 0.55)
+        supply(right, y + 0.42)
+    extend_gate(cell, output_reset, 0.15, bar_y, second)
 
-    a1_y, b_y, a2_y = 10.385, 12.25, 14.615
-    a1_row, b_row, a2_row, tie_row = 11.205, 11.745, 14.295, 15.435
-    (vdd_a, vdd_b, outn_a1, vdd_c, vdd_d), (dum_l, cpp, rsn, dum_r), _ = pstrip(a1_y, 0.5, 0.42)
-    (_, _, outp_b, _, _), (_, cpn, rsp, _), _ = pstrip(b_y, 1.0, 0.84)
-    (_, _, outn_a2, _, _), _, _ = pstrip(a2_y, 0.5, 0.42)
+    # the input resets take VDD from the first output reset supply, because the
+    # SAE landing holds the bar row
+    vdd_y = first + 0.42
+    box(cell, "li", vdd_r - 0.085, reset_y + 0.1, vdd_r + 0.085, vdd_y + 0.085)
+    mcon(cell, vdd_r, vdd_y, pad=False)
 
-    # SAE on the resets and the right dummy run through all three strips
-    extend_gate(cell, rsn, 0.15, SAE_TOP_Y, a2_y + 0.55)
-    extend_gate(cell, dum_r, 0.3, a1_y, tie_row)
-    extend_gate(cell, dum_l, 0.3, b_y, tie_row)
-    extend_gate(cell, dum_l, 0.3, a1_y, a1_row)
+    # cross-coupled pfets: A is xcpp (OUTN, gate OUTP), B is xcpn (OUTP, gate OUTN)
+    fingers, rows, gate = abba(cell, second + 0.84 + 0.505, CLEAR_P)
+    for k, y in enumerate(fingers):
+        outputs(k, y, rows, gate)
+        supply(DRAIN_X, y + 0.25)
+    high = rows[2]
+    p_bottom, p_top = fingers[0], fingers[3] + 0.5
 
-    # xcpp gates to OUTP, next to each half on the side facing xcpn
-    extend_gate(cell, cpp, 0.3, a1_y + 0.4, a1_row)
-    extend_gate(cell, cpp, 0.3, a2_row, a2_y + 0.63)
-    extend_gate(cell, cpn, 0.3, b_y + 0.9, b_y + 1.13)
-    for y in (a1_row, a2_row):
-        polycon(cell, cpp, y)
-        mcon(cell, cpp, y, pad=False)
-        stub(cell, OUTP_X, cpp, y)
-        via(cell, OUTP_X, y, m1pad=False, m2pad=False)
+    # buffer pull-ups, gates contacted below
+    gate_y = high + 0.54
+    buffer_y = gate_y + CLEAR_P
+    height = round(buffer_y + 0.84 + 0.415, 3)
+    vdd_b, p_middle = buffers(buffer_y, gate_y)
+    box(cell, "li", vdd_b - 0.085, buffer_y + 0.4, vdd_b + 0.085, height)
+    for x in (0.76, 2.96):
+        dummy_island(cell, x, p_bottom, p_top - p_bottom, high, height)
 
-    # xcpn gate to OUTN through a jog below its strip
-    box(cell, "poly", 0.615, b_row - 0.165, cpn + 0.15, b_row + 0.165)
-    extend_gate(cell, cpn, 0.3, b_row, b_y + 0.1)
-    polycon(cell, 0.75, b_row)
-    mcon(cell, 0.75, b_row, pad=False)
-    stub(cell, OUTN_X, 0.75, b_row)
-    via(cell, OUTN_X, b_row, m1pad=False, m2pad=False)
+    # metal 2 columns, the read bitline out to the top edge
+    for column, ys in reach.items():
+        vline(cell, column, min(ys) - 0.16, max(ys) + 0.16)
+    top = height - 0.5
+    vline(cell, RISER_X, low - 0.165, top + 0.165, layer="m3", width=0.30)
+    box(cell, "m3", BL_X - 0.165, top - 0.165, RISER_X + 0.15, top + 0.165)
+    via2(cell, BL_X, top)
+    vline(cell, BL_X, top, height)
+    vline(cell, VDD_X, vdd_y - 0.13, height, layer="m1")
+    vline(cell, SP_X, 0.0, p_middle + 0.165, layer="m3", width=0.30)
+    vline(cell, SN_X, 0.0, p_middle + 0.165, layer="m3", width=0.30)
 
-    # dummy ties
-    for x, y in ((dum_l, a1_row), (dum_l, tie_row), (dum_r, tie_row)):
-        polycon(cell, x, y)
-    box(cell, "li", vdd_a - 0.085, a1_row - 0.165, dum_l + 0.085, a1_row + 0.165)
-    box(cell, "li", vdd_a - 0.085, tie_row - 0.165, dum_l + 0.085, tie_row + 0.165)
-    box(cell, "li", dum_r - 0.085, tie_row - 0.165, vdd_d + 0.085, tie_row + 0.165)
-    box(cell, "npc", dum_l - 0.185, a1_row - 0.185, cpp + 0.185, b_row + 0.185)
-    box(cell, "npc", dum_l - 0.185, tie_row - 0.185, dum_r + 0.185, tie_row + 0.185)
-
-    # drains
-    for x, y in ((outn_a1, a1_y + 0.25), (outn_a2, a2_y + 0.25)):
-        mcon(cell, x, y, pad=False)
-        stub(cell, OUTN_X, x, y)
-        via(cell, OUTN_X, y, m1pad=False, m2pad=False)
-    mcon(cell, outp_b, b_y + 0.25, pad=False)
-    stub(cell, OUTP_X, outp_b, b_y + 0.25)
-    via(cell, OUTP_X, b_y + 0.25, m1pad=False, m2pad=False)
-    # OUTN and OUTP run at minimum width between via pads, which halves
-    # their coupling along the 10 um that they share
-    spans = {OUTN_X: (4.89, a2_y + 0.41), OUTP_X: (OUTP_DROP_Y - 0.13, a2_row + 0.16)}
-    for x, (y1, y2) in spans.items():
-        vline(cell, x, y1, y2, width=0.14)
-    for shape in list(cell.shapes(index("via")).each()):
-        centre = shape.dbox.center()
-        for x, (y1, y2) in spans.items():
-            if abs(centre.x - x) < 1e-6 and y1 <= centre.y <= y2:
-                box(cell, "m2", centre.x - 0.13, centre.y - 0.16, centre.x + 0.13, centre.y + 0.16)
-
-    # supplies of the p side
-    for y, reset in ((a1_y, 0.42), (b_y, 0.84), (a2_y, 0.42)):
-        middle = y + reset / 2
-        box(cell, "li", vdd_a, middle - 0.085, vdd_b, middle + 0.085)
-        box(cell, "li", vdd_c, middle - 0.085, vdd_d, middle + 0.085)
-    box(cell, "li", vdd_a - 0.085, a1_y, vdd_a + 0.085, height)
-    box(cell, "li", vdd_d - 0.085, 9.70, vdd_d + 0.085, height)
-    box(cell, "li", vdd_r - 0.085, 9.29, vdd_r + 0.085, 9.87)
-    box(cell, "li", vdd_r - 0.085, 9.70, vdd_d + 0.085, 9.87)
-
-    # OUTN and OUTP down to the set-reset latch on metal 3. Both leave metal 2
-    # at its lower end, so that the metal 3 pair runs beside each other for 5 um
-    # and not for the whole cell.
-    box(cell, "m2", OUTP_X - 0.13, OUTP_DROP_Y - 0.13, OUTP_M3 + 0.13, OUTP_DROP_Y + 0.13)
-    via2(cell, OUTP_M3, OUTP_DROP_Y)
-    via2(cell, OUTN_X, OUTN_DROP_Y, m2_width=0.28)
-    vline(cell, OUTN_M3, 0.0, OUTN_DROP_Y + 0.165, layer="m3", width=0.30)
-    vline(cell, OUTP_M3, 0.0, OUTP_DROP_Y + 0.165, layer="m3", width=0.30)
-
-    # pass-through
-    vline(cell, DL_X, 0.0, height)
-    wells(cell, (0.615, 8.485), (9.015, 15.24), 8.70, height)
+    close_npc(cell)
+    wells(cell, (0.65, n_top + 0.125), (reset_y - 0.125, height - 0.29), n_top + 0.34, height)
     return cell, height
 
 
 # ------------------------------------------------------------------------------
-# Set-reset latch and Q driver
+# SR latch and Q driver
 # ------------------------------------------------------------------------------
+# Two NOR gates side by side, HT on the left and HB on the right, and the Q
+# inverter beside them. The two pull-down drains of each gate are joined on
+# metal 1 and its pull-up drain on metal 2. The cross links run on metal 1 at
+# two heights.
 
-Q_X = 3.415
-STRAP_LANDING_X = 2.48
-VDD_STRAP_X = 2.25
-VSS_STRAP_X = 3.10
+Q_X = 3.81
 
 
 def draw_output():
     cell = layout.create_cell("baoread_output")
-    height = 3.93
 
-    # two nands in shared strips and the Q inverter
-    (set_n, _, vss, _, clr_n), (outn, clr, set_g, outp), _ = strip(
-        cell, 0.18, 0.74, 0.64, [0.15] * 4, [True, 0.28, True, 0.28, True])
-    (vdd1, set_p, vdd2, clr_p, vdd3), _, _ = strip(cell, 0.18, 2.515, 0.42, [0.15] * 4, [True] * 5)
-    (vss_q, q_n), (inv,), _ = strip(cell, 2.46, 0.74, 0.5, [0.15], [True, True])
-    (vdd_q, q_p), _, _ = strip(cell, 2.46, 2.515, 1.0, [0.15], [True, True])
-    for x in (outn, clr, set_g, outp):
-        extend_gate(cell, x, 0.15, 1.30, 2.60)
-    extend_gate(cell, inv, 0.15, 1.20, 2.60)
+    # pull-downs
+    (ht_a, vss_t, ht_b), (sp, hb_t), _ = strip(cell, 0.395, 0.74, 0.42, [0.15] * 2, [True] * 3)
+    (hb_a, vss_b, hb_b), (sn, ht_g), _ = strip(cell, 1.815, 0.74, 0.42, [0.15] * 2, [True] * 3)
+    (vss_q, q_n), (q_gate,), _ = strip(cell, 3.235, 0.74, 0.5, [0.15], [True, True])
 
-    # OUTN and OUTP from metal 3
-    for x in (outn, outp):
-        extend_gate(cell, x, 0.15, 0.40, 0.80)
-        polycon(cell, x, 0.465, li_wide=True)
-        mcon(cell, x, 0.465, pad=False)
-    stub(cell, OUTN_M3, outn, 0.465)
-    via(cell, OUTN_M3, 0.465, m1pad=False, m2pad=False)
-    via2(cell, OUTN_M3, 0.465)
-    vline(cell, OUTN_M3, 0.0, 0.63, layer="m3", width=0.30)
-    via(cell, outp, 0.465, m2pad=False)
-    via2(cell, outp, 0.465)
-    box(cell, "m3", OUTP_M3 - 0.15, 0.30, outp + 0.165, 0.63)
-    vline(cell, OUTP_M3, 0.0, 0.63, layer="m3", width=0.30)
+    # gate contact rows and pull-ups
+    row_a = 1.24 + CLEAR
+    row_b = row_a + 0.5
+    row_c = row_b + 0.5
+    p_y = row_c + CLEAR_P
+    (vdd_t, _, ht_p), _, _ = strip(cell, 0.395, p_y, 1.26, [0.15] * 2, [True, 0.28, True])
+    (vdd_b, _, hb_p), _, _ = strip(cell, 1.815, p_y, 1.26, [0.15] * 2, [True, 0.28, True])
+    (vdd_q, q_p), _, _ = strip(cell, 3.235, p_y, 1.0, [0.15], [True, True])
+    for x in (sp, hb_t, sn, ht_g):
+        extend_gate(cell, x, 0.15, 1.16, p_y)
+    extend_gate(cell, q_gate, 0.15, 1.24, p_y)
+    height = round(p_y + 1.26 + 0.415, 3)
+    n_middle, p_middle = 0.95, p_y + 0.63
 
-    # SET on the lower track, CLR on the upper track
-    polycon(cell, set_g, 1.655, li_wide=True)
-    box(cell, "li", set_n - 0.085, 1.30, set_n + 0.085, 1.74)
-    box(cell, "li", set_n - 0.085, 1.57, set_g + 0.165, 1.74)
-    mcon(cell, set_p, 1.655, pad=False)
-    mcon(cell, set_p, 2.725, pad=False)
-    box(cell, "m1", set_p - 0.115, 1.51, set_p + 0.115, 2.87)
-    polycon(cell, clr, 2.195, li_wide=True)
-    box(cell, "poly", 2.315, 2.03, inv + 0.075, 2.36)
-    polycon(cell, 2.45, 2.195, li_wide=True)
-    box(cell, "li", clr - 0.165, 2.11, 2.615, 2.28)
-    box(cell, "li", clr_n - 0.085, 1.30, clr_n + 0.085, 2.28)
-    box(cell, "li", clr_p - 0.085, 2.11, clr_p + 0.085, 2.60)
-    box(cell, "npc", clr - 0.185, 1.47, set_g + 0.185, 2.38)
+    # SP and SN from metal 3
+    for x in (sp, sn):
+        polycon(cell, x, row_a)
+        mcon(cell, x, row_a)
+        up_to_m3(cell, x, row_a)
+        vline(cell, x, 0.0, row_a + 0.165, layer="m3", width=0.30)
+
+    # HT: both pull-down drains on metal 1, the pull-up on metal 2, to the HB gate
+    for a, b, p in ((ht_a, ht_b, ht_p), (hb_a, hb_b, hb_p)):
+        mcon(cell, a, n_middle)
+        mcon(cell, b, n_middle)
+        stub(cell, a, b, n_middle)
+        via(cell, b, n_middle, m1pad=False, m2pad=True)
+        mcon(cell, p, p_middle)
+        via(cell, p, p_middle, m1pad=False, m2pad=True)
+        vline(cell, p, n_middle, p_middle)
+    polycon(cell, ht_g, row_b, li_wide=True)
+    mcon(cell, ht_g, row_b)
+    via(cell, ht_b, row_b, m1pad=False, m2pad=False)
+    stub(cell, ht_b, ht_g, row_b)
+
+    # HB to the HT gate and the Q inverter
+    for x in (hb_t, q_gate):
+        polycon(cell, x, row_c, li_wide=True)
+        mcon(cell, x, row_c)
+    via(cell, hb_b, row_c, m1pad=False, m2pad=False)
+    stub(cell, hb_t, q_gate, row_c)
 
     # Q out on metal 2
-    box(cell, "li", q_n - 0.085, 0.80, q_n + 0.085, 3.40)
-    mcon(cell, q_n, 1.90, pad=False)
-    stub(cell, q_n, Q_X, 1.90)
-    via(cell, Q_X, 1.90, m1pad=False, m2pad=False)
-    vline(cell, Q_X, 1.74, height)
+    for y in (0.99, p_y + 0.5):
+        mcon(cell, q_n, y)
+        via(cell, q_n, y, m1pad=False, m2pad=True)
+    vline(cell, Q_X, 0.99 - 0.16, height)
 
     # supplies
-    for x in (vss, vss_q):
+    for x in (vss_t, vss_b, vss_q):
         box(cell, "li", x - 0.085, 0.0, x + 0.085, 1.0)
-    for x in (vdd1, vdd2, vdd3, vdd_q):
-        box(cell, "li", x - 0.085, 2.60, x + 0.085, height)
+    for x in (vdd_t, vdd_b, vdd_q):
+        box(cell, "li", x - 0.085, p_y + 0.5, x + 0.085, height)
 
-    vline(cell, DL_X, 0.0, height)
-    wells(cell, (0.615, 1.505), (2.39, 3.64), 2.335, height)
+    box(cell, "npc", 0.57, row_a - 0.185, 3.78, row_c + 0.185)
+    wells(cell, (0.615, 1.365), (p_y - 0.125, height - 0.29), p_y - 0.18, height)
     return cell, height
 
 
@@ -758,67 +794,85 @@ def draw_output():
 # Slice
 # ------------------------------------------------------------------------------
 
-PERIPHERY = (draw_precharge, draw_write_true, draw_write_complement, draw_senseamp, draw_output)
+VDD_STRAP_X = 0.80
+VSS_STRAP_X = 1.49
+
+
+def place_chain(top, cells, y, direction):
+    """Rows from y away from the array; returns each row's local origin and sense, and the far end."""
+    placed = []
+    for k, (cell, height) in enumerate(cells):
+        mirrored = (k % 2 == 0) == (direction < 0)
+        if direction < 0:
+            origin = y if mirrored else y - height
+        else:
+            origin = y + height if mirrored else y
+        sign = -1.0 if mirrored else 1.0
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1.0, 0.0, mirrored, 0.0, origin)))
+        placed.append((origin, sign, height))
+        y += direction * height
+    return placed, y
 
 
 def main(path):
     top = layout.create_cell("baoread_column")
     bitcell = draw_bitcell()
     place_array(top, bitcell)
+    array_top = ROWS * CELL_HEIGHT
 
-    # periphery rows below the array, every other row mirrored to share rails
-    y = 0.0
-    origins = {}
-    for k, draw in enumerate(PERIPHERY):
-        cell, height = draw()
-        if k % 2 == 0:
-            trans = db.DCplxTrans(1.0, 0.0, True, 0.0, y)
-            origins[draw.__name__] = (y, -1.0, height)
-        else:
-            trans = db.DCplxTrans(1.0, 0.0, False, 0.0, y - height)
-            origins[draw.__name__] = (y - height, 1.0, height)
-        top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        y -= height
-    bottom = y
+    strongarm = draw_strongarm()
+    output = draw_output()
+    port_a = [draw_precharge("baoread_precharge", RBL_X, (WBL_X, WBLB_X)), draw_write_true(),
+              draw_write_complement(), strongarm, output]
+    port_b = [draw_precharge("baoread_precharge_b", RBLB_X, ()), strongarm, output]
+    below, bottom = place_chain(top, port_a, 0.0, -1.0)
+    above, summit = place_chain(top, port_b, array_top, 1.0)
+
+    def at(row, local):
+        origin, sign, _ = row
+        return origin + sign * local
 
     # supply straps on metal 4, tied to every rail
     rails = {round(k * CELL_HEIGHT, 3): "VSS" if k % 2 == 0 else "VDD" for k in range(ROWS + 1)}
-    for origin, sign, height in origins.values():
-        rails[round(origin, 3)] = "VSS"
-        rails[round(origin + sign * height, 3)] = "VDD"
+    for row in below + above:
+        rails[round(at(row, 0.0), 3)] = "VSS"
+        rails[round(at(row, row[2]), 3)] = "VDD"
     strap_x = {"VDD": VDD_STRAP_X, "VSS": VSS_STRAP_X}
     for y, net in sorted(rails.items()):
-        via(top, STRAP_LANDING_X, y, m1pad=False)
-        via2(top, STRAP_LANDING_X, y)
         x = strap_x[net]
-        box(top, "m3", min(x - 0.45, STRAP_LANDING_X - 0.195), y - 0.165, max(x, STRAP_LANDING_X) + 0.195, y + 0.165)
+        up_to_m3(top, x, y, m1pad=False)
+        box(top, "m3", x - 0.19, y - 0.32, x + 0.19, y + 0.32)
         square(top, "via3", x, y, 0.20)
-    for net, x in strap_x.items():
-        box(top, "m4", x - 0.17, bottom - 0.2, x + 0.17, ROWS * CELL_HEIGHT + 0.2)
+    for x in strap_x.values():
+        box(top, "m4", x - 0.17, bottom - 0.2, x + 0.17, summit + 0.2)
 
-    def at(row, local):
-        origin, sign, _ = origins[row]
-        return origin + sign * local
+    # PREB from port A's row to port B's on metal 3
+    vline(top, PREB_M3_X, at(below[0], PREB_Y) - 0.165, at(above[0], PREB_Y) + 0.165, layer="m3", width=0.30)
 
     # ports
-    label(top, "m1", "PREB", 0.10, at("draw_precharge", 3.99))
-    label(top, "m1", "WDE", 0.10, at("draw_write_true", WDE_Y))
-    label(top, "m1", "SAE", 0.10, at("draw_senseamp", SAE_Y))
-    label(top, "m1", "VREF", 0.10, at("draw_senseamp", VREF_Y))
+    label(top, "m1", "PREB", 0.10, at(below[0], PREB_Y))
+    label(top, "m1", "WDE", 0.10, at(below[1], WDE_Y))
+    label(top, "m2", "DL", DL_X, at(below[1], 1.0))
+    label(top, "m1", "SAE", 0.10, at(below[3], SAE_Y))
+    label(top, "m1", "VREF", 0.10, at(below[3], VREF_Y))
+    label(top, "m1", "SAEB", 0.10, at(above[1], SAE_Y))
+    label(top, "m1", "VREFB", 0.10, at(above[1], VREF_Y))
+    label(top, "m2", "Q", Q_X, bottom + 0.10)
+    label(top, "m2", "BQ", Q_X, summit - 0.10)
     label(top, "m1", "VSS", 0.10, 0.0)
     label(top, "m1", "VDD", 0.10, CELL_HEIGHT)
-    label(top, "m2", "DL", DL_X, bottom + 0.10)
-    label(top, "m2", "Q", Q_X, bottom + 0.10)
 
     # bitlines, probed by the benches
     label(top, "m2", "RBL", RBL_X, 1.5)
+    label(top, "m2", "RBLB", RBLB_X, 1.5)
     label(top, "m2", "WBL", WBL_X, 1.5)
     label(top, "m2", "WBLB", WBLB_X, 1.5)
 
-    box(top, "boundary", 0.0, bottom, WIDTH, ROWS * CELL_HEIGHT)
+    box(top, "boundary", 0.0, bottom, WIDTH, summit)
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
-    print(f"slice {WIDTH:.2f} x {ROWS * CELL_HEIGHT - bottom:.2f} um, cell {WIDTH:.2f} x {CELL_HEIGHT:.2f} um")
+    print(f"slice {WIDTH:.2f} x {summit - bottom:.2f} um, cell {WIDTH:.2f} x {CELL_HEIGHT:.3f} um, "
+          f"periphery {summit - bottom - array_top:.2f} um")
 
 
 if __name__ == "__main__":
