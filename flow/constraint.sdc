@@ -31,14 +31,14 @@ source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
 # rst_n is released by a synchroniser on clk, so it is timed like the user port
-set user_port [get_ports {rst_n user_a[*] user_en user_we user_d[*]}]
-set read_data [get_ports {mem_q[*]}]
+set user_port [get_ports {rst_n user_a[*] user_en user_we user_d[*] user_ba[*] user_ben}]
+set read_data [get_ports {mem_q[*] mem_bq[*]}]
 
 # user logic
 set_input_delay  {*}$outside -max  2.0 $user_port
 set_input_delay  {*}$outside -min  0.2 $user_port
 
-# macro read data, valid at the access limit and held past the next edge
+# macro Q and BQ, valid at the access limit and held past the next edge
 set_input_delay  {*}$outside -max  4.5 $read_data
 set_input_delay  {*}$outside -min  1.0 $read_data
 

@@ -11,13 +11,18 @@ module baoread_cal (
   input  logic        user_en,
   input  logic        user_we,
   input  logic [15:0] user_d,
+  input  logic [3:0]  user_ba,
+  input  logic        user_ben,
 
   // macro port
   input  logic [15:0] mem_q,
+  input  logic [15:0] mem_bq,
   output logic [3:0]  mem_a,
   output logic        mem_en,
   output logic        mem_we,
   output logic [15:0] mem_d,
+  output logic [3:0]  mem_ba,
+  output logic        mem_ben,
   output logic [3:0]  mem_ref,
 
   output logic        ready,
@@ -49,10 +54,13 @@ module baoread_cal (
   logic        cal_en;
   logic        cal_we;
   logic [15:0] cal_d;
+  logic [3:0]  cal_ba;
+  logic        cal_ben;
   logic [3:0]  cal_ref;
 
   // A read is compared two edges after its launch: the macro captures it at
-  // the next edge and Q holds its word at the one after.
+  // the next edge and Q holds its word at the one after. Port B reads the
+  // other word in the same cycle and has the same latency.
   logic        launched_read,  pending_read;
   logic        launched_zeros, pending_zeros;
   logic [3:0]  launched_code,  pending_code;
@@ -61,9 +69,9 @@ module baoread_cal (
   // Longest run of passing codes, lowest on a tie
   // ---------------------------------------------------------------------------
 
-  // The run is followed as each code's zeros read is compared, one code every
-  // third edge, so no search over all 16 codes is left for the end.
-  logic        ones_good;
+  // The run is followed as each code's second pair of reads is compared, one
+  // code every third edge, so no search over all 16 codes is left for the end.
+  logic        first_good;
   logic [4:0]  run_length, best_length;
   logic [3:0]  run_low,    best_low;
   logic [4:0]  run_next;
@@ -92,6 +100,8 @@ module baoread_cal (
       cal_en   <= 1'b0;
       cal_we   <= 1'b0;
       cal_d    <= '0;
+      cal_ba   <= '0;
+      cal_ben  <= 1'b0;
       cal_ref  <= '0;
       ready    <= 1'b0;
       cal_fail <= 1'b0;
@@ -101,7 +111,7 @@ module baoread_cal (
       pending_read   <= 1'b0;
       pending_zeros  <= 1'b0;
       pending_code   <= '0;
-      ones_good      <= 1'b0;
+      first_good     <= 1'b0;
       run_length     <= '0;
       run_low        <= '0;
       best_length    <= '0;
@@ -112,10 +122,10 @@ module baoread_cal (
       pending_zeros <= launched_zeros;
       pending_code  <= launched_code;
 
-      // a code passes when both of its words read back exactly
+      // a code passes when all four of its reads are exact
       if (pending_read && !pending_zeros) begin
-        ones_good <= mem_q == ONES;
-      end else if (pending_read && ones_good && mem_q == ZEROS) begin
+        first_good <= mem_q == ONES && mem_bq == ZEROS;
+      end else if (pending_read && first_good && mem_q == ZEROS && mem_bq == ONES) begin
         run_length <= run_next;
         run_low    <= low_next;
         if (run_next > best_length) begin
@@ -129,6 +139,7 @@ module baoread_cal (
       launched_read <= 1'b0;
       cal_en        <= 1'b0;
       cal_we        <= 1'b0;
+      cal_ben       <= 1'b0;
 
       case (state)
         WRITE_ONES: begin
@@ -147,7 +158,8 @@ module baoread_cal (
           state  <= SWEEP;
         end
 
-        // per code: REF launch, read of the ones word, read of the zeros word
+        // per code: REF launch, then two cycles in which ports A and B read
+        // the ones and zeros words, swapped in the second
         SWEEP: begin
           cal_d <= ZEROS;
           case (phase)
@@ -158,6 +170,8 @@ module baoread_cal (
             2'd1: begin
               cal_en         <= 1'b1;
               cal_a          <= ONES_WORD;
+              cal_ben        <= 1'b1;
+              cal_ba         <= ZEROS_WORD;
               launched_read  <= 1'b1;
               launched_zeros <= 1'b0;
               launched_code  <= code;
@@ -166,6 +180,8 @@ module baoread_cal (
             default: begin
               cal_en         <= 1'b1;
               cal_a          <= ZEROS_WORD;
+              cal_ben        <= 1'b1;
+              cal_ba         <= ONES_WORD;
               launched_read  <= 1'b1;
               launched_zeros <= 1'b1;
               launched_code  <= code;
@@ -207,10 +223,12 @@ module baoread_cal (
   // Macro port
   // ---------------------------------------------------------------------------
 
-  assign mem_a   = ready ? user_a  : cal_a;
-  assign mem_en  = ready ? user_en : cal_en;
-  assign mem_we  = ready ? user_we : cal_we;
-  assign mem_d   = ready ? user_d  : cal_d;
-  assign mem_ref = ready ? chosen  : cal_ref;
+  assign mem_a   = ready ? user_a   : cal_a;
+  assign mem_en  = ready ? user_en  : cal_en;
+  assign mem_we  = ready ? user_we  : cal_we;
+  assign mem_d   = ready ? user_d   : cal_d;
+  assign mem_ba  = ready ? user_ba  : cal_ba;
+  assign mem_ben = ready ? user_ben : cal_ben;
+  assign mem_ref = ready ? chosen   : cal_ref;
 
 endmodule

@@ -40,12 +40,12 @@ module baoread_cal_reset_tb;
   int  samples;
 
   function automatic int unknown_bits();
-    logic [27:0] outputs;
+    logic [32:0] outputs;
     int          count;
 
-    outputs = {mem_a, mem_en, mem_we, mem_d, mem_ref, ready, cal_fail};
+    outputs = {mem_a, mem_en, mem_we, mem_d, mem_ba, mem_ben, mem_ref, ready, cal_fail};
     count   = 0;
-    for (int b = 0; b < 28; b++)
+    for (int b = 0; b < 33; b++)
       if (outputs[b] !== 1'b0 && outputs[b] !== 1'b1) count++;
     return count;
   endfunction
@@ -57,12 +57,12 @@ module baoread_cal_reset_tb;
     samples++;
     if (count != 0) begin
       unknowns += count;
-      $display("UNKNOWN %s: a %b en %b we %b d %b ref %b ready %b cal_fail %b",
-               where, mem_a, mem_en, mem_we, mem_d, mem_ref, ready, cal_fail);
+      $display("UNKNOWN %s: a %b en %b we %b d %b ba %b ben %b ref %b ready %b cal_fail %b",
+               where, mem_a, mem_en, mem_we, mem_d, mem_ba, mem_ben, mem_ref, ready, cal_fail);
     end
   endtask
 
-  always @(mem_a, mem_en, mem_we, mem_d, mem_ref, ready, cal_fail)
+  always @(mem_a, mem_en, mem_we, mem_d, mem_ba, mem_ben, mem_ref, ready, cal_fail)
     if (armed) begin
       #(0.001);
       sample($sformatf("change at %0.3f ns", $realtime));
@@ -88,12 +88,15 @@ module baoread_cal_reset_tb;
     ready_edge = 0;
 
     // known inputs, reset unknown as at power-up
-    user_a    = 4'd9;
-    user_en   = 1'b1;
-    user_we   = 1'b1;
-    user_d    = 16'hc3a5;
-    pass_mask = '1;
-    flip      = 16'h0001;
+    user_a      = 4'd9;
+    user_en     = 1'b1;
+    user_we     = 1'b1;
+    user_d      = 16'hc3a5;
+    user_ba     = 4'd6;
+    user_ben    = 1'b1;
+    pass_mask   = '1;
+    b_pass_mask = '1;
+    flip        = 16'h0001;
 
     // assert between edges so that only the asynchronous path clears the state
     #(PERIOD * 0.3);
@@ -108,10 +111,12 @@ module baoread_cal_reset_tb;
       both_edges(ready === 1'b1 ? "after READY" : "before READY", c);
       if (ready === 1'b1 && ready_edge == 0) ready_edge = c;
       if (ready_edge != 0) begin
-        user_a  = 4'(c);
-        user_en = ~user_en;
-        user_we = c[1];
-        user_d  = ~user_d ^ 16'(c);
+        user_a   = 4'(c);
+        user_en  = ~user_en;
+        user_we  = c[1];
+        user_d   = ~user_d ^ 16'(c);
+        user_ba  = 4'(15 - c);
+        user_ben = ~user_ben;
       end
     end
 

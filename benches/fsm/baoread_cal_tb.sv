@@ -7,7 +7,7 @@
 module baoread_cal_tb;
 
   // Edges are counted from reset release. Code k is launched at edge 3 + 3k
-  // and its reads at the two edges after it.
+  // and its two pairs of reads at the two edges after it.
   localparam realtime PERIOD       = 10.0;
   localparam int      LAST_READ    = 50;
   localparam int      CODE_LAUNCH  = 53;
@@ -114,15 +114,19 @@ module baoread_cal_tb;
     logic        we;
     logic [3:0]  a;
     logic [15:0] d;
+    logic        ben;
+    logic [3:0]  ba;
     logic [3:0]  ref_code;
     string       name;
     int          k;
     bit          ok;
 
-    en = 1'b0;
-    we = 1'b0;
-    a  = '0;
-    d  = '0;
+    en  = 1'b0;
+    we  = 1'b0;
+    a   = '0;
+    d   = '0;
+    ben = 1'b0;
+    ba  = '0;
 
     if (i == 1) begin
       en = 1'b1; we = 1'b1; a = 4'd0; d = 16'hffff; ref_code = 4'd0;
@@ -135,8 +139,14 @@ module baoread_cal_tb;
       ref_code = 4'(k);
       case ((i - 3) % 3)
         0:       name = $sformatf("REF launch of code %0d", k);
-        1:       begin en = 1'b1; a = 4'd0;  name = $sformatf("read word 0 at code %0d", k);  end
-        default: begin en = 1'b1; a = 4'd15; name = $sformatf("read word 15 at code %0d", k); end
+        1: begin
+          en = 1'b1; a = 4'd0; ben = 1'b1; ba = 4'd15;
+          name = $sformatf("read words 0 (A) and 15 (B) at code %0d", k);
+        end
+        default: begin
+          en = 1'b1; a = 4'd15; ben = 1'b1; ba = 4'd0;
+          name = $sformatf("read words 15 (A) and 0 (B) at code %0d", k);
+        end
       endcase
     end else if (i < CODE_LAUNCH) begin
       ref_code = 4'd15;
@@ -149,13 +159,14 @@ module baoread_cal_tb;
       name     = "idle cycle before READY";
     end
 
-    ok = (^{mem_en, mem_we, mem_a, mem_d, mem_ref}) !== 1'bx
+    ok = (^{mem_en, mem_we, mem_a, mem_d, mem_ben, mem_ba, mem_ref}) !== 1'bx
          && ready === 1'b0 && cal_fail === 1'b0
-         && mem_en === en && mem_ref === ref_code
+         && mem_en === en && mem_ben === ben && mem_ref === ref_code
          && (!en || (mem_we === we && mem_a === a))
-         && (!(en && we) || mem_d === d);
-    check(ok, $sformatf("edge %0d, %s: port has en %b we %b a %0d d %h ref %0d, ready %b cal_fail %b",
-                        i, name, mem_en, mem_we, mem_a, mem_d, mem_ref, ready, cal_fail));
+         && (!(en && we) || mem_d === d)
+         && (!ben || mem_ba === ba);
+    check(ok, $sformatf("edge %0d, %s: port has en %b we %b a %0d d %h ben %b ba %0d ref %0d, ready %b cal_fail %b",
+                        i, name, mem_en, mem_we, mem_a, mem_d, mem_ben, mem_ba, mem_ref, ready, cal_fail));
   endtask
 
   // ---------------------------------------------------------------------------
@@ -165,10 +176,12 @@ module baoread_cal_tb;
   int seed = 20250101;
 
   task automatic scramble_user;
-    user_a  = 4'($random(seed));
-    user_en = 1'($random(seed));
-    user_we = 1'($random(seed));
-    user_d  = 16'($random(seed));
+    user_a   = 4'($random(seed));
+    user_en  = 1'($random(seed));
+    user_we  = 1'($random(seed));
+    user_d   = 16'($random(seed));
+    user_ba  = 4'($random(seed));
+    user_ben = 1'($random(seed));
   endtask
 
   // ---------------------------------------------------------------------------
@@ -176,6 +189,7 @@ module baoread_cal_tb;
   // ---------------------------------------------------------------------------
 
   task automatic reset_and_release(input logic [15:0] ones_pass, input logic [15:0] zeros_pass,
+                                   input logic [15:0] b_ones_pass, input logic [15:0] b_zeros_pass,
                                    input logic [15:0] flip_pattern);
     @(negedge clk);
     watch_ref = 1'b0;
@@ -184,7 +198,10 @@ module baoread_cal_tb;
     for (int w = 0; w < 16; w++) pass_mask[w] = ones_pass & zeros_pass;
     pass_mask[0]  = ones_pass;
     pass_mask[15] = zeros_pass;
-    flip          = flip_pattern;
+    for (int w = 0; w < 16; w++) b_pass_mask[w] = b_ones_pass & b_zeros_pass;
+    b_pass_mask[0]  = b_ones_pass;
+    b_pass_mask[15] = b_zeros_pass;
+    flip            = flip_pattern;
     macro.fill(16'(seed));
     macro.unknown_inputs = 0;
     stray_ref            = 0;
@@ -197,9 +214,10 @@ module baoread_cal_tb;
   endtask
 
   // Words 0 and 15 get their own passing masks, the other words the codes at
-  // which both pass.
-  task automatic run_case(input string name, input logic [15:0] ones_pass,
-                          input logic [15:0] zeros_pass, input logic [15:0] flip_pattern);
+  // which both pass. Port B reads fail where the masks of either port fail.
+  task automatic run_dual_case(input string name, input logic [15:0] ones_pass,
+                               input logic [15:0] zeros_pass, input logic [15:0] b_ones_pass,
+                               input logic [15:0] b_zeros_pass, input logic [15:0] flip_pattern);
     logic [3:0] code;
     bit         fail;
     int         length;
@@ -207,8 +225,8 @@ module baoread_cal_tb;
     logic [3:0] launched_ref;
 
     case_name = name;
-    expected_window(ones_pass & zeros_pass, code, fail, length);
-    reset_and_release(ones_pass, zeros_pass, flip_pattern);
+    expected_window(ones_pass & zeros_pass & b_ones_pass & b_zeros_pass, code, fail, length);
+    reset_and_release(ones_pass, zeros_pass, b_ones_pass, b_zeros_pass, flip_pattern);
 
     // calibration, with the user port moving every cycle
     ready_edge = 0;
@@ -241,9 +259,11 @@ module baoread_cal_tb;
       scramble_user();
       #(0.1);
       check(ready === 1'b1 && cal_fail === fail && mem_ref === code
-            && mem_a === user_a && mem_en === user_en && mem_we === user_we && mem_d === user_d,
-            $sformatf("user vector %0d: a %0d/%0d en %b/%b we %b/%b d %h/%h ref %0d, ready %b",
-                      v, mem_a, user_a, mem_en, user_en, mem_we, user_we, mem_d, user_d, mem_ref, ready));
+            && mem_a === user_a && mem_en === user_en && mem_we === user_we && mem_d === user_d
+            && mem_ba === user_ba && mem_ben === user_ben,
+            $sformatf("user vector %0d: a %0d/%0d en %b/%b we %b/%b d %h/%h ba %0d/%0d ben %b/%b ref %0d, ready %b",
+                      v, mem_a, user_a, mem_en, user_en, mem_we, user_we, mem_d, user_d,
+                      mem_ba, user_ba, mem_ben, user_ben, mem_ref, ready));
     end
 
     @(negedge clk);
@@ -252,9 +272,14 @@ module baoread_cal_tb;
           $sformatf("macro captured %0d commands with unknown inputs", macro.unknown_inputs));
   endtask
 
+  task automatic run_case(input string name, input logic [15:0] ones_pass,
+                          input logic [15:0] zeros_pass, input logic [15:0] flip_pattern);
+    run_dual_case(name, ones_pass, zeros_pass, 16'hffff, 16'hffff, flip_pattern);
+  endtask
+
   // A reset in the middle of the sweep, before a whole calibration
   task automatic run_aborted(input logic [15:0] pass, input int edges);
-    reset_and_release(pass, pass, 16'h0001);
+    reset_and_release(pass, pass, pass, pass, 16'h0001);
     repeat (edges) @(negedge clk);
   endtask
 
@@ -263,15 +288,17 @@ module baoread_cal_tb;
   // ---------------------------------------------------------------------------
 
   logic [15:0] random_pass;
+  logic [15:0] random_b_pass;
   int          random_low;
   int          random_length;
 
   initial begin
-    checks    = 0;
-    failures  = 0;
-    watch_ref = 1'b0;
-    pass_mask = '1;
-    flip      = 16'h0001;
+    checks      = 0;
+    failures    = 0;
+    watch_ref   = 1'b0;
+    pass_mask   = '1;
+    b_pass_mask = '1;
+    flip        = 16'h0001;
     scramble_user();
 
     run_case("no passing code",                     16'h0000, 16'h0000, 16'h0001);
@@ -293,6 +320,19 @@ module baoread_cal_tb;
     run_case("alternate codes",                     16'h5555, 16'h5555, 16'hffff);
     run_case("later run longer, 0..4 and 6..11",    16'h0fdf, 16'h0fdf, 16'h0001);
 
+
+    // port B alone failing
+    run_dual_case("B fails on word 0 at code 8",           16'hffff, 16'hffff, 16'hfeff, 16'hffff, 16'h0001);
+    run_dual_case("B fails on word 15 at codes 3 and 11",  16'hffff, 16'hffff, 16'hffff, 16'hf7f7, 16'h0001);
+    run_dual_case("B fails on word 0 at codes 2..4",       16'hffff, 16'hffff, 16'hffe3, 16'hffff, 16'hffff);
+    run_dual_case("A passes 2..14, B only 6..12",          16'h7ffc, 16'h7ffc, 16'h1fc0, 16'h1fc0, 16'h0001);
+    run_dual_case("B splits A's window 1..13 at code 9",   16'h3ffe, 16'h3ffe, 16'hfdff, 16'hfdff, 16'h8000);
+    run_dual_case("B words fail apart, 4 codes left",      16'hffff, 16'hffff, 16'h0fff, 16'hfff0, 16'h0001);
+    run_dual_case("B fails on word 0 everywhere",          16'hffff, 16'hffff, 16'h0000, 16'hffff, 16'h0001);
+    run_dual_case("B fails on word 15 everywhere",         16'hffff, 16'hffff, 16'hffff, 16'h0000, 16'hffff);
+    run_dual_case("B fails everywhere",                    16'hffff, 16'hffff, 16'h0000, 16'h0000, 16'h0001);
+    run_dual_case("B fails everywhere, all bits flipped",  16'hffff, 16'hffff, 16'h0000, 16'h0000, 16'hffff);
+
     run_aborted(16'h0000, 30);
     run_case("reset mid-sweep, then 4..13",         16'h3ff0, 16'h3ff0, 16'h0001);
 
@@ -303,6 +343,17 @@ module baoread_cal_tb;
                       | 16'($random(seed) & $random(seed) & $random(seed));
       run_case($sformatf("random %0d, pass %h", r, random_pass), random_pass, random_pass,
                (r % 2) ? 16'hffff : 16'(1 << r));
+    end
+
+    // random faults of port B alone
+    for (int r = 0; r < RANDOM_CASES; r++) begin
+      random_low    = $unsigned($random(seed)) % 16;
+      random_length = 1 + $unsigned($random(seed)) % (16 - random_low);
+      random_b_pass = 16'(((32'd1 << random_length) - 1) << random_low)
+                      | 16'($random(seed) & $random(seed));
+      run_dual_case($sformatf("random B %0d, pass %h", r, random_b_pass), 16'hffff, 16'hffff,
+                    (r % 2) ? random_b_pass : 16'hffff, (r % 3) ? random_b_pass : 16'hffff,
+                    (r % 2) ? 16'(1 << r) : 16'hffff);
     end
 
     $display("checks = %0d", checks);
