@@ -29,13 +29,22 @@ def word_at(waves, sample_s, columns=stimulus.COLUMNS, prefix="v(q"):
     return sum(int(float(np.interp(sample_s, time, waves[f"{prefix}{bit})"])) > half) << bit for bit in range(columns))
 
 
+def calibration_word(address):
+    return 0xFFFF if address == stimulus.ONES_WORD else 0
+
+
 def passing_codes(waves, commands):
-    """pass(k) for each code: both calibration words read back exactly."""
+    """pass(k) for each code: both calibration words read back exactly on both ports."""
     passed = {}
     for cycle, command in enumerate(commands):
+        sample = stimulus.edge(cycle + 1) + stimulus.SAMPLE_AFTER
+        checks = []
         if command.enable and not command.write:
-            good = word_at(waves, stimulus.edge(cycle + 1) + stimulus.SAMPLE_AFTER) == (0xFFFF if command.address == stimulus.ONES_WORD else 0)
-            passed[command.ref] = passed.get(command.ref, True) and good
+            checks.append(word_at(waves, sample) == calibration_word(command.address))
+        if command.b_enable:
+            checks.append(word_at(waves, sample, prefix="v(bq") == calibration_word(command.b_address))
+        if checks:
+            passed[command.ref] = passed.get(command.ref, True) and all(checks)
     return [passed[code] for code in sorted(passed)]
 
 
@@ -66,9 +75,12 @@ def calibration_commands():
     return commands
 
 
-def user_commands():
-    """The user port: idle until READY, then the checkerboard and its inverse."""
+def user_commands(port_cases=True):
+    """The user port: idle until READY, then the checkerboard and its inverse,
+    and the cases of one port beside the other."""
     pattern = stimulus.pattern(0)[1:]
+    if port_cases:
+        pattern = pattern[:-2] + stimulus.port_cases(0)
     return [stimulus.nop(0)] * cosim.FIRST_USER_CAPTURE + pattern
 
 
@@ -125,7 +137,8 @@ def main():
         library, order = cosim.build(place)
         delay, lead = cosim.output_timing(cosim.driver_delays(place, vdd))
 
-        user = user_commands()
+        # The port cases have rows of their own in the calibrated bench alone
+        user = user_commands(port_cases=not arguments.ripple)
         macro = calibration_commands() + user[cosim.READY_EDGE - 1:]
         deck = cosim.fsm_deck("baoread start-up calibration and pattern through the FSM", user, library, order, delay, lead,
                               "calibrated.txt", arguments.ripple)
@@ -148,11 +161,15 @@ def main():
         chosen = word_at(waves, settled, 4, "v(ref")
         failed = int(float(np.interp(settled, time, waves["v(calfail)"])) > float(np.interp(settled, time, waves["v(vddm)"])) / 2)
 
-        reads, holds = stimulus.schedule(macro)
-        reads = [read for read in reads if read.edge_s > settled]
-        holds = [hold for hold in holds if hold.edge_s > reads[0].edge_s]
-        result = margin.measure(waves, reads)
-        held = margin.hold_errors(waves, holds)
+        found = {}
+        for port, signals in (("a", margin.PORT_A), ("b", margin.PORT_B)):
+            reads, holds = stimulus.schedule(macro, port)
+            reads = [read for read in reads if read.edge_s > settled]
+            holds = [hold for hold in holds if hold.edge_s > reads[0].edge_s]
+            found[port] = (margin.measure(waves, reads, signals), margin.hold_errors(waves, holds, signals))
+        colliding = {stimulus.edge(cycle) for cycle in stimulus.collisions(macro)}
+        collided = [read for read in stimulus.schedule(macro, "b")[0] if read.edge_s in colliding]
+        collided = margin.measure(waves, collided, margin.PORT_B) if collided else None
         own_early, own_late, hold_min, setup_min = pin_timing(waves, stimulus.edge(cosim.READY_EDGE) + stimulus.PERIOD / 2)
     except (run.SimulationError, margin.WaveformError) as error:
         sys.exit(f"calibrated: {error}")
@@ -167,8 +184,13 @@ def main():
     print(f"cal_fail = {failed}")
     print(f"ready_edge = {ready_edge}")
     print(f"code_clearance_codes = {min(chosen - low, high - chosen) if found else -1}")
-    print(*result.lines(held), sep="\n")
-    print(f"hold_errors = {held}")
+    (port_a, held_a), (port_b, held_b) = found["a"], found["b"]
+    print(*margin.both_ports(port_a, port_b, held_a, held_b), sep="\n")
+    print(f"hold_errors = {held_a + held_b}")
+    print(f"b_hold_errors = {held_b}")
+    if collided is not None:
+        print(f"read_during_write_errors = {collided.bit_errors}")
+        print(f"read_during_write_bits = {collided.bits_read}")
     print(f"fsm_output_delay_min_ns = {own_early * 1e9:.3f}")
     print(f"fsm_output_delay_max_ns = {own_late * 1e9:.3f}")
     print(f"pin_hold_min_ns = {hold_min * 1e9:.3f}")

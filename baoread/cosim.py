@@ -24,11 +24,15 @@ READY_EDGE = 55
 FIRST_USER_CAPTURE = READY_EDGE + 1
 
 # Bit order of the wrapper's vectors, least significant first
-USER_PINS = ["a0", "a1", "a2", "a3", "en", "we"] + [f"d{bit}" for bit in range(stimulus.COLUMNS)]
+USER_PINS = ["a0", "a1", "a2", "a3", "en", "we"] + [f"d{bit}" for bit in range(stimulus.COLUMNS)] \
+    + ["ba0", "ba1", "ba2", "ba3", "ben"]
 FSM_INPUTS = {"pins_in": ["clkd", "rstd"] + [f"u{pin}d" for pin in USER_PINS],
-              "q_in": [f"q{bit}d" for bit in range(stimulus.COLUMNS)]}
-FSM_OUTPUTS = USER_PINS + [f"ref{bit}" for bit in range(4)] + ["ready", "calfail"]
-MACRO_PINS = USER_PINS + [f"ref{bit}" for bit in range(4)]
+              "q_in": [f"q{bit}d" for bit in range(stimulus.COLUMNS)],
+              "bq_in": [f"bq{bit}d" for bit in range(stimulus.COLUMNS)]}
+PORT_A_PINS = USER_PINS[:-5] + [f"ref{bit}" for bit in range(4)]
+PORT_B_PINS = USER_PINS[-5:]
+FSM_OUTPUTS = {"pins_out": PORT_A_PINS + ["ready", "calfail"], "port_b_out": PORT_B_PINS}
+MACRO_PINS = PORT_A_PINS + PORT_B_PINS
 
 # DAC edges, and the estimated pin loads of the delay run (the stacked input
 # inverter of a latch, and CLK's 40 um of wire and first stage)
@@ -48,23 +52,31 @@ class CosimError(run.SimulationError):
     pass
 
 
+def _ports(header, vectors):
+    """Port names in the order the shim takes them, checked against the wrapper's vectors."""
+    ports = re.findall(r"VL_DATA\(\w*,(\w+),(\d+),0\)", header.read_text())
+    if sorted(name for name, _ in ports) != sorted(vectors) or \
+            any(int(msb) + 1 != len(vectors[name]) for name, msb in ports):
+        raise CosimError(f"{header} does not hold the wrapper's ports as built")
+    return [name for name, _ in ports]
+
+
 def build(place):
     """Compiles the FSM and its wrapper with Verilator into a d_cosim library in place.
 
-    Returns the library and the order in which the shim takes the input ports.
+    Returns the library and the orders in which the shim takes the input and
+    the output vectors. Verilator groups ports by width before declaration
+    order, and d_cosim numbers bits through them in that order.
     """
     library = place / "baoread_cal_cosim.so"
     done = subprocess.run(["ngspice", "vlnggen", "--", "--top-module", "baoread_cal_cosim", *map(str, SOURCES)],
                           cwd=place, capture_output=True, text=True)
     (place / "vlnggen.log").write_text(done.stdout + done.stderr)
-    header = place / "baoread_cal_cosim_obj_dir" / "inputs.h"
-    if done.returncode != 0 or not library.is_file() or not header.is_file():
+    objects = place / "baoread_cal_cosim_obj_dir"
+    headers = objects / "inputs.h", objects / "outputs.h"
+    if done.returncode != 0 or not library.is_file() or not all(header.is_file() for header in headers):
         raise CosimError(f"vlnggen did not build {library.name}; see {place / 'vlnggen.log'}")
-    ports = re.findall(r"VL_DATA\(\w*,(\w+),(\d+),0\)", header.read_text())
-    if sorted(name for name, _ in ports) != sorted(FSM_INPUTS) or \
-            any(int(msb) + 1 != len(FSM_INPUTS[name]) for name, msb in ports):
-        raise CosimError(f"{header} does not hold the wrapper's input ports as built")
-    return library, [name for name, _ in ports]
+    return library, (_ports(headers[0], FSM_INPUTS), _ports(headers[1], FSM_OUTPUTS))
 
 
 def driver_delays(place, vdd):
@@ -163,16 +175,18 @@ def fsm_deck(title, user_commands, library, order, delay, lead, waveform_file, r
         ".model halfway adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
         "abclk     [clk rst] [clkd rstd] halfway",
         f"abuser    [{' '.join('u' + pin for pin in USER_PINS)}] [{' '.join(f'u{pin}d' for pin in USER_PINS)}] halfway",
-        f"abq       [{' '.join(f'q{bit}' for bit in range(stimulus.COLUMNS))}] "
-        f"[{' '.join(f'q{bit}d' for bit in range(stimulus.COLUMNS))}] halfway",
+        *[f"ab{output:<8s}[{' '.join(f'{output}{bit}' for bit in range(stimulus.COLUMNS))}] "
+          f"[{' '.join(f'{output}{bit}d' for bit in range(stimulus.COLUMNS))}] halfway" for output in ("q", "bq")],
         "",
         "* start-up FSM",
         f".model calibration d_cosim simulation=\"{library}\" delay={delay:.4g}",
-        f"acal      [{' '.join(_vector(FSM_INPUTS[port]) for port in order)}] [{_vector(['f' + name for name in FSM_OUTPUTS])}] calibration",
+        f"acal      [{' '.join(_vector(FSM_INPUTS[port]) for port in order[0])}] "
+        f"[{' '.join(_vector(['f' + name for name in FSM_OUTPUTS[port]]) for port in order[1])}] calibration",
         "",
         "* FSM outputs to the macro pins through kit buffers",
         f".model rails dac_bridge out_low=0 out_high={vdd} out_undef={{vdd/2}} t_rise={DAC_EDGE:.4g} t_fall={DAC_EDGE:.4g}",
-        f"about     [{' '.join('f' + name for name in FSM_OUTPUTS)}] [{' '.join('g' + name for name in FSM_OUTPUTS)}] rails",
+        f"about     [{' '.join('f' + name for name in MACRO_PINS + ['ready', 'calfail'])}] "
+        f"[{' '.join('g' + name for name in MACRO_PINS + ['ready', 'calfail'])}] rails",
         *[f"xdrv{pin:<6s} g{pin} 0 0 vdrv vdrv {pin} sky130_fd_sc_hd__buf_2" for pin in MACRO_PINS],
         "xdrvready gready 0 0 vdrv vdrv ready sky130_fd_sc_hd__buf_2",
         "xdrvfail  gcalfail 0 0 vdrv vdrv calfail sky130_fd_sc_hd__buf_2",

@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # decks.py    Types out the macro power deck
 # ------------------------------------------------------------------------------
-"""Writes benches/power.sp.
+"""Writes benches/power.sp and benches/power_both.sp.
 
 The deck is plain ngspice, but its pin stimulus is long and regular, so it is
 typed out here from the same command sequence as the other benches. Run
@@ -51,10 +51,13 @@ def power_measures(commands):
 
 
 def main():
-    power = stimulus.alternating(macro.PIN_CODE)
-    (ROOT / "benches" / "power.sp").write_text(deck(
-        "baoread average power, alternating read and write", "power.sp", "Average power at 100 MHz",
-        power, macro.LATE_INPUTS, "power.txt", ["i(vvdd)"], power_measures(power)))
+    for name, title, description, port_b in (
+            ("power", "baoread average power, alternating read and write", "Average power at 100 MHz", False),
+            ("power_both", "baoread average power, alternating read and write, port B reading",
+             "Average power, both ports reading", True)):
+        power = stimulus.alternating(macro.PIN_CODE, port_b=port_b)
+        (ROOT / "benches" / f"{name}.sp").write_text(deck(
+            title, f"{name}.sp", description, power, macro.LATE_INPUTS, f"{name}.txt", ["i(vvdd)"], power_measures(power)))
 
 
 if __name__ == "__main__":

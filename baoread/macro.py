@@ -9,6 +9,7 @@ pattern moves its inputs at the setup and hold limits. The access bench moves
 them 1.0 ns after each edge, away from the CLK edge that it times.
 """
 
+import os
 import sys
 
 import numpy as np
@@ -20,15 +21,23 @@ PIN_CODE = 7
 LATE_INPUTS = 1.0e-9
 
 
+def ports(waves, commands):
+    """Margins and hold errors of both ports over a command sequence."""
+    found = {}
+    for port, signals in (("a", margin.PORT_A), ("b", margin.PORT_B)):
+        reads, holds = stimulus.schedule(commands, port)
+        found[port] = (margin.measure(waves, reads, signals), margin.hold_errors(waves, holds, signals), len(holds))
+    return found
+
+
 def pattern():
     commands = stimulus.pattern(PIN_CODE)
-    reads, holds = stimulus.schedule(commands)
     waves, cpu = run.simulate("pattern", "baoread checkerboard pattern with the reference code on pins", commands)
-    result = margin.measure(waves, reads)
-    held = margin.hold_errors(waves, holds)
-    print(*result.lines(held), sep="\n")
-    print(f"hold_errors = {held}")
-    print(f"bits_held = {len(holds) * stimulus.COLUMNS}")
+    (a, held_a, holds_a), (b, held_b, holds_b) = ports(waves, commands).values()
+    print(*margin.both_ports(a, b, held_a, held_b), sep="\n")
+    print(f"hold_errors = {held_a + held_b}")
+    print(f"b_hold_errors = {held_b}")
+    print(f"bits_held = {(holds_a + holds_b) * stimulus.COLUMNS}")
     print(f"cpu_seconds = {cpu:.0f}")
 
 
@@ -43,14 +52,10 @@ def crossing(time, values, level, start, rising):
     return None
 
 
-def access():
-    """Worst CLK-to-Q delay, pin to pin at half supply, over the reads where every Q toggles."""
-    commands = stimulus.access_sequence(PIN_CODE)
-    reads, _ = stimulus.schedule(commands)
-    waves, cpu = run.simulate("access", "baoread read access from CLK to Q", commands, offset=LATE_INPUTS)
-    result = margin.measure(waves, reads)
+def delays(waves, reads, output):
+    """CLK-to-output delays, pin to pin at half supply, over the reads where every bit toggles."""
     time, clock, supply = waves["time"], waves["v(clk)"], waves["v(vddm)"]
-    delays = []
+    found = []
     for previous, current in zip(reads, reads[1:]):
         half = float(np.interp(current.edge_s, time, supply)) / 2
         start = crossing(time, clock, half, current.edge_s - 1e-9, True)
@@ -59,14 +64,37 @@ def access():
         for column in range(stimulus.COLUMNS):
             rising = bool((current.expected >> column) & 1)
             if rising == bool((previous.expected >> column) & 1):
-                raise margin.WaveformError("the access sequence must toggle every Q")
-            stop = crossing(time, waves[f"v(q{column})"], half, start, rising)
+                raise margin.WaveformError(f"the access sequence must toggle every {output.upper()}")
+            stop = crossing(time, waves[f"v({output}{column})"], half, start, rising)
             if stop is None or stop > current.edge_s + stimulus.PERIOD:
-                raise margin.WaveformError(f"Q{column} never reaches its new value after the read at {current.edge_s:.4g} s")
-            delays.append(stop - start)
-    print(f"read_access_ns = {max(delays) * 1e9:.4f}")
-    print(f"read_access_best_ns = {min(delays) * 1e9:.4f}")
-    print(*result.lines(), sep="\n")
+                raise margin.WaveformError(f"{output.upper()}{column} never reaches its new value after the read at "
+                                           f"{current.edge_s:.4g} s")
+            found.append(stop - start)
+    return found
+
+
+# Largest time step from each timed edge until the outputs have settled.
+# Halving it moved the access figure by less than 10 ps (make access-step).
+ACCESS_STEP = 20e-12
+ACCESS_WINDOW = (-0.2e-9, 4.0e-9)
+
+
+def access():
+    """Worst CLK-to-Q and CLK-to-BQ delays over reads where every output toggles."""
+    commands = stimulus.access_sequence(PIN_CODE)
+    step = float(os.environ.get("BAOREAD_ACCESS_STEP", ACCESS_STEP))
+    timed = stimulus.schedule(commands)[0][1:]
+    fine = run.fine_steps([(read.edge_s + ACCESS_WINDOW[0], read.edge_s + ACCESS_WINDOW[1]) for read in timed], step)
+    waves, cpu = run.simulate("access", "baoread read access from CLK to Q and BQ", commands, offset=LATE_INPUTS, fine=fine)
+    found = ports(waves, commands)
+    port_a = delays(waves, stimulus.schedule(commands, "a")[0], "q")
+    port_b = delays(waves, stimulus.schedule(commands, "b")[0], "bq")
+    print(f"time_step_ps = {step * 1e12:.1f}")
+    print(f"read_access_ns = {max(port_a) * 1e9:.4f}")
+    print(f"read_access_best_ns = {min(port_a) * 1e9:.4f}")
+    print(f"b_read_access_ns = {max(port_b) * 1e9:.4f}")
+    print(f"b_read_access_best_ns = {min(port_b) * 1e9:.4f}")
+    print(*margin.both_ports(found["a"][0], found["b"][0]), sep="\n")
     print(f"cpu_seconds = {cpu:.0f}")
 
 

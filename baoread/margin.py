@@ -47,6 +47,12 @@ class Signals:
     period_s: float = 10e-9
 
 
+PORT_A = Signals()
+PORT_B = Signals(rbl="v(xdut.xcolumn{column}.rblb)", outp="v(xdut.xcolumn{column}.xsenseb.outp)",
+                 outn="v(xdut.xcolumn{column}.xsenseb.outn)", q="v(bq{column})", vref="v(xdut.vrefb)",
+                 sae="v(xdut.saeb)")
+
+
 @dataclasses.dataclass
 class Result:
     """Margins in mV, one row a read and one column a bit, at both instants."""
@@ -219,4 +225,15 @@ def hold_errors(waves, holds, signals=Signals(), columns=COLUMNS):
 
 def measure_file(path, reads, signals=Signals(), columns=COLUMNS):
     return measure(load(path), reads, signals, columns)
+
+
+def both_ports(a, b, held_a=0, held_b=0):
+    """Figures of both ports: the worst margin and the sum of errors and bits
+    over both, then port B's own figures under a b_ prefix."""
+    lines = [f"read_margin_mv = {min(a.margin_mv, b.margin_mv):.2f}",
+             f"bit_errors = {a.bit_errors + held_a + b.bit_errors + held_b}",
+             f"bits_read = {a.bits_read + b.bits_read}"]
+    lines += [f"a_{line}" for line in a.lines(held_a)]
+    lines += [f"b_{line}" for line in b.lines(held_b)]
+    return lines
 

@@ -12,6 +12,9 @@ because a window that spans the ladder then needs one probe more, at its
 midpoint. An edge inside the ladder is searched from the margin of the
 nearest passing probe, one code step (VDD/48) per step of margin.
 
+Both ports read both words in every probe, and a word passes only when both
+read it exactly.
+
 The decision margin is the distance from the chosen tap to the nearest tap at
 which a calibration word fails, in mV of nominal tap voltage. Unlike the margin
 at the latch input it includes the latch offset. Where no tap fails on a side,
@@ -28,6 +31,20 @@ LOWEST, HIGHEST = 0, 15
 LADDER_UNITS, BOTTOM_UNITS = 48, 32
 
 
+class Ports:
+    """Margins of both ports of one probe, taken together."""
+
+    def __init__(self, a, b):
+        self.a, self.b = a, b
+
+    def side(self, stored):
+        found = [side for side in (self.a.side(stored), self.b.side(stored)) if side is not None]
+        return min(found) if found else None
+
+    def lines(self):
+        return margin.both_ports(self.a, self.b)
+
+
 class Probes:
     def __init__(self):
         self.results, self.cpu = {}, 0.0
@@ -37,10 +54,14 @@ class Probes:
             commands = stimulus.trim_probe(code)
             waves, cpu = run.simulate(f"probe{code:02d}", f"baoread trim probe at code {code}", commands)
             self.cpu += cpu
-            reads, _ = stimulus.schedule(commands)
-            ones = calibrated.word_at(waves, reads[0].sample_s) == 0xFFFF
-            zeros = calibrated.word_at(waves, reads[1].sample_s) == 0x0000
-            self.results[code] = (ones, zeros, margin.measure(waves, reads))
+            good = {0xFFFF: True, 0x0000: True}
+            found = []
+            for port, signals, prefix in (("a", margin.PORT_A, "v(q"), ("b", margin.PORT_B, "v(bq")):
+                reads, _ = stimulus.schedule(commands, port)
+                for read in reads:
+                    good[read.expected] &= calibrated.word_at(waves, read.sample_s, prefix=prefix) == read.expected
+                found.append(margin.measure(waves, reads, signals))
+            self.results[code] = (good[0xFFFF], good[0x0000], Ports(*found))
         return self.results[code]
 
 

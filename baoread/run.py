@@ -44,7 +44,23 @@ def flatten_probes(text):
     return re.sub(r"(xcolumn\d+\.)((?:x\w+\.)+)", lambda match: match[1] + match[2].replace(".", "_"), text)
 
 
-def deck(title, commands, waveform_file, ripple=False, offset=None):
+def fine_steps(windows, step):
+    """A source whose corners force a time point every step inside each window.
+
+    The transient keeps its 1 ns largest step elsewhere, so a delay read inside
+    a window costs only the points of that window.
+    """
+    points = []
+    for start, stop in windows:
+        count = int(round((stop - start) / step))
+        points += [(start + k * step, k % 2) for k in range(count + 1)]
+    if not points:
+        return ""
+    corners = " ".join(f"{time * 1e9:.4f}n {value}m" for time, value in points)
+    return "\n".join(["* time points where delays are read", f"vfine fine 0 pwl(0 0 {corners})", "rfine fine 0 1meg"])
+
+
+def deck(title, commands, waveform_file, ripple=False, offset=None, fine=""):
     """A transient of the macro under the given commands, on the signoff header and netlist.
 
     Inputs move at the setup and hold limits, or offset after each edge where
@@ -63,6 +79,8 @@ def deck(title, commands, waveform_file, ripple=False, offset=None):
         "",
         stimulus.macro_instance(),
         "",
+        fine,
+        "",
         stimulus.transient(commands, waveform_file),
         ".end",
         "",
@@ -70,10 +88,10 @@ def deck(title, commands, waveform_file, ripple=False, offset=None):
     return flatten_probes(text) if extracted_column(environment("SIGNOFF_NETLIST")) else text
 
 
-def simulate(name, title, commands, ripple=False, offset=None):
+def simulate(name, title, commands, ripple=False, offset=None, fine=""):
     """Runs one transient and returns its waveforms and CPU seconds."""
     place = folder()
-    (place / f"{name}.sp").write_text(deck(title, commands, f"{name}.txt", ripple, offset))
+    (place / f"{name}.sp").write_text(deck(title, commands, f"{name}.txt", ripple, offset, fine))
     return simulate_deck(place, name)
 
 

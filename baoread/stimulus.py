@@ -7,7 +7,8 @@ and the read schedule that the margin extractor checks.
 Command c stands on the pins from edge c - 1 (plus the input offset) to edge c
 (plus the offset), is captured at edge c and executes in cycle c. Its read data
 is compared 0.5 ns after edge c + 1, which is where a flip-flop clocked on that
-edge would take it.
+edge would take it. Port B reads in the same cycles as port A, and a port B
+read of the word that port A writes in the same cycle returns the old word.
 """
 
 import dataclasses
@@ -33,25 +34,33 @@ class Command:
     address: int = 0
     data: int = 0
     ref: int = 0
+    b_enable: int = 0
+    b_address: int = 0
 
     def pins(self):
         values = {f"a{bit}": (self.address >> bit) & 1 for bit in range(4)}
         values |= {"en": self.enable, "we": self.write}
         values |= {f"d{bit}": (self.data >> bit) & 1 for bit in range(COLUMNS)}
         values |= {f"ref{bit}": (self.ref >> bit) & 1 for bit in range(4)}
+        values |= {f"ba{bit}": (self.b_address >> bit) & 1 for bit in range(4)}
+        values |= {"ben": self.b_enable}
         return values
 
 
-def nop(ref):
-    return Command(ref=ref)
+def _port_b(b_read):
+    return {} if b_read is None else {"b_enable": 1, "b_address": b_read}
 
 
-def write(address, data, ref):
-    return Command(1, 1, address, data, ref)
+def nop(ref, b_read=None):
+    return Command(ref=ref, **_port_b(b_read))
 
 
-def read(address, ref):
-    return Command(1, 0, address, 0, ref)
+def write(address, data, ref, b_read=None):
+    return Command(1, 1, address, data, ref, **_port_b(b_read))
+
+
+def read(address, ref, b_read=None):
+    return Command(1, 0, address, 0, ref, **_port_b(b_read))
 
 
 def edge(cycle):
@@ -63,34 +72,93 @@ def edge(cycle):
 # ------------------------------------------------------------------------------
 
 def pattern(ref):
-    """Checkerboard and its inverse, written back to back and read over all 16 words."""
+    """Checkerboard and its inverse, written back to back and read over all 16 words.
+
+    Port B reads the next word in every read cycle, whose data is the
+    inverse, so both ports read every word in both polarities.
+    """
     commands = [nop(ref)]
     for words in (CHECKER, INVERSE):
         commands += [write(address, words[address], ref) for address in range(WORDS)]
-        commands += [read(address, ref) for address in range(WORDS)]
+        commands += [read(address, ref, (address + 1) % WORDS) for address in range(WORDS)]
     return commands + [nop(ref), nop(ref)]
 
 
+# Row written by port A while port B reads it
+COLLISION_WORD = 5
+COLLISION_DATA = (0x00FF, 0xFF00)
+
+
+def port_cases(ref):
+    """Port B reads beside port A writes and reads, and reads of a word being written.
+
+    Port A writes one word while port B reads another, then writes 0xFF00
+    over 0x00FF and the inverse while port B reads that word, which must
+    return the old word. Q must hold through the port B reads and writes
+    between port A reads, and BQ through the port A read and write between
+    the last two port B reads.
+    """
+    word, other = COLLISION_WORD, COLLISION_WORD + 1
+    low, high = COLLISION_DATA
+    return [write(word, low, ref, other),
+            write(word, high, ref, word),
+            read(word, ref),
+            write(word, low, ref, word),
+            read(word, ref),
+            write(other, CHECKER[word], ref),
+            nop(ref, word),
+            nop(ref)]
+
+
+def collisions(commands):
+    """Cycles in which port B reads the word that port A writes."""
+    return [cycle for cycle, command in enumerate(commands)
+            if command.b_enable and command.enable and command.write and command.b_address == command.address]
+
+
 def calibration(codes=range(16)):
-    """The start-up schedule: two calibration words, then per code a REF launch and two reads."""
+    """The start-up schedule: two calibration words, then per code a REF launch and two reads.
+
+    Port A reads the ones word while port B reads the zeros word, then the two swap.
+    """
     commands = [nop(0), write(ONES_WORD, 0xFFFF, 0), write(ZEROS_WORD, 0x0000, 0)]
     for code in codes:
-        commands += [nop(code), read(ONES_WORD, code), read(ZEROS_WORD, code)]
+        commands += [nop(code), read(ONES_WORD, code, ZEROS_WORD), read(ZEROS_WORD, code, ONES_WORD)]
     return commands + [nop(codes[-1]), nop(codes[-1])]
 
 
 def trim_probe(code):
-    """One probe of a trim search: calibration words written and read back at one code."""
-    return [nop(code), write(ONES_WORD, 0xFFFF, code), write(ZEROS_WORD, 0x0000, code),
-            read(ONES_WORD, code), read(ZEROS_WORD, code), nop(code)]
+    """One probe of a trim search: calibration words written and read back at one code on both ports.
+
+    The input latches are open while CLK is low, so REF has reached the ladder
+    from the operating point on and the first write needs no idle cycle
+    ahead of it.
+    """
+    return [write(ONES_WORD, 0xFFFF, code), write(ZEROS_WORD, 0x0000, code),
+            read(ONES_WORD, code, ZEROS_WORD), read(ZEROS_WORD, code, ONES_WORD), nop(code)]
 
 
-def alternating(ref, cycles=10):
-    """Reads and writes in turn, with data and address moving every write."""
+# Worst data: the other 14 words hold 0 in the low byte and 1 in the high byte,
+# so a 1 in a low column is read beside 15 zeros and a 0 in a high column
+# beside 15 ones.
+WORST_FILL = 0xFF00
+
+
+def worst_data_probe(code):
+    """A trim probe with every other word filled so that each column reads its worst data."""
+    fill = [write(address, WORST_FILL, code) for address in range(WORDS) if address not in (ONES_WORD, ZEROS_WORD)]
+    probe = trim_probe(code)
+    return probe[:2] + fill + probe[2:]
+
+
+def alternating(ref, cycles=10, port_b=False):
+    """Reads and writes in turn, with data and address moving every write.
+    With port_b, port B reads another word in every read cycle."""
     commands = [nop(ref), write(0, CHECKER[0], ref)]
     for cycle in range(cycles):
         address = (cycle + 1) % WORDS
-        commands.append(read(cycle % WORDS, ref) if cycle % 2 else write(address, CHECKER[address] ^ 0xFFFF * (cycle % 4 == 0), ref))
+        commands.append(read(cycle % WORDS, ref, (cycle + 2) % WORDS if port_b else None) if cycle % 2
+                        else write(address, CHECKER[address] ^ 0xFFFF * (cycle % 4 == 0), ref))
     return commands + [nop(ref)]
 
 
@@ -98,27 +166,34 @@ def alternating(ref, cycles=10):
 # Schedule
 # ------------------------------------------------------------------------------
 
-def schedule(commands):
-    """The reads with their expected words, and the edges at which Q must still hold.
+def schedule(commands, port="a"):
+    """The reads of one port with their expected words, and the edges at which
+    that port's output must still hold.
 
-    Memory contents are tracked through the writes. Between a read's compare and
-    the execution of the next read, Q is checked at every edge, because a write
-    cycle must never disturb it.
+    Memory contents are tracked through the writes, and a read takes the word
+    as it was before a write in the same cycle. Between a read's compare and
+    the execution of the next read on the same port, its output is checked at
+    every edge, because a write or a read on the other port must never
+    disturb it.
     """
+    if port not in ("a", "b"):
+        raise ValueError(f"no port {port}")
     memory, reads, holds, last = {}, [], [], None
     for cycle, command in enumerate(commands):
         if last is not None and cycle > last[0] + 1:
             holds.append(Read(edge(cycle), last[1], edge(cycle) + SAMPLE_AFTER))
-        if not command.enable:
-            continue
-        if command.write:
-            memory[command.address] = command.data
-        elif command.address in memory:
-            expected = memory[command.address]
+        if port == "a":
+            reading, address = command.enable and not command.write, command.address
+        else:
+            reading, address = command.b_enable, command.b_address
+        if reading and address in memory:
+            expected = memory[address]
             if cycle + 1 >= len(commands):
                 raise ValueError("a read needs one more cycle after it for its compare")
             reads.append(Read(edge(cycle), expected, edge(cycle + 1) + SAMPLE_AFTER))
             last = (cycle, expected)
+        if command.enable and command.write:
+            memory[command.address] = command.data
     return reads, holds
 
 
@@ -130,7 +205,8 @@ def stop_time(commands):
 # ngspice text
 # ------------------------------------------------------------------------------
 
-PIN_ORDER = ["a0", "a1", "a2", "a3", "en", "we"] + [f"d{bit}" for bit in range(COLUMNS)] + [f"ref{bit}" for bit in range(4)]
+PIN_ORDER = ["a0", "a1", "a2", "a3", "en", "we"] + [f"d{bit}" for bit in range(COLUMNS)] + [f"ref{bit}" for bit in range(4)] \
+    + ["ba0", "ba1", "ba2", "ba3", "ben"]
 
 
 def pwl(points):
@@ -200,9 +276,10 @@ def sources(commands, offset=None, timing_limits=False):
 
 def macro_instance():
     pins = ["clk", "a0", "a1", "a2", "a3", "en", "we"] + [f"d{bit}" for bit in range(COLUMNS)]
-    pins += [f"ref{bit}" for bit in range(4)] + [f"q{bit}" for bit in range(COLUMNS)]
+    pins += [f"ref{bit}" for bit in range(4)] + ["ba0", "ba1", "ba2", "ba3", "ben"]
+    pins += [f"q{bit}" for bit in range(COLUMNS)] + [f"bq{bit}" for bit in range(COLUMNS)]
     lines = ["* macro and its loads", "xdut " + " ".join(pins) + " vddm 0 baoread"]
-    lines += [f"cq{bit:<3d} q{bit} 0 10f" for bit in range(COLUMNS)]
+    lines += [f"c{output}{bit:<3d} {output}{bit} 0 10f" for output in ("q", "bq") for bit in range(COLUMNS)]
     return "\n".join(lines)
 
 
@@ -220,11 +297,12 @@ def supply(ripple=False):
 def saved(latches=True):
     """Vectors for the margin extractor. The latch outputs are inside the
     column, so a plain deck on the extracted slice leaves them out."""
-    names = ["v(clk)", "v(vddm)", "v(xdut.vref)", "v(xdut.sae)"]
-    names += [f"v(q{bit})" for bit in range(COLUMNS)]
-    names += [f"v(xdut.xcolumn{bit}.rbl)" for bit in range(COLUMNS)]
+    names = ["v(clk)", "v(vddm)", "v(xdut.vref)", "v(xdut.sae)", "v(xdut.vrefb)", "v(xdut.saeb)"]
+    names += [f"v({output}{bit})" for output in ("q", "bq") for bit in range(COLUMNS)]
+    names += [f"v(xdut.xcolumn{bit}.{line})" for line in ("rbl", "rblb") for bit in range(COLUMNS)]
     if latches:
-        names += [f"v(xdut.xcolumn{bit}.xsense.{side})" for side in ("outp", "outn") for bit in range(COLUMNS)]
+        names += [f"v(xdut.xcolumn{bit}.{sense}.{side})" for sense in ("xsense", "xsenseb") for side in ("outp", "outn")
+                  for bit in range(COLUMNS)]
     return names
 
 
@@ -246,6 +324,7 @@ def transient(commands, waveform_file, also_saved=(), measures=(), latches=True,
 
 
 def access_sequence(ref):
-    """Two words of opposite data read in turn, so every Q toggles at every read after the first."""
+    """Two words of opposite data read in turn on both ports, so every Q and BQ
+    toggles at every read after the first."""
     return [nop(ref), write(0, CHECKER[0], ref), write(1, CHECKER[1], ref),
-            read(0, ref), read(1, ref), read(0, ref), nop(ref), nop(ref)]
+            read(0, ref, 1), read(1, ref, 0), read(0, ref, 1), nop(ref), nop(ref)]

@@ -66,9 +66,19 @@ vref2     ref2s 0 pwl(0.0000n {vdd} 131.0000n {vdd})
 xdrvref2  ref2s 0 0 vdrv vdrv ref2 sky130_fd_sc_hd__buf_2
 vref3     ref3s 0 pwl(0.0000n 0 131.0000n 0)
 xdrvref3  ref3s 0 0 vdrv vdrv ref3 sky130_fd_sc_hd__buf_2
+vba0      ba0s 0 pwl(0.0000n 0 131.0000n 0)
+xdrvba0   ba0s 0 0 vdrv vdrv ba0 sky130_fd_sc_hd__buf_2
+vba1      ba1s 0 pwl(0.0000n 0 131.0000n 0)
+xdrvba1   ba1s 0 0 vdrv vdrv ba1 sky130_fd_sc_hd__buf_2
+vba2      ba2s 0 pwl(0.0000n 0 131.0000n 0)
+xdrvba2   ba2s 0 0 vdrv vdrv ba2 sky130_fd_sc_hd__buf_2
+vba3      ba3s 0 pwl(0.0000n 0 131.0000n 0)
+xdrvba3   ba3s 0 0 vdrv vdrv ba3 sky130_fd_sc_hd__buf_2
+vben      bens 0 pwl(0.0000n 0 131.0000n 0)
+xdrvben   bens 0 0 vdrv vdrv ben sky130_fd_sc_hd__buf_2
 
 * macro and its loads
-xdut clk a0 a1 a2 a3 en we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ref0 ref1 ref2 ref3 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddm 0 baoread
+xdut clk a0 a1 a2 a3 en we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ref0 ref1 ref2 ref3 ba0 ba1 ba2 ba3 ben q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 bq0 bq1 bq2 bq3 bq4 bq5 bq6 bq7 bq8 bq9 bq10 bq11 bq12 bq13 bq14 bq15 vddm 0 baoread
 cq0   q0 0 10f
 cq1   q1 0 10f
 cq2   q2 0 10f
@@ -85,8 +95,24 @@ cq12  q12 0 10f
 cq13  q13 0 10f
 cq14  q14 0 10f
 cq15  q15 0 10f
+cbq0   bq0 0 10f
+cbq1   bq1 0 10f
+cbq2   bq2 0 10f
+cbq3   bq3 0 10f
+cbq4   bq4 0 10f
+cbq5   bq5 0 10f
+cbq6   bq6 0 10f
+cbq7   bq7 0 10f
+cbq8   bq8 0 10f
+cbq9   bq9 0 10f
+cbq10  bq10 0 10f
+cbq11  bq11 0 10f
+cbq12  bq12 0 10f
+cbq13  bq13 0 10f
+cbq14  bq14 0 10f
+cbq15  bq15 0 10f
 
-.save v(clk) v(vddm) v(xdut.vref) v(xdut.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xcolumn0.rbl) v(xdut.xcolumn1.rbl) v(xdut.xcolumn2.rbl) v(xdut.xcolumn3.rbl) v(xdut.xcolumn4.rbl) v(xdut.xcolumn5.rbl) v(xdut.xcolumn6.rbl) v(xdut.xcolumn7.rbl) v(xdut.xcolumn8.rbl) v(xdut.xcolumn9.rbl) v(xdut.xcolumn10.rbl) v(xdut.xcolumn11.rbl) v(xdut.xcolumn12.rbl) v(xdut.xcolumn13.rbl) v(xdut.xcolumn14.rbl) v(xdut.xcolumn15.rbl) i(vvdd)
+.save v(clk) v(vddm) v(xdut.vref) v(xdut.sae) v(xdut.vrefb) v(xdut.saeb) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(bq0) v(bq1) v(bq2) v(bq3) v(bq4) v(bq5) v(bq6) v(bq7) v(bq8) v(bq9) v(bq10) v(bq11) v(bq12) v(bq13) v(bq14) v(bq15) v(xdut.xcolumn0.rbl) v(xdut.xcolumn1.rbl) v(xdut.xcolumn2.rbl) v(xdut.xcolumn3.rbl) v(xdut.xcolumn4.rbl) v(xdut.xcolumn5.rbl) v(xdut.xcolumn6.rbl) v(xdut.xcolumn7.rbl) v(xdut.xcolumn8.rbl) v(xdut.xcolumn9.rbl) v(xdut.xcolumn10.rbl) v(xdut.xcolumn11.rbl) v(xdut.xcolumn12.rbl) v(xdut.xcolumn13.rbl) v(xdut.xcolumn14.rbl) v(xdut.xcolumn15.rbl) v(xdut.xcolumn0.rblb) v(xdut.xcolumn1.rblb) v(xdut.xcolumn2.rblb) v(xdut.xcolumn3.rblb) v(xdut.xcolumn4.rblb) v(xdut.xcolumn5.rblb) v(xdut.xcolumn6.rblb) v(xdut.xcolumn7.rblb) v(xdut.xcolumn8.rblb) v(xdut.xcolumn9.rblb) v(xdut.xcolumn10.rblb) v(xdut.xcolumn11.rblb) v(xdut.xcolumn12.rblb) v(xdut.xcolumn13.rblb) v(xdut.xcolumn14.rblb) v(xdut.xcolumn15.rblb) i(vvdd)
 
 .control
 set num_threads=1
@@ -97,6 +123,6 @@ meas tran supply_current avg i(vvdd) from=30.0000n to=130.0000n
 meas tran supply_voltage avg v(vddm) from=30.0000n to=130.0000n
 let average_power_mw = -supply_current*supply_voltage*1e3
 print average_power_mw
-wrdata power.txt v(clk) v(vddm) v(xdut.vref) v(xdut.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xcolumn0.rbl) v(xdut.xcolumn1.rbl) v(xdut.xcolumn2.rbl) v(xdut.xcolumn3.rbl) v(xdut.xcolumn4.rbl) v(xdut.xcolumn5.rbl) v(xdut.xcolumn6.rbl) v(xdut.xcolumn7.rbl) v(xdut.xcolumn8.rbl) v(xdut.xcolumn9.rbl) v(xdut.xcolumn10.rbl) v(xdut.xcolumn11.rbl) v(xdut.xcolumn12.rbl) v(xdut.xcolumn13.rbl) v(xdut.xcolumn14.rbl) v(xdut.xcolumn15.rbl) i(vvdd)
+wrdata power.txt v(clk) v(vddm) v(xdut.vref) v(xdut.sae) v(xdut.vrefb) v(xdut.saeb) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(bq0) v(bq1) v(bq2) v(bq3) v(bq4) v(bq5) v(bq6) v(bq7) v(bq8) v(bq9) v(bq10) v(bq11) v(bq12) v(bq13) v(bq14) v(bq15) v(xdut.xcolumn0.rbl) v(xdut.xcolumn1.rbl) v(xdut.xcolumn2.rbl) v(xdut.xcolumn3.rbl) v(xdut.xcolumn4.rbl) v(xdut.xcolumn5.rbl) v(xdut.xcolumn6.rbl) v(xdut.xcolumn7.rbl) v(xdut.xcolumn8.rbl) v(xdut.xcolumn9.rbl) v(xdut.xcolumn10.rbl) v(xdut.xcolumn11.rbl) v(xdut.xcolumn12.rbl) v(xdut.xcolumn13.rbl) v(xdut.xcolumn14.rbl) v(xdut.xcolumn15.rbl) v(xdut.xcolumn0.rblb) v(xdut.xcolumn1.rblb) v(xdut.xcolumn2.rblb) v(xdut.xcolumn3.rblb) v(xdut.xcolumn4.rblb) v(xdut.xcolumn5.rblb) v(xdut.xcolumn6.rblb) v(xdut.xcolumn7.rblb) v(xdut.xcolumn8.rblb) v(xdut.xcolumn9.rblb) v(xdut.xcolumn10.rblb) v(xdut.xcolumn11.rblb) v(xdut.xcolumn12.rblb) v(xdut.xcolumn13.rblb) v(xdut.xcolumn14.rblb) v(xdut.xcolumn15.rblb) i(vvdd)
 .endc
 .end
