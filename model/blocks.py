@@ -134,49 +134,97 @@ def tap_fraction(code):
 PROFILE_STEP = 10e-12
 PROFILE_SPAN = 2.5e-9
 
+# Vectors of each port in the column block: sense enable, the word line of
+# the ones word, its reference node, the floating bitline of column 0, its
+# latch, its output and the hold on column 1
+PORTS = {
+    "a": {"sae": "v(xdut.sae)", "wordline": "v(xdut.rwl0)", "vref": "v(xdut.vref)", "rbl": "v(xdut.xcolumn0.rbl)",
+          "outp": "v(xdut.xcolumn0.xsense.outp)", "outn": "v(xdut.xcolumn0.xsense.outn)", "q": "v(q0)",
+          "hold": "i(vhold)"},
+    "b": {"sae": "v(xdut.saeb)", "wordline": "v(xdut.rwlb0)", "vref": "v(xdut.vrefb)", "rbl": "v(xdut.xcolumn0.rblb)",
+          "outp": "v(xdut.xcolumn0.xsenseb.outp)", "outn": "v(xdut.xcolumn0.xsenseb.outn)", "q": "v(bq0)",
+          "hold": "i(vholdb)"},
+}
+
 
 def _column_vectors():
-    vectors = ["v(clk)", "v(vddm)", "v(xdut.sae)", "v(xdut.preb)", "v(xdut.rwl0)", "v(xdut.rwl15)", "v(xdut.vref)",
-               "v(xdut.xcolumn0.rbl)", "v(xdut.xcolumn0.xsense.outp)", "v(xdut.xcolumn0.xsense.outn)", "v(q0)", "i(vhold)"]
+    vectors = ["v(clk)", "v(vddm)", "v(xdut.preb)", "v(xdut.rwl15)", "v(xdut.rwlb15)"]
+    vectors += [vector for nets in PORTS.values() for vector in nets.values()]
     return vectors + [f"v(xdut.xcolumn0.xcell{row}.q)" for row in range(1, 15)]
 
 
+def _slice_instance(kept=2):
+    """The macro instance of the stimulus on the slice, with the output loads of the kept columns alone.
+
+    The outputs of the absent columns are driven by nothing in the slice, so
+    a load on them would be a node without a path to ground.
+    """
+    instance = stimulus.macro_instance()
+    if not re.search(r"(?m) baoread$", instance):
+        raise BlockError("the stimulus's macro instance does not end in the subcircuit baoread")
+    lines = []
+    for line in re.sub(r"(?m) baoread$", " model_slice", instance).split("\n"):
+        load = re.match(r"(?i)^c(q|bq)(\d+)\s", line)
+        if load is None or int(load[2]) < kept:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def column(blocks, code=COLUMN_CODE):
-    """Timing, precharged level and coupled charge of a bitline read as in the macro's trim probe."""
-    commands = stimulus.trim_probe(code)
-    reads, _ = stimulus.schedule(commands)
+    """Timing, precharged level and coupled charge of both ports' bitlines, read as in the macro's trim probe.
+
+    Returns port A's figures, and port B's under port_b.
+    """
+    # An idle first cycle, in which the precharge coupling and the leakage are taken
+    commands = [stimulus.nop(code)] + stimulus.trim_probe(code)
     vectors = _column_vectors()
     blocks.simulate("column", "column.sp", {
         "SLICE": netlists.slice_macro(blocks.text),
         "SUPPLY": stimulus.supply(),
         "SOURCES": stimulus.sources(commands, None, timing_limits=True),
+        "INSTANCE": _slice_instance(),
         "SAVED": " ".join(vectors),
         "STOP": f"{stimulus.stop_time(commands) * 1e9:.4f}n",
     })
     waves = blocks.waves("column", "column.txt")
+    found = _column_port(blocks, waves, commands, "a", code)
+    found["port_b"] = _column_port(blocks, waves, commands, "b", code)
+    return found
+
+
+def _column_port(blocks, waves, commands, port, code):
+    nets = PORTS[port]
+    reads, _ = stimulus.schedule(commands, port)
+    ones = [read for read in reads if read.expected == 0xFFFF]
+    zeros = [read for read in reads if read.expected == 0]
+    if len(ones) != 1 or len(zeros) != 1:
+        raise BlockError(f"the trim probe does not read each calibration word once on port {port.upper()}")
+    ones, zeros = ones[0], zeros[0]
     time, vdd = waves["time"], blocks.vdd
     half = vdd / 2
 
     def instants(read):
         start, stop = read.edge_s - 1e-9, read.edge_s + stimulus.PERIOD
         edge = required(crossing(time, waves["v(clk)"], half, start, stop, True), "CLK edge")
-        sense = required(crossing(time, waves["v(xdut.sae)"], half, edge, stop, True), "SAE at half supply")
-        split = required(crossing(time, np.abs(waves["v(xdut.xcolumn0.xsense.outp)"] - waves["v(xdut.xcolumn0.xsense.outn)"]),
-                                  half, sense, stop, True), "latch split")
+        sense = required(crossing(time, waves[nets["sae"]], half, edge, stop, True),
+                         f"{nets['sae']} at half supply")
+        split = required(crossing(time, np.abs(waves[nets["outp"]] - waves[nets["outn"]]), half, sense, stop, True),
+                         f"latch split on port {port.upper()}")
         precharge = required(crossing(time, waves["v(xdut.preb)"], half, edge - 0.5e-9, stop, True), "PREB rise")
         return edge, precharge, sense, split
 
-    ones, zeros = reads
     edge, precharge, sense, split = instants(ones)
-    wordline = required(crossing(time, waves["v(xdut.rwl0)"], half, edge, edge + stimulus.PERIOD, True), "RWL0 rise")
-    wordline_full = required(crossing(time, waves["v(xdut.rwl0)"], 0.9 * vdd, wordline, edge + stimulus.PERIOD, True),
-                             "RWL0 at 90 %")
-    sae_low = required(crossing(time, waves["v(xdut.sae)"], 0.1 * vdd, edge, sense, True), "SAE at 10 %")
-    sae_high = required(crossing(time, waves["v(xdut.sae)"], 0.9 * vdd, sense, split + 2e-9, True), "SAE at 90 %")
+    wordline = required(crossing(time, waves[nets["wordline"]], half, edge, edge + stimulus.PERIOD, True),
+                        f"{nets['wordline']} rise")
+    wordline_full = required(crossing(time, waves[nets["wordline"]], 0.9 * vdd, wordline, edge + stimulus.PERIOD, True),
+                             f"{nets['wordline']} at 90 %")
+    sae_low = required(crossing(time, waves[nets["sae"]], 0.1 * vdd, edge, sense, True), f"{nets['sae']} at 10 %")
+    sae_high = required(crossing(time, waves[nets["sae"]], 0.9 * vdd, sense, split + 2e-9, True),
+                        f"{nets['sae']} at 90 %")
 
     # Charge into the held bitline, less its steady leakage, which is taken in
     # the first cycle, before any input moves
-    current = waves["i(vhold)"]
+    current = waves[nets["hold"]]
     charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
     quiet = (time >= 1e-9) & (time <= stimulus.edge(0) - 0.5e-9)
     if quiet.sum() < 2:
@@ -196,7 +244,7 @@ def column(blocks, code=COLUMN_CODE):
     kick = [coupled(sense, sense + delay) for delay in delays]
 
     zero_edge, _, zero_sense, zero_split = instants(zeros)
-    rbl = waves["v(xdut.xcolumn0.rbl)"]
+    rbl = waves[nets["rbl"]]
     return {
         "column_code": code,
         "precharge_ns": (precharge - edge) * 1e9,
@@ -215,7 +263,7 @@ def column(blocks, code=COLUMN_CODE):
         "held_leakage_na": -leakage * 1e9,
         "check_rbl_one_sense_v": float(np.interp(sense, time, rbl)),
         "check_rbl_one_split_v": float(np.interp(split, time, rbl)),
-        "check_vref_sense_v": float(np.interp(sense, time, waves["v(xdut.vref)"])),
+        "check_vref_sense_v": float(np.interp(sense, time, waves[nets["vref"]])),
         "check_rbl_zero_sense_v": float(np.interp(zero_sense, time, rbl)),
         "other_cells_ones": sum(int(float(np.interp(edge, time, waves[f"v(xdut.xcolumn0.xcell{row}.q)"])) > half)
                                 for row in range(1, 15)),
@@ -239,34 +287,43 @@ def _points(output, name):
 
 
 def bitline(blocks):
-    """Capacitance of RBL, the net current into it while it holds a 1, and the current of a read of a 0."""
+    """Capacitance of RBL and RBLB, the net current into each while it holds a 1, and the current of a read of a 0.
+
+    Returns port A's figures, and port B's under port_b.
+    """
     nodesets = []
-    for column, selected in ((0, 1), (1, 0)):
+    for column, selected, others in ((0, 1, 0), (1, 0, 1)):
         for row in range(16):
-            stored = selected if row == 0 else 0
+            stored = selected if row == 0 else others
             nodesets.append(f".nodeset v(xcolumn{column}.xcell{row}.q)={{{stored}*vdd}} "
                             f"v(xcolumn{column}.xcell{row}.qb)={{{1 - stored}*vdd}}")
     output = blocks.simulate("bitline", "bitline.sp", {"NODESETS": "\n".join(nodesets), "TAP": tap_fraction(COLUMN_CODE)})
-    values = printed(output, ["cell_one_q", "cell_zero_q", "cell_other_q", "bitline_ff", "bitline_sensing_ff",
-                              "sensing_drain_v", "bitline_low_ff"])
+    names = ["bitline_ff", "bitline_sensing_ff", "sensing_drain_v", "bitline_low_ff"]
+    values = printed(output, ["cell_one_q", "cell_zero_q", "cell_other_q", "cell_other_zero_q", *names,
+                              *(f"b_{name}" for name in names)])
     half = blocks.vdd / 2
-    if not (values["cell_one_q"] > half > values["cell_zero_q"] and values["cell_other_q"] < half):
+    held = values["cell_one_q"] > half > values["cell_zero_q"] and values["cell_other_q"] < half < values["cell_other_zero_q"]
+    if not held:
         raise BlockError("the bitline block's cells do not hold the data that their nodesets ask for")
-    if values["sensing_drain_v"] > 0.2 * blocks.vdd:
-        raise BlockError("the bitline block's latch did not decide for the 1 with SAE high")
 
-    # i(v) of a holding source is the current that the column pushes into it
-    level_one, current_one = _points(output, "hold_point")
-    level_zero, current_zero = _points(output, "read_point")
-    return {
-        "bitline_ff": values["bitline_ff"],
-        "bitline_sensing_ff": values["bitline_sensing_ff"],
-        "bitline_low_ff": values["bitline_low_ff"],
-        "hold_level_v": list(level_one),
-        "hold_current_ua": list(-current_one * 1e6),
-        "read_level_v": list(level_zero),
-        "read_current_ua": list(-current_zero * 1e6),
-    }
+    found = {}
+    for port, prefix in (("a", ""), ("b", "b_")):
+        if values[f"{prefix}sensing_drain_v"] > 0.2 * blocks.vdd:
+            raise BlockError(f"the bitline block's port {port.upper()} latch did not decide for the 1 with its SAE high")
+
+        # i(v) of a holding source is the current that the column pushes into it
+        level_one, current_one = _points(output, f"{prefix}hold_point")
+        level_zero, current_zero = _points(output, f"{prefix}read_point")
+        found[port] = {
+            "bitline_ff": values[f"{prefix}bitline_ff"],
+            "bitline_sensing_ff": values[f"{prefix}bitline_sensing_ff"],
+            "bitline_low_ff": values[f"{prefix}bitline_low_ff"],
+            "hold_level_v": list(level_one),
+            "hold_current_ua": list(-current_one * 1e6),
+            "read_level_v": list(level_zero),
+            "read_current_ua": list(-current_zero * 1e6),
+        }
+    return found["a"] | {"port_b": found["b"]}
 
 
 # ------------------------------------------------------------------------------
@@ -279,20 +336,29 @@ PATTERNS = ("ones", "zeros", "checker")
 SENSE_HIGH = 5e-9
 KICK_START, KICK_STOP = -0.5e-9, 2.5e-9
 
+# Per port of the reference block: its nets, prefix and the pattern that it
+# reads at each sense time. Port B reads the other calibration word.
+REFERENCE_PORTS = {
+    "a": {"vref": "vref", "sae": "sae", "latch": "xlatch", "prefix": "", "patterns": ("ones", "zeros", "checker")},
+    "b": {"vref": "vrefb", "sae": "saeb", "latch": "xlatchb", "prefix": "b_", "patterns": ("zeros", "ones", "checker")},
+}
 
-def _latch_lines(bitline_f):
+
+def _latch_lines(bitline_f, nets):
     lines = []
     for index in range(16):
         points = ["0 {vdd}"]
-        for when, pattern in zip(SENSE_TIMES, PATTERNS):
+        for when, pattern in zip(SENSE_TIMES, nets["patterns"]):
             if pattern == "zeros" or (pattern == "checker" and index % 2 == 0):
                 points += [f"{(when - 0.8e-9) * 1e9:.2f}n {{vdd}}", f"{(when - 0.4e-9) * 1e9:.2f}n 0",
                            f"{(when + SENSE_HIGH + 0.2e-9) * 1e9:.2f}n 0", f"{(when + SENSE_HIGH + 0.5e-9) * 1e9:.2f}n {{vdd}}"]
-        lines += [f"vrbl{index:<6d} rbls{index} 0 pwl({' '.join(points)})",
-                  f"rrbl{index:<6d} rbls{index} rbl{index} 1k",
-                  f"crbl{index:<6d} rbl{index} 0 {bitline_f:.4g}",
-                  f"xlatch{index:<4d} rbl{index} vref sae q{index} vdd 0 model_latch",
-                  f"cq{index:<8d} q{index} 0 10f"]
+        rbl, name = f"{nets['prefix']}rbl{index}", f"{nets['prefix']}{index}"
+        lines += [f"vrbl{name:<8s} {rbl}s 0 pwl({' '.join(points)})",
+                  f"rrbl{name:<8s} {rbl}s {rbl} 1k",
+                  f"crbl{name:<8s} {rbl} 0 {bitline_f:.4g}",
+                  f"{nets['latch']}{index:<4d} {rbl} {nets['vref']} {nets['sae']} {nets['prefix']}q{index} vdd 0 "
+                  "model_latch",
+                  f"cq{name:<10s} {nets['prefix']}q{index} 0 10f"]
     return "\n".join(lines)
 
 
@@ -304,20 +370,40 @@ def _sense_points(rise):
     return " ".join(points)
 
 
+def _reference_saved():
+    return [f"v({nets[net]})" for nets in REFERENCE_PORTS.values() for net in ("vref", "sae")] + \
+        [f"v({nets['latch']}{latch}.{side})" for nets in REFERENCE_PORTS.values() for latch in (0, 1)
+         for side in ("outp", "outn")]
+
+
 def reference(blocks, bitline_f, sae_rise):
-    """Tap voltage, source resistance and capacitance at every code, and the kick of 16 latches at some."""
+    """Tap voltage, source resistance and capacitance at every code, and the kick of 16 latches at some, on both nodes.
+
+    bitline_f and sae_rise map each port ("a", "b") to its bitline capacitance
+    and SAE rise time. Returns VREF's figures, and VREFB's under port_b.
+    """
     output = blocks.simulate("reference", "reference.sp", {
-        "LATCHES": _latch_lines(bitline_f),
-        "SAE": _sense_points(sae_rise),
+        "LATCHES": "\n".join(_latch_lines(bitline_f[port], nets) for port, nets in REFERENCE_PORTS.items()),
+        "SAE": _sense_points(sae_rise["a"]),
+        "SAEB": _sense_points(sae_rise["b"]),
         "KICKCODES": " ".join(map(str, KICK_CODES)),
+        "SAVED": " ".join(_reference_saved()),
     })
-    codes, taps = _points(output, "tap_point")
-    _, sources = _points(output, "source_point")
-    _, capacitances = _points(output, "capacitance_point")
+    waves = {code: blocks.waves("reference", f"kick{code}.txt") for code in KICK_CODES}
+    found = {port: _reference_port(blocks, output, waves, nets) for port, nets in REFERENCE_PORTS.items()}
+    return found["a"] | {"port_b": found["b"]}
+
+
+def _reference_port(blocks, output, kicks, nets):
+    prefix = nets["prefix"]
+    codes, taps = _points(output, f"{prefix}tap_point")
+    _, sources = _points(output, f"{prefix}source_point")
+    _, capacitances = _points(output, f"{prefix}capacitance_point")
     if list(codes) != list(range(16)):
-        raise BlockError("the reference block did not report every code")
+        raise BlockError(f"the reference block did not report every code of {nets['vref'].upper()}")
     if np.any(sources <= 0) or np.any(capacitances <= 0):
-        raise BlockError("the reference block gave a source resistance or capacitance that is not positive")
+        raise BlockError(f"the reference block gave a source resistance or capacitance of {nets['vref'].upper()} "
+                         "that is not positive")
 
     # The kick is read at the reference block's own sense and split instants,
     # so that a difference of SAE edge or latch speed against the macro moves
@@ -327,19 +413,20 @@ def reference(blocks, bitline_f, sae_rise):
     delays = np.arange(KICK_START, KICK_STOP + PROFILE_STEP / 2, PROFILE_STEP)
     profiles, at_sense, at_split, splits = {}, {}, {}, {}
     for code in KICK_CODES:
-        waves = blocks.waves("reference", f"kick{code}.txt")
-        time, vref = waves["time"], waves["v(vref)"]
-        for when, pattern in zip(SENSE_TIMES, PATTERNS):
-            sense = required(crossing(time, waves["v(sae)"], half, when - 1e-9, when + 2e-9, True),
-                             f"SAE in the {pattern} read at code {code}")
+        waves = kicks[code]
+        time, vref = waves["time"], waves[f"v({nets['vref']})"]
+        for when, pattern in zip(SENSE_TIMES, nets["patterns"]):
+            sense = required(crossing(time, waves[f"v({nets['sae']})"], half, when - 1e-9, when + 2e-9, True),
+                             f"{nets['sae'].upper()} in the {pattern} read at code {code}")
             base = float(np.interp(when - 1.2e-9, time, vref))
             profiles[f"{pattern}_{code}"] = list((np.interp(sense + delays, time, vref) - base) * 1e3)
             at_sense[f"{pattern}_{code}"] = (float(np.interp(sense, time, vref)) - base) * 1e3
             for latch, side in ((1, "one"), (0, "zero")):
                 if (pattern, side) in (("ones", "zero"), ("zeros", "one")):
                     continue
-                split = required(crossing(time, np.abs(waves[f"v(xlatch{latch}.outp)"] - waves[f"v(xlatch{latch}.outn)"]),
-                                          half, sense, when + SENSE_HIGH, True), f"latch split at code {code}")
+                outp, outn = (waves[f"v({nets['latch']}{latch}.{end})"] for end in ("outp", "outn"))
+                split = required(crossing(time, np.abs(outp - outn), half, sense, when + SENSE_HIGH, True),
+                                 f"latch split on {nets['vref'].upper()} at code {code}")
                 at_split[f"{pattern}_{side}_{code}"] = (float(np.interp(split, time, vref)) - base) * 1e3
                 splits[f"{pattern}_{side}_{code}"] = (split - sense) * 1e9
     return {
@@ -363,6 +450,7 @@ LATCHES = 20
 STACKS = 64
 BRACKET = 0.1
 HALVINGS = 8
+NOMINAL_HALVINGS = 12
 MISMATCH_SEED = 7
 
 
@@ -387,14 +475,37 @@ def mismatch_header(text, seed):
 
 
 def latch(blocks, bitline_f, seed=MISMATCH_SEED, count=LATCHES):
-    """Offsets of count latches after a 0 and after a 1, and the read-stack current spread, in one sample."""
+    """Offsets of one latch without mismatch after a 0 and after a 1, and the spread of count latches and of the
+    read-stack current in one mismatch sample."""
     place = blocks.folder / "latch"
     place.mkdir(parents=True, exist_ok=True)
-    # Mismatch for this block only: a copy of the corner header with the kit's
+    # Mismatch for the sample only: a copy of the corner header with the kit's
     # mismatch switch on and a seed of our own
     header = place / "mismatch_header.spice"
     header.write_text(mismatch_header(blocks.header.read_text(), seed))
+    offsets, currents = _offsets(blocks, "latch", bitline_f, count, STACKS, header)
+    # Two latches, because the control block indexes its vectors and ngspice
+    # turns a vector of one into a scalar
+    nominal, _ = _offsets(blocks, "latch_nominal", bitline_f, 2, 0, halvings=NOMINAL_HALVINGS)
+    nominal = nominal.mean(axis=1, keepdims=True)
+    both = offsets.mean(axis=0)
+    return {
+        "latches": count,
+        "mismatch_seed": seed,
+        "offset_after0_mv": float(nominal[0, 0]),
+        "offset_after1_mv": float(nominal[1, 0]),
+        "sample_offset_after0_mv": float(offsets[0].mean()),
+        "sample_offset_after1_mv": float(offsets[1].mean()),
+        "offset_mean_mv": float(nominal.mean()),
+        "offset_sigma_mv": float(both.std(ddof=1)),
+        "hysteresis_mv": float(nominal[0, 0] - nominal[1, 0]) / 2,
+        "stacks": STACKS,
+        "read_current_sigma": float(currents.std(ddof=1) / currents.mean()),
+    }
 
+
+def _offsets(blocks, name, bitline_f, count, stacks, header=None, halvings=HALVINGS):
+    """Offsets in mV of count latches, after a 0 (row 0) and after a 1 (row 1), and the currents of the stacks."""
     latches, alters, decisions, prints, saved = [], [], [], [], []
     for index in range(count):
         latches += [f"vrbl{index:<5d} rbls{index} previous dc {{@COMMON@*vdd}}",
@@ -410,21 +521,21 @@ def latch(blocks, bitline_f, seed=MISMATCH_SEED, count=LATCHES):
         decisions.append(f"    let decision[{index}] = mean(v(q{index})*window)/mean(window) gt supply_value/2")
         prints += [f"  let value = offset[{index}]", f'  echo "offset_point = $previous {index} $&value"']
         saved.append(f"v(q{index})")
-    stacks, stack_prints = [], []
-    for index in range(STACKS):
-        stacks += [f"vstack{index:<4d} vdd rbls{index}x 0",
-                   netlists.device(f"xstacktop{index}", "nfet", f"rbls{index}x", "vdd", f"rs{index}x", 0.84, 0.15),
-                   netlists.device(f"xstackbot{index}", "nfet", f"rs{index}x", "vdd", "0", 0.84, 0.15)]
+    lines, stack_prints = [], []
+    for index in range(stacks):
+        lines += [f"vstack{index:<4d} vdd rbls{index}x 0",
+                  netlists.device(f"xstacktop{index}", "nfet", f"rbls{index}x", "vdd", f"rs{index}x", 0.84, 0.15),
+                  netlists.device(f"xstackbot{index}", "nfet", f"rs{index}x", "vdd", "0", 0.84, 0.15)]
         stack_prints += [f"let current = i(vstack{index})", f'echo "stack_point = {index} $&current"']
         saved.append(f"i(vstack{index})")
 
     fields = {
         "LATCHES": "\n".join(latches), "ALTERS": "\n".join(alters), "DECISIONS": "\n".join(decisions),
-        "OFFSETPRINT": "\n".join(prints), "STACKS": "\n".join(stacks), "STACKPRINT": "\n".join(stack_prints),
-        "QS": " ".join(saved), "COUNT": count, "BRACKET": BRACKET, "STEPS": HALVINGS,
+        "OFFSETPRINT": "\n".join(prints), "STACKS": "\n".join(lines), "STACKPRINT": "\n".join(stack_prints),
+        "QS": " ".join(saved), "COUNT": count, "BRACKET": BRACKET, "STEPS": halvings,
         "COMMON": f"{tap_fraction(COLUMN_CODE):.6f}", "BITLINE": f"{bitline_f:.4g}",
     }
-    output = blocks.simulate("latch", "latch.sp", fields, header=header)
+    output = blocks.simulate(name, "latch.sp", fields, header=header)
     values = printed(output, ["bracket_errors"])
     if values["bracket_errors"] != 0:
         raise BlockError(f"{values['bracket_errors']:.0f} latch offsets lie outside +-{BRACKET * 1e3:.0f} mV")
@@ -436,20 +547,8 @@ def latch(blocks, bitline_f, seed=MISMATCH_SEED, count=LATCHES):
             offsets[int(float(previous)), int(float(index))] = float(value)
     if not np.all(np.isfinite(offsets)):
         raise BlockError("the latch block did not report every offset")
-    _, currents = _points(output, "stack_point")
-    currents = np.abs(currents)
-    both = offsets.mean(axis=0)
-    return {
-        "latches": count,
-        "mismatch_seed": seed,
-        "offset_after0_mv": float(offsets[0].mean()),
-        "offset_after1_mv": float(offsets[1].mean()),
-        "offset_mean_mv": float(both.mean()),
-        "offset_sigma_mv": float(both.std(ddof=1)),
-        "hysteresis_mv": float((offsets[0] - offsets[1]).mean() / 2),
-        "stacks": STACKS,
-        "read_current_sigma": float(currents.std(ddof=1) / currents.mean()),
-    }
+    currents = np.abs(_points(output, "stack_point")[1]) if stacks else None
+    return offsets, currents
 
 
 # ------------------------------------------------------------------------------
@@ -484,11 +583,23 @@ def noise(blocks, integration_s):
 # ------------------------------------------------------------------------------
 
 def measure(blocks, corner):
-    """Runs every block and returns the parameter table, in the units it is stored in."""
+    """Runs every block and returns the parameter table, in the units it is stored in.
+
+    Port B's own figures (column, bitline and its reference node) stand in the
+    table port_b. The latch is the same cell on both ports, so its offsets and
+    noise are stored once.
+    """
     found = {"vdd": blocks.vdd, "corner": corner, "column": "extracted" if blocks.extracted else "schematic"}
-    found |= column(blocks)
-    found |= bitline(blocks)
-    found |= reference(blocks, found["bitline_ff"] * 1e-15, found["sae_rise_ns"] * 1e-9)
+    port_b = {}
+    for figures in (column(blocks), bitline(blocks)):
+        port_b |= figures.pop("port_b")
+        found |= figures
+    ports = {"a": found, "b": port_b}
+    figures = reference(blocks, {port: table["bitline_ff"] * 1e-15 for port, table in ports.items()},
+                        {port: table["sae_rise_ns"] * 1e-9 for port, table in ports.items()})
+    port_b |= figures.pop("port_b")
+    found |= figures
     found |= latch(blocks, found["bitline_ff"] * 1e-15)
     found |= noise(blocks, (found["split_ns"] - found["sense_ns"]) * 1e-9)
+    found["port_b"] = port_b
     return found

@@ -103,9 +103,10 @@ def integrating_latch(text):
     for line in lines[1:-1]:
         words = line.split()
         if words[0][0] in "xX" and len(words) > 5:
-            if "pfet" in words[5] and words[2] == "SAE":
+            gate, ends = words[2].lower(), {words[1].lower(), words[3].lower()}
+            if "pfet" in words[5] and gate == "sae":
                 words[2] = "RESET"
-            elif "nfet" in words[5] and words[2] in ("outp", "outn") and {words[1], words[3]} & {"dp", "dn"}:
+            elif "nfet" in words[5] and gate in ("outp", "outn") and ends & {"dp", "dn"}:
                 words[2] = "HOLD"
             line = " ".join(words)
         body.append(line)
@@ -155,15 +156,15 @@ def slice_macro(text, kept=2):
 
     The loads are gates of the sizes that the absent columns hang on each line,
     merged into one wide device a line, and the extracted wire of each line.
-    VREF gets no load of the absent latches, so its kick in this block is that
-    of the kept latches alone.
+    VREF and VREFB get no load of the absent latches and no kick replica, so
+    the kick on each in this block is that of the kept latches alone.
     """
     macro = (ROOT / "netlist" / "baoread.sp").read_text()
     lines = []
     for line in macro.split("\n"):
         if re.match(r"(?i)^xcolumn(\d+)\s", line) and int(re.match(r"(?i)^xcolumn(\d+)", line)[1]) >= kept:
             continue
-        if re.match(r"(?i)^xkick\s", line):
+        if re.match(r"(?i)^xkickb?\s", line):
             continue
         lines.append(line)
     body = "\n".join(lines)
@@ -171,15 +172,18 @@ def slice_macro(text, kept=2):
     body = re.sub(r"(?im)^\.ends\s+baoread\s*$", ".ends model_slice", body)
 
     absent = COLUMNS - kept
-    word_lines = [f"RWL{row}" for row in range(16)] + [f"WWL{row}" for row in range(16)]
-    wires = port_capacitance(text, word_lines + ["PREB", "WDE", "SAE"]) if column_is_extracted(text) else {}
+    word_lines = [f"{line}{row}" for line in ("RWL", "WWL", "RWLB") for row in range(16)]
+    wires = port_capacitance(text, word_lines + ["PREB", "WDE", "SAE", "SAEB"]) if column_is_extracted(text) else {}
     loads = [f"* gates and wires of the {absent} absent columns"]
     for row in range(16):
-        loads.append(device(f"xloadrwl{row}", "nfet", "VSS", f"RWL{row}", "VSS", round(0.84 * absent, 2), 0.15))
-        loads.append(device(f"xloadwwl{row}", "nfet", "VSS", f"WWL{row}", "VSS", round(0.84 * absent, 2), 0.15))
-    loads.append(device("xloadpreb", "pfet", "VDD", "PREB", "VDD", 1.0 * absent, 0.15))
-    loads.append(device("xloadsaen", "nfet", "VSS", "SAE", "VSS", round(0.55 * absent, 2), 0.5))
-    loads.append(device("xloadsaep", "pfet", "VDD", "SAE", "VDD", round(2.52 * absent, 2), 0.15))
+        for line in ("RWL", "WWL", "RWLB"):
+            loads.append(device(f"xload{line.lower()}{row}", "nfet", "VSS", f"{line}{row}", "VSS",
+                                round(0.84 * absent, 2), 0.15))
+    # Each column hangs two precharge devices on PREB, one for each read bitline
+    loads.append(device("xloadpreb", "pfet", "VDD", "PREB", "VDD", 2.0 * absent, 0.15))
+    for sense in ("SAE", "SAEB"):
+        loads.append(device(f"xload{sense.lower()}n", "nfet", "VSS", sense, "VSS", round(0.55 * absent, 2), 0.5))
+        loads.append(device(f"xload{sense.lower()}p", "pfet", "VDD", sense, "VDD", round(2.52 * absent, 2), 0.15))
     loads.append(device("xloadwden", "nfet", "VSS", "WDE", "VSS", 4.0 * absent, 0.15))
     loads.append(device("xloadwdep", "pfet", "VDD", "WDE", "VDD", 2.0 * absent, 0.15))
     for column in range(kept, COLUMNS):

@@ -5,6 +5,11 @@
 a parameter from the block simulations of one corner (model/blocks.py) or is
 computed from them.
 
+The two read ports have the same equations and each its own parameters
+(column timing, bitline and reference node). The latch is the same cell on
+both, so its offsets and noise are shared, and a code is calibrated when both
+words read on both ports.
+
 Times are seconds after the CLK edge at the macro pin that executes the read.
 Charges coupled into a bitline are positive when they would raise it. The
 margin of a read is RBL - VREF for a stored 1 and VREF - RBL for a stored 0,
@@ -131,10 +136,41 @@ def _convert(name, value, scale):
     return _finite(name, value) * scale
 
 
-def from_dict(values):
-    """Parameters from the stored form (engineering units); any missing or garbled entry raises ParameterError."""
+# Stored names that each port has of its own; port B's stand in the table port_b
+PORTS = ("a", "b")
+PORT_B = "port_b"
+PORT_NAMES = (
+    "column_code", "precharge_ns", "wordline_ns", "wordline_full_ns", "sense_ns", "split_ns", "zeros_sense_ns",
+    "zeros_split_ns", "precharged_v", "precharge_coupling_fc", "wordline_coupling_fc", "kick_delay_ns", "kick_rbl_fc",
+    "bitline_ff", "bitline_sensing_ff", "bitline_low_ff", "hold_level_v", "hold_current_ua", "read_level_v",
+    "read_current_ua", "tap_v", "source_kohm", "vref_pf", "kick_codes", "kick_sense_mv", "kick_split_mv",
+    "split_after_sense_ns",
+)
+
+
+def _port_values(values, port):
+    """The stored table of one port: the shared entries with the port's own."""
+    if port == "a":
+        return values, {}
+    if port != "b":
+        raise ParameterError(f"no port {port}")
+    own = values.get(PORT_B)
+    if not isinstance(own, dict):
+        raise ParameterError(f"the parameter file has no table {PORT_B}")
+    missing = [name for name in PORT_NAMES if name not in own]
+    if missing:
+        raise ParameterError(f"the parameter file's {PORT_B} has no {missing[0]}")
+    return values | {name: own[name] for name in PORT_NAMES}, {name: f"{PORT_B}.{name}" for name in PORT_NAMES}
+
+
+def from_dict(values, port="a"):
+    """Parameters of one port from the stored form (engineering units).
+
+    Any missing or garbled entry raises ParameterError, port B's too.
+    """
     if not isinstance(values, dict):
         raise ParameterError("the parameter file does not hold a table of parameters")
+    values, labels = _port_values(values, port)
     targets = {field for field, _ in _SCALED.values()}
     stored = {f.name: (f.name, 1.0) for f in dataclasses.fields(Parameters) if f.name not in targets} | _SCALED
     fields = {}
@@ -142,6 +178,7 @@ def from_dict(values):
         if name not in values:
             raise ParameterError(f"the parameter file has no {name}")
         value = values[name]
+        name = labels.get(name, name)
         if field in ("corner", "column"):
             if not isinstance(value, str):
                 raise ParameterError(f"parameter {name} is not text")
@@ -161,15 +198,24 @@ def from_dict(values):
     return parameters
 
 
-def load(path):
+def _read(path):
     path = Path(path)
     if not path.is_file():
         raise ParameterError(f"{path}: no such parameter file")
     try:
-        values = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise ParameterError(f"{path}: not a parameter file ({error})") from None
-    return from_dict(values)
+
+
+def load(path, port="a"):
+    return from_dict(_read(path), port)
+
+
+def load_ports(path):
+    """Parameters of both ports, as port: Parameters."""
+    values = _read(path)
+    return {port: from_dict(values, port) for port in PORTS}
 
 
 # ------------------------------------------------------------------------------
@@ -425,10 +471,18 @@ def midpoint(found):
     return (low + high) // 2
 
 
-def calibrate(p):
-    """Window and chosen code of the start-up calibration, or None when no code passes."""
-    results = [passes(p, code) for code in range(CODES)]
-    found = window([ones for ones, _ in results], [zeros for _, zeros in results])
+def calibrate(*ports):
+    """Window and chosen code of the start-up calibration over the given ports, or None when no code passes.
+
+    A code passes when both words read on every port, as the start-up FSM
+    compares Q and BQ.
+    """
+    if not ports:
+        raise ValueError("no port to calibrate")
+    results = [[passes(p, code) for code in range(CODES)] for p in ports]
+    ones = [all(result[code][0] for result in results) for code in range(CODES)]
+    zeros = [all(result[code][1] for result in results) for code in range(CODES)]
+    found = window(ones, zeros)
     return found, (midpoint(found) if found else None)
 
 

@@ -4,11 +4,12 @@
 """Records too long for the sign-off, made with the read model.
 
 mismatch: 100 mismatch samples at tt drawn from the model's spreads with a
-fixed seed, each with its own latch offsets and read-stack currents, and the
-window, code and margins that its calibration would give.
+fixed seed, each with its own latch offsets and read-stack currents on both
+ports, and the window, code and margins that its calibration would give.
 
 supply: the read error rate at tt from 1.5 V to 1.98 V, with every block
-simulated again at each supply and no macro transient.
+simulated again at each supply and no macro transient. The worse port sets
+the margin and the error rate.
 
 Both run outside signoff, so they write their own corner header as the block
 runner does, and take the column from the newest model run of signoff where
@@ -89,38 +90,50 @@ def prepare(name, process, temp, vdd, cells):
 
 
 def parameters(found, corner):
+    """Parameters of both ports, as port: Parameters."""
     table = blocks.measure(found, corner)
     (found.folder / "parameters.json").write_text(json.dumps(table, indent=1) + "\n")
-    return read.load(found.folder / "parameters.json")
+    return read.load_ports(found.folder / "parameters.json")
 
 
 # ------------------------------------------------------------------------------
 # Mismatch
 # ------------------------------------------------------------------------------
 
-def sample(p, nominal, generator):
-    """Window, code and margins of one sample: offsets per latch, read-stack strength per cell read.
+def sample(ports, nominal, generator):
+    """Window, code and margins of one sample: offsets per latch, read-stack strength per cell read, on each port.
 
     The zeros word is read through the weakest of its 16 drawn stacks in every
-    column, which bounds the zeros side from below.
+    column, which bounds the zeros side from below. A code passes when both
+    words read on both ports, and the margins are those of the worse port.
     """
-    hysteresis = (p.offset_after0_v - p.offset_after1_v) / 2
-    offsets = generator.normal(p.offset_mean_v, p.offset_sigma_v, COLUMNS)
-    strengths = generator.normal(1.0, p.read_current_sigma, COLUMNS)
-    weakest = float(strengths.min())
-    weak = [read.margins(p, code, strength=weakest) for code in range(read.CODES)]
-    ones_pass = [bool(np.all(found.ones_decision > offsets + hysteresis)) for found in nominal]
-    zeros_pass = [bool(np.all(found.zeros_decision > -(offsets - hysteresis))) for found in weak]
+    ones_pass, zeros_pass, drawn = [True] * read.CODES, [True] * read.CODES, {}
+    for port, p in ports.items():
+        hysteresis = (p.offset_after0_v - p.offset_after1_v) / 2
+        offsets = generator.normal(p.offset_mean_v, p.offset_sigma_v, COLUMNS)
+        strengths = generator.normal(1.0, p.read_current_sigma, COLUMNS)
+        weakest = float(strengths.min())
+        weak = [read.margins(p, code, strength=weakest) for code in range(read.CODES)]
+        for code in range(read.CODES):
+            ones_pass[code] &= bool(np.all(nominal[port][code].ones_decision > offsets + hysteresis))
+            zeros_pass[code] &= bool(np.all(weak[code].zeros_decision > -(offsets - hysteresis)))
+        drawn[port] = (offsets, hysteresis, weakest, weak)
     window = read.window(ones_pass, zeros_pass)
     if window is None:
         return None
     code = read.midpoint(window)
-    found = weak[code]
-    decision = min(float(np.min(nominal[code].ones_decision - offsets - hysteresis)),
-                   float(np.min(weak[code].zeros_decision + offsets - hysteresis)))
-    return {"window": window, "code": code, "margin_mv": min(nominal[code].ones, found.zeros) * 1e3,
-            "ones_mv": nominal[code].ones * 1e3, "zeros_mv": found.zeros * 1e3, "decision_mv": decision * 1e3,
-            "worst_offset_mv": float(offsets.max() + hysteresis) * 1e3, "weakest_stack": weakest}
+    results = []
+    for port, (offsets, hysteresis, weakest, weak) in drawn.items():
+        ones, zeros = nominal[port][code], weak[code]
+        decision = min(float(np.min(ones.ones_decision - offsets - hysteresis)),
+                       float(np.min(zeros.zeros_decision + offsets - hysteresis)))
+        results.append({"margin_mv": min(ones.ones, zeros.zeros) * 1e3, "ones_mv": ones.ones * 1e3,
+                        "zeros_mv": zeros.zeros * 1e3, "decision_mv": decision * 1e3,
+                        "worst_offset_mv": float(offsets.max() + hysteresis) * 1e3, "weakest_stack": weakest})
+    worse = min(results, key=lambda result: result["margin_mv"])
+    return {"window": window, "code": code, **worse,
+            "decision_mv": min(result["decision_mv"] for result in results),
+            "worst_offset_mv": max(result["worst_offset_mv"] for result in results)}
 
 
 def mismatch(output):
@@ -129,25 +142,26 @@ def mismatch(output):
     lines = [f"# Written by make model-mismatch (python3 -m model.records mismatch). Figures from the read model, "
              f"with parameters from block simulations at tt, 27 C, 1.80 V of {source}."]
     try:
-        p = parameters(found, "tt_027C_1v80")
+        ports = parameters(found, "tt_027C_1v80")
     except (blocks.BlockError, netlists.NetlistError, read.ParameterError) as error:
         output.write_text("\n".join(lines + [f"run failed: {error}", ""]))
         return 1
+    p = ports["a"]
 
     generator = np.random.default_rng(SAMPLE_SEED)
     lines += [f"# {SAMPLES} samples, seed {SAMPLE_SEED}. Each draws a latch offset for each of the 16 columns from "
               f"mean {p.offset_mean_v * 1e3:.2f} mV and sigma {p.offset_sigma_v * 1e3:.2f} mV (hysteresis "
               f"{(p.offset_after0_v - p.offset_after1_v) / 2 * 1e3:.2f} mV), and a read-stack strength for each "
               f"column's cell of the zeros word from sigma {p.read_current_sigma * 100:.2f} %, of which the weakest "
-              "reads the zeros word in every column. The ladder has no mismatch in the model.",
+              "reads the zeros word in every column, once for each port. The ladder has no mismatch in the model.",
               "# The margin is the specification's (RBL - VREF at the latch input, worse instant and side); the "
               "decision margin subtracts each latch's threshold and is the least over the 16 columns.",
               f"{'sample':>6s} {'low':>4s} {'high':>5s} {'code':>5s} {'margin_mv':>10s} {'ones_mv':>8s} "
               f"{'zeros_mv':>9s} {'decision_mv':>12s} {'worst_offset_mv':>16s}"]
-    nominal = [read.margins(p, code) for code in range(read.CODES)]
+    nominal = {port: [read.margins(q, code) for code in range(read.CODES)] for port, q in ports.items()}
     results = []
     for index in range(SAMPLES):
-        result = sample(p, nominal, generator)
+        result = sample(ports, nominal, generator)
         results.append(result)
         if result is None:
             lines.append(f"{index + 1:>6d}   no window")
@@ -181,12 +195,13 @@ def supply(output):
     for vdd in SUPPLIES:
         found = prepare(f"supply_{vdd:.2f}", "tt", 27, vdd, cells)
         try:
-            p = parameters(found, f"tt_027C_{vdd:.2f}V")
-            window, code = read.calibrate(p)
+            ports = parameters(found, f"tt_027C_{vdd:.2f}V")
+            window, code = read.calibrate(*ports.values())
             if window is None:
                 rows.append(f"{vdd:>5.2f}   no window")
                 failures += 1
                 continue
+            p = min(ports.values(), key=lambda q: read.margins(q, code).worst)
             at_code = read.margins(p, code)
             error = read.read_error_log10(at_code.ones, at_code.zeros, p.offset_after0_v, p.offset_after1_v, p.sigma_v)
             rows.append(f"{vdd:>5.2f} {window[0]:>4d} {window[1]:>5d} {code:>5d} {at_code.worst * 1e3:>10.1f} "

@@ -6,9 +6,10 @@ import json
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from model import read
+from model import bench, read, records
 
 CASES = Path(__file__).parent / "cases" / "model"
 
@@ -135,3 +136,71 @@ def test_missing_parameter():
 def test_garbled_value():
     with pytest.raises(read.ParameterError, match="sense_ns"):
         read.load(CASES / "garbled_value.json")
+
+
+# ------------------------------------------------------------------------------
+# Port B
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def ports():
+    """margin.json on port A. Port B couples 10 mV at precharge off and kicks VREFB by 8 mV for the ones."""
+    return read.load_ports(CASES / "ports.json")
+
+
+def test_port_b_has_own_bitline_and_kick(ports):
+    found = read.margins(ports["b"], 7)
+    assert found.rbl_one[0] == pytest.approx(1.800, abs=1e-6)
+    assert found.ones_sense == pytest.approx(1.800 - 1.4625 - 0.008, abs=1e-6)
+    assert found.ones_split == pytest.approx(0.3025, abs=1e-6)
+    assert read.margins(ports["a"], 7).worst == pytest.approx(0.3125, abs=1e-6)
+
+
+def test_port_b_shares_latch(ports):
+    assert ports["b"].offset_after0_v == ports["a"].offset_after0_v
+    assert ports["b"].noise_v == ports["a"].noise_v
+
+
+def test_window_of_both_ports():
+    # Port B's taps stand one code lower, so its window is (5, 14) against (4, 13)
+    values = json.loads((CASES / "window.json").read_text())
+    values["port_b"] = {name: values[name] for name in read.PORT_NAMES}
+    values["port_b"]["tap_v"] = [level - 0.0375 for level in values["tap_v"]]
+    port_a, port_b = read.from_dict(values), read.from_dict(values, "b")
+    assert read.calibrate(port_b) == ((5, 14), 9)
+    assert read.calibrate(port_a, port_b) == ((5, 13), 9)
+
+
+def test_bench_takes_worse_port(ports):
+    code, figures = bench.model_figures(ports)
+    assert code == 7
+    assert figures["model_margin_a_mv"] == pytest.approx(312.5, abs=1e-3)
+    assert figures["model_margin_b_mv"] == pytest.approx(302.5, abs=1e-3)
+    assert figures["model_margin_mv"] == pytest.approx(302.5, abs=1e-3)
+    assert figures["kick_sense_a_mv"] == pytest.approx(10.0, abs=1e-6)
+    assert figures["kick_sense_b_mv"] == pytest.approx(12.0, abs=1e-6)
+    assert figures["kick_sense_mv"] == pytest.approx(12.0, abs=1e-6)
+    assert figures["offset_after0_mv"] == pytest.approx(10.0, abs=1e-6)
+    assert figures["offset_after1_mv"] == pytest.approx(-10.0, abs=1e-6)
+
+
+def test_no_port_b_table():
+    with pytest.raises(read.ParameterError, match="port_b"):
+        read.load_ports(CASES / "margin.json")
+
+
+def test_missing_port_b_parameter():
+    with pytest.raises(read.ParameterError, match="port_b has no bitline_ff"):
+        read.load_ports(CASES / "port_b_missing.json")
+
+
+def test_garbled_port_b_value():
+    with pytest.raises(read.ParameterError, match="port_b.sense_ns"):
+        read.load_ports(CASES / "port_b_garbled.json")
+
+
+def test_mismatch_sample_takes_worse_port(ports):
+    nominal = {port: [read.margins(p, code) for code in range(read.CODES)] for port, p in ports.items()}
+    found = records.sample(ports, nominal, np.random.default_rng(records.SAMPLE_SEED))
+    assert found["code"] == read.midpoint(found["window"])
+    assert found["ones_mv"] == pytest.approx(read.margins(ports["b"], found["code"]).ones * 1e3, abs=1e-6)

@@ -1,8 +1,9 @@
-baoread model block: latch offset and read-stack current under mismatch
+baoread model block: latch offset with and without mismatch, read-stack current
 * ------------------------------------------------------------------------------
-* latch.sp    Latch offset and read-stack spread, one mismatch sample
+* latch.sp    Latch offset and read-stack spread
 * ------------------------------------------------------------------------------
-* The header is the corner's with mismatch switched on and a seed of its own
+* The header is the corner's, or for the mismatch sample a copy of it with
+* mismatch switched on and a seed of its own
 .include @HEADER@
 .include @NETLIST@
 .option bypass=1

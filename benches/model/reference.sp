@@ -21,31 +21,40 @@ rcode0    code0 ref0 1k
 rcode1    code1 ref1 1k
 rcode2    code2 ref2 1k
 rcode3    code3 ref3 1k
-xref      ref0 ref1 ref2 ref3 vref vdd 0 baoread_reference
-xkick     sae vref vdd 0 baoread_kick_replica
-* 20 um of VREF wire in the periphery at 0.2 fF/um, as in the macro
+xref      ref0 ref1 ref2 ref3 vref vrefb vdd 0 baoread_reference
+xkick     sae  vref  vdd 0 baoread_kick_replica
+xkickb    saeb vrefb vdd 0 baoread_kick_replica
+* 20 um of wire on each node in the periphery at 0.2 fF/um, as in the macro
 cwire     vref  0  4f
-iprobe    0 vref dc 0 ac 1
+cwireb    vrefb 0  4f
+iprobe    0 vref  dc 0 ac 1
+iprobeb   0 vrefb dc 0 ac 0
 
 @LATCH@
 
 * ------------------------------------------------------------------------------
-* Sense enable
+* Sense enables
 * ------------------------------------------------------------------------------
-* SAE rises at 10 ns, 25 ns and 40 ns for 5 ns, from a kit buffer whose input
-* ramp gives about the rise time that the column block measured. 92 um of wire.
+* SAE and SAEB rise together at 10 ns, 25 ns and 40 ns for 5 ns, each from a
+* kit buffer whose input ramp gives about the rise time that the column block
+* measured on that port. 92 um of wire on each.
 vsae      saes  0  pwl(0 0 @SAE@)
 xbsae     saes  0 0 vdd vdd sae sky130_fd_sc_hd__buf_4
 csae      sae   0  18.4f
+vsaeb     saebs 0  pwl(0 0 @SAEB@)
+xbsaeb    saebs 0 0 vdd vdd saeb sky130_fd_sc_hd__buf_4
+csaeb     saeb  0  18.4f
 
 * ------------------------------------------------------------------------------
 * Bitlines and latches
 * ------------------------------------------------------------------------------
-* Reads of all ones, all zeros and the checkerboard. A 0 takes RBL to ground
-* before SAE and back after it, through 1 kOhm onto the bitline capacitance.
+* Port A reads all ones, all zeros and the checkerboard, while port B reads
+* all zeros, all ones and the checkerboard, as the two ports read the
+* calibration words of a trim probe. A 0 takes RBL to ground before SAE and
+* back after it, through 1 kOhm onto the bitline capacitance.
 @LATCHES@
 
-.save v(vref) v(sae) v(xlatch0.outp) v(xlatch0.outn) v(xlatch1.outp) v(xlatch1.outn)
+.save @SAVED@
 
 .control
 set num_threads=1
@@ -65,7 +74,7 @@ foreach code @KICKCODES@
   alter vcode2 dc = level2
   alter vcode3 dc = level3
   tran 20p 47n 0 200p
-  wrdata kick{$code}.txt v(vref) v(sae) v(xlatch0.outp) v(xlatch0.outn) v(xlatch1.outp) v(xlatch1.outn)
+  wrdata kick{$code}.txt @SAVED@
   setplot const
   destroy all
 end
@@ -73,6 +82,8 @@ end
 * ------------------------------------------------------------------------------
 * Tap voltage, source resistance and capacitance at every code
 * ------------------------------------------------------------------------------
+* One node's probe carries the AC amplitude at a time, so each impedance is
+* that node's own with the other node loaded and quiet.
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let level0 = supply_value*($code - 2*floor($code/2))
   let level1 = supply_value*(floor($code/2) - 2*floor($code/4))
@@ -85,12 +96,24 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   op
   let tap = v(vref)
   echo "tap_point = $code $&tap"
+  let tap = v(vrefb)
+  echo "b_tap_point = $code $&tap"
+  alter @iprobe[acmag] = 1
+  alter @iprobeb[acmag] = 0
   ac lin 1 1e3 1e3
   let resistance = real(v(vref))
   echo "source_point = $code $&resistance"
   ac lin 1 1e6 1e6
   let capacitance = imag(1/v(vref))/(2*pi*1e6)
   echo "capacitance_point = $code $&capacitance"
+  alter @iprobe[acmag] = 0
+  alter @iprobeb[acmag] = 1
+  ac lin 1 1e3 1e3
+  let resistance = real(v(vrefb))
+  echo "b_source_point = $code $&resistance"
+  ac lin 1 1e6 1e6
+  let capacitance = imag(1/v(vrefb))/(2*pi*1e6)
+  echo "b_capacitance_point = $code $&capacitance"
   setplot const
   destroy all
 end
