@@ -7,9 +7,9 @@ CONFIG  := signoff/baoread.toml
 TYPICAL := tt_027C_1v80
 BLOCK   := benches/blocks/run_block.sh
 
-.PHONY: all netlists decks layout layout-figure pattern test unit signoff bench reference-codes kickback \
-        kick-budget control-timing senseamp-offset read-timing crossings fsm flow model-mismatch model-supply \
-        plots clean
+.PHONY: all netlists decks layout layout-figure pattern test unit signoff print-jobs bench reference-codes kickback \
+        kick-budget control-timing senseamp-offset read-timing crossings access-step fsm flow model-mismatch \
+        model-supply plots clean
 
 all: netlists decks layout
 
@@ -47,11 +47,16 @@ pattern: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Runs side by side: one a core, and no more than free memory holds at 3.5 GB
-# a run, because each ngspice run of the macro holds about 3.1 GB of the kit's
-# models (six on a 24 GB machine).
-JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / 3670016); \
+# Runs side by side: one a core, and no more than free memory holds at the
+# peak resident memory of one calibrated run of the macro with the FSM
+# (ss_n40C_1v62, extracted slice, measured with ps), because every such run
+# holds the kit's models for each of its devices.
+MACRO_RUN_KB := 4940000
+JOBS ?= $(shell awk -v cores=$$(nproc) -v run=$(MACRO_RUN_KB) '/^MemAvailable:/ { jobs = int($$2 / run); \
           if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
+print-jobs:
+	@echo $(JOBS)
+
 signoff: all
 	signoff run -j $(JOBS) signoff/column.toml
 	signoff run -j $(JOBS) $(CONFIG)
@@ -82,14 +87,16 @@ reference-codes:
 
 KICKBACK_RUNS := "tt 27 1.80 code=0" "tt 27 1.80 code=7" "tt 27 1.80 code=8" "tt 27 1.80 code=15" \
                  "ss -40 1.62 code=0" "ss -40 1.62 code=7" "ss -40 1.62 code=8" "ss -40 1.62 code=15" \
-                 "sf -40 1.62 code=0" "sf -40 1.62 code=7" "sf -40 1.62 code=8" "sf -40 1.62 code=15" \
+                 "sf -40 1.62 code=0" "sf -40 1.62 code=2" "sf -40 1.62 code=7" "sf -40 1.62 code=8" \
+                 "sf -40 1.62 code=15" \
                  "ff 85 1.98 code=0" "ff 85 1.98 code=7" "ff 85 1.98 code=8" "ff 85 1.98 code=15" \
                  "fs 85 1.98 code=0" "fs 85 1.98 code=7" "fs 85 1.98 code=8" "fs 85 1.98 code=15"
 
 kickback:
 	$(call record,kickback,benches/blocks/macro_kickback.sp,$(KICKBACK_RUNS),cat,kickback.txt)
 
-# The 20 mV kickback budget at its worst recorded case (sf, -40 C, code 15)
+# The 20 mV kickback budget on both nodes at its worst recorded case (sf, -40 C,
+# code 15, both ports firing)
 kick-budget:
 	@mkdir -p build
 	@$(BLOCK) benches/blocks/macro_kickback.sp sf -40 1.62 code=15 > build/kick_budget.txt \
@@ -122,7 +129,20 @@ READ_RUNS := "tt 27 1.80 weak=0" "tt 27 1.80 weak=1" \
              "fs -40 1.98 weak=0" "fs -40 1.98 weak=1"
 
 read-timing:
-	$(call record,read-timing,benches/blocks/read_timing.sp,$(READ_RUNS),grep -E '^(rwl|rbl0|sae|q_fall|q_rise|access|slack)_ns = |^rbl0_at_sae = |^margin_(zero|one)_mv = |^sae_false = |^failures = |^wall|run failed',read_timing.txt)
+	$(call record,read-timing,benches/blocks/read_timing.sp,$(READ_RUNS),grep -E '^(b_)?(rwl|rwlb|rbl0|rblb0|sae|saeb|q_fall|q_rise|bq_fall|bq_rise|access|slack|wren|wwl|split|wwl_split)_ns = |^(rbl0_at_sae|rblb0_at_saeb) = |^(b_)?margin_(zero|one)_mv = |^saeb?_false = |^(old_word|written|failures) = |^wall|run failed',read_timing.txt)
+
+# The access bench at ss, -40 C with its own largest time step and with half of it
+ACCESS_STEPS := 20e-12 10e-12
+
+access-step: all
+	@mkdir -p build
+	@{ echo "# Written by make access-step: the access bench at ss_n40C_1v62 on the extracted slice, by time step"; \
+	  for step in $(ACCESS_STEPS); do \
+	    echo "== largest step $$step s in the timed reads"; \
+	    BAOREAD_ACCESS_STEP=$$step signoff sim $(CONFIG) access --corner ss_n40C_1v62 > build/access_step.log 2>&1 \
+	      || { echo "run failed, see build/access_step.log"; exit 1; }; \
+	    grep -E '^(time_step_ps|read_access_ns|b_read_access_ns|cpu_seconds) = ' build/access_step.log; \
+	  done; } > doc/records/access_step.txt; status=$$?; cat doc/records/access_step.txt; exit $$status
 
 CONTROL_RUNS := "ss -40 1.62" "tt 27 1.80" "ff 85 1.98"
 
