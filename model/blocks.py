@@ -136,7 +136,7 @@ PROFILE_SPAN = 2.5e-9
 
 # Vectors of each port in the column block: sense enable, the word line of
 # the ones word, its reference node, the floating bitline of column 0, its
-# latch, its output and the hold on column 1
+# latch, its output and the hold on column 1 (port A) or 2 (port B)
 PORTS = {
     "a": {"sae": "v(xdut.sae)", "wordline": "v(xdut.rwl0)", "vref": "v(xdut.vref)", "rbl": "v(xdut.xcolumn0.rbl)",
           "outp": "v(xdut.xcolumn0.xsense.outp)", "outn": "v(xdut.xcolumn0.xsense.outn)", "q": "v(q0)",
@@ -153,7 +153,10 @@ def _column_vectors():
     return vectors + [f"v(xdut.xcolumn0.xcell{row}.q)" for row in range(1, 15)]
 
 
-def _slice_instance(kept=2):
+SLICE_COLUMNS = 3
+
+
+def _slice_instance(kept=SLICE_COLUMNS):
     """The macro instance of the stimulus on the slice, with the output loads of the kept columns alone.
 
     The outputs of the absent columns are driven by nothing in the slice, so
@@ -179,7 +182,7 @@ def column(blocks, code=COLUMN_CODE):
     commands = [stimulus.nop(code)] + stimulus.trim_probe(code)
     vectors = _column_vectors()
     blocks.simulate("column", "column.sp", {
-        "SLICE": netlists.slice_macro(blocks.text),
+        "SLICE": netlists.slice_macro(blocks.text, SLICE_COLUMNS),
         "SUPPLY": stimulus.supply(),
         "SOURCES": stimulus.sources(commands, None, timing_limits=True),
         "INSTANCE": _slice_instance(),
