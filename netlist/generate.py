@@ -21,6 +21,10 @@ SLICE_HEIGHT_UM = 129.85
 WIRE_FF_PER_UM = 0.2
 DIFFUSION_UM = 0.29
 
+RWL = [f"RWL{row}" for row in range(ROWS)]
+WWL = [f"WWL{row}" for row in range(ROWS)]
+RWLB = [f"RWLB{row}" for row in range(ROWS)]
+
 
 def banner(name, description):
     rule = "* " + "-" * 78
@@ -98,19 +102,16 @@ def row_drivers(prefix, lines):
 
 
 def decoder():
-    rwl = [f"RWL{i}" for i in range(ROWS)]
-    wwl = [f"WWL{i}" for i in range(ROWS)]
-    rwlb = [f"RWLB{i}" for i in range(ROWS)]
     out = [banner("baoread_decoder.sp", "Row decoders and word-line drivers, both ports"),
            "* Typed out by generate.py beside this file; edit the generator, not this file.\n",
-           ".subckt baoread_decoder A0 A1 A2 A3 RDEN WREN " + " ".join(rwl + wwl)
-           + " BA0 BA1 BA2 BA3 RDENB " + " ".join(rwlb) + " VDD VSS\n",
+           ".subckt baoread_decoder A0 A1 A2 A3 RDEN WREN " + " ".join(RWL + WWL)
+           + " BA0 BA1 BA2 BA3 RDENB " + " ".join(RWLB) + " VDD VSS\n",
            "* " + "-" * 78, "* Port A, read and write", "* " + "-" * 78 + "\n"]
     out += predecode("", "A")
-    out += row_drivers("", (("r", "RDEN", rwl), ("w", "WREN", wwl)))
+    out += row_drivers("", (("r", "RDEN", RWL), ("w", "WREN", WWL)))
     out += ["", "* " + "-" * 78, "* Port B, read only", "* " + "-" * 78 + "\n"]
     out += predecode("b", "BA")
-    out += row_drivers("b", (("rb", "RDENB", rwlb),))
+    out += row_drivers("b", (("rb", "RDENB", RWLB),))
     out.append("\n.ends baoread_decoder\n")
     return "\n".join(out)
 
@@ -119,18 +120,12 @@ def decoder():
 # Column
 # ------------------------------------------------------------------------------
 
-COLUMN_PORTS = "PREB WDE DL SAE VREF Q SAEB VREFB BQ VDD VSS"
-
-
 def column():
-    rwl = [f"RWL{i}" for i in range(ROWS)]
-    wwl = [f"WWL{i}" for i in range(ROWS)]
-    rwlb = [f"RWLB{i}" for i in range(ROWS)]
     out = [banner("baoread_column.sp", "Sixteen cells, bitline periphery, two sense amplifiers"),
            "* Typed out by generate.py beside this file; edit the generator, not this file.\n",
-           ".subckt baoread_column " + " ".join(rwl + wwl + rwlb) + f" {COLUMN_PORTS}\n",
+           ".subckt baoread_column " + " ".join(RWL + WWL + RWLB) + " PREB WDE DL SAE VREF Q SAEB VREFB BQ VDD VSS\n",
            "* cells"]
-    out += [f"xcell{row:<4d} {wwl[row]} WBL WBLB {rwl[row]} RBL {rwlb[row]} RBLB VDD VSS baoread_bitcell" for row in range(ROWS)]
+    out += [f"xcell{row:<4d} {WWL[row]} WBL WBLB {RWL[row]} RBL {RWLB[row]} RBLB VDD VSS baoread_bitcell" for row in range(ROWS)]
     out += ["\n* periphery",
             "xbitline  RBL RBLB WBL WBLB PREB WDE DL VDD VSS baoread_bitline",
             "xsense    RBL VREF SAE Q VDD VSS baoread_senseamp",
@@ -154,9 +149,6 @@ def macro():
     dl = [f"DL{i}" for i in range(COLUMNS)]
     rl = [f"RL{i}" for i in range(4)]
     bal = [f"BAL{i}" for i in range(4)]
-    rwl = [f"RWL{i}" for i in range(ROWS)]
-    wwl = [f"WWL{i}" for i in range(ROWS)]
-    rwlb = [f"RWLB{i}" for i in range(ROWS)]
     width = COLUMNS * COLUMN_PITCH_UM
     out = [banner("baoread.sp", "Baoread 16 x 16 dual-read SRAM macro"),
            "* Typed out by generate.py beside this file; edit the generator, not this file.\n",
@@ -164,14 +156,14 @@ def macro():
            "* control, decoder and reference",
            "xcontrol  CLK " + " ".join(a + ["EN", "WE"] + d + ref + ba + ["BEN"] + al + dl + rl + bal)
            + " PREB RDEN WREN WDE SAE RDENB SAEB VDD VSS baoread_control",
-           "xdecoder  " + " ".join(al) + " RDEN WREN " + " ".join(rwl + wwl) + " " + " ".join(bal)
-           + " RDENB " + " ".join(rwlb) + " VDD VSS baoread_decoder",
+           "xdecoder  " + " ".join(al) + " RDEN WREN " + " ".join(RWL + WWL) + " " + " ".join(bal)
+           + " RDENB " + " ".join(RWLB) + " VDD VSS baoread_decoder",
            "xreference " + " ".join(rl) + " VREF VREFB VDD VSS baoread_reference",
            "xkick     SAE VREF VDD VSS baoread_kick_replica",
            "xkickb    SAEB VREFB VDD VSS baoread_kick_replica",
            "\n* columns"]
     for col in range(COLUMNS):
-        out.append(f"xcolumn{col:<3d} " + " ".join(rwl + wwl + rwlb)
+        out.append(f"xcolumn{col:<3d} " + " ".join(RWL + WWL + RWLB)
                    + f" PREB WDE {dl[col]} SAE VREF {q[col]} SAEB VREFB {bq[col]} VDD VSS baoread_column")
     out.append("\n* estimated wires at 0.2 fF/um")
     out.append("* The drawn slices carry the word lines and the periphery lines across the")
