@@ -74,7 +74,7 @@ def delays(waves, reads, output):
 
 
 # Largest time step from each timed edge until the outputs have settled.
-# Halving it moved the access figure by less than 10 ps (make access-step).
+# make access-step runs the bench at this step and at half of it.
 ACCESS_STEP = 20e-12
 ACCESS_WINDOW = (-0.2e-9, 4.0e-9)
 
