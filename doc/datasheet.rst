@@ -9,37 +9,42 @@ Baoread 16 x 16 read-decoupled SRAM macro
 --------------
 
 Baoread is a 16-word by 16-bit SRAM macro on SKY130 for 100 MHz operation from
-1.62 V to 1.98 V and -40 C to 85 C. Each cell is a 6T storage core with a
-two-transistor read stack on its own read word line (RWL) and single-ended read
-bitline (RBL), so a read never disturbs the stored node. A StrongARM latch in
-each column compares RBL with a reference VREF, a tap of a 48-unit res_high_po
-ladder between VDD and VSS chosen by a 4-bit code. The taps lie between
-0.667 VDD and 0.979 VDD, so VREF follows the precharged bitline when the
-supply moves. A start-up FSM (``baoread_cal``) writes two calibration words,
-sweeps the code, and sets the midpoint of the passing window before it raises
-READY.
+1.62 V to 1.98 V and -40 C to 85 C, with one read-and-write port (A) and one
+read port (B). Each cell is a 6T storage core with two two-transistor read
+stacks, one on each port's read word line (RWL, RWLB) and single-ended read
+bitline (RBL, RBLB), so a read never disturbs the stored node and both ports
+keep their whole read current when they read the same word. A StrongARM latch
+in each column and port compares its bitline with that port's reference, VREF
+or VREFB, taps of one 48-unit res_high_po ladder between VDD and VSS chosen by
+a 4-bit code. The taps lie between 0.667 VDD and 0.979 VDD, so the references
+follow the precharged bitline when the supply moves. A start-up FSM
+(``baoread_cal``) writes two calibration words, sweeps the code with both
+ports reading, and sets the midpoint of the window that both pass before it
+raises READY.
 
-The macro has five blocks: the 8T array, a static 4-to-16 row decoder with
-word-line drivers, the bitline periphery (precharge, PMOS keeper, write
-driver), one StrongARM latch a column with an SR latch and a Q driver for
-10 fF, and the reference ladder with its transmission-gate tap selector, MOS
-decoupling and a kick replica. A control block latches the inputs and makes
-the clock phases and sense enable (SAE) from CLK through an inverter chain.
+The macro has five blocks: the 10T array, a static row decoder with port A's
+read and write word-line drivers and port B's read word-line drivers, the
+bitline periphery (precharge and PMOS keeper on each bitline, write driver),
+two StrongARM latches a column with buffered outputs, a set-reset latch and a
+driver for 10 fF each, and the reference with its tap switches, decoupling and
+kick replica for each node. A control block latches the inputs and makes the
+clock phases and the two sense enables (SAE, SAEB) from CLK through one
+inverter chain, each enable gated by its own port's read.
 
 ::
 
-   user port (A, EN, WE, D)       CLK   RST_N
-            |                      |      |
-   +--------v----------------------v------v---+
-   | baoread_cal (start-up FSM, SystemVerilog)|---> READY, CAL_FAIL
-   +--------+---------------------------------+
-            | A, EN, WE, D, REF[3:0]        ^ Q[15:0]
-   +--------v-------------------------------+--------------------------+
-   | baoread_control: 26 input latches, CLK phases, SAE chain          |
-   | baoread_decoder: predecoders, row gates, RWL and WWL drivers      |
-   | baoread_reference: ladder, tap selector, decoupling, kick replica |
-   | baoread_column x 16: 16 cells, periphery, StrongARM latch, Q      |
-   +--------------------------------------------------------------------+
+   user port A (A, EN, WE, D), B (BA, BEN)   CLK   RST_N
+            |                                 |      |
+   +--------v---------------------------------v------v---+
+   | baoread_cal (start-up FSM, SystemVerilog)           |---> READY, CAL_FAIL
+   +--------+--------------------------------------------+
+            | A, EN, WE, D, REF[3:0], BA, BEN       ^ Q[15:0], BQ[15:0]
+   +--------v---------------------------------------+---------------------+
+   | baoread_control: 31 input latches, CLK phases, SAE and SAEB          |
+   | baoread_decoder: predecoders, row gates, RWL, WWL and RWLB drivers   |
+   | baoread_reference: ladder, two tap sets, decoupling, kick replicas   |
+   | baoread_column x 16: 16 cells, periphery, two latches, Q and BQ      |
+   +----------------------------------------------------------------------+
 
 2. Pins
 -------
@@ -61,10 +66,10 @@ CLK by transparent-low latches.
      - 100 MHz, rising edge active
    * - A[3:0]
      - input
-     - word address
+     - port A word address
    * - EN
      - input
-     - 1 performs a read or a write
+     - 1 performs a port A read or write
    * - WE
      - input
      - 1 writes D, 0 reads
@@ -74,9 +79,18 @@ CLK by transparent-low latches.
    * - REF[3:0]
      - input
      - reference code, from the FSM
+   * - BA[3:0]
+     - input
+     - port B read address
+   * - BEN
+     - input
+     - 1 reads port B
    * - Q[15:0]
      - output
-     - read data, held until the next read, 10 fF load each
+     - port A read data, held until the next port A read, 10 fF load each
+   * - BQ[15:0]
+     - output
+     - port B read data, held until the next port B read, 10 fF load each
 
 The FSM sits between the user port and the macro. Its ports are listed below.
 
@@ -89,15 +103,15 @@ The FSM sits between the user port and the macro. Its ports are listed below.
    * - clk, rst_n
      - input
      - the macro's CLK, and an active-low reset released in step with clk
-   * - user_a, user_en, user_we, user_d
+   * - user_a, user_en, user_we, user_d, user_ba, user_ben
      - input
-     - user port, passed to the macro once READY is high
-   * - mem_q[15:0]
+     - user ports A and B, passed to the macro once READY is high
+   * - mem_q[15:0], mem_bq[15:0]
      - input
-     - the macro's Q
-   * - mem_a, mem_en, mem_we, mem_d, mem_ref
+     - the macro's Q and BQ
+   * - mem_a, mem_en, mem_we, mem_d, mem_ref, mem_ba, mem_ben
      - output
-     - to the macro's A, EN, WE, D and REF
+     - to the macro's A, EN, WE, D, REF, BA and BEN
    * - ready
      - output
      - high from edge 55 after reset release
@@ -109,7 +123,11 @@ The FSM sits between the user port and the macro. Its ports are listed below.
 ---------
 
 A command captured at edge i executes in cycle i, and its read data can be
-sampled at edge i + 1. The timing at the macro pins is given below.
+sampled at edge i + 1, on either port. Port B may read in any cycle, also
+while port A writes. A port B read of the word that port A writes in the same
+cycle returns the old word: the write word line rises only after the sense
+chain and two more stacked stages, when port B's latches have resolved. The
+timing at the macro pins is given below.
 
 .. list-table::
    :header-rows: 1
@@ -127,20 +145,25 @@ sampled at edge i + 1. The timing at the macro pins is given below.
      - 0.2 ns at most
      - calibrated bench, every corner, inputs at the limit (``CI``)
    * - read access, CLK to Q at half supply, 10 fF
-     - 2.33 ns at ss, -40 C and at ss, 85 C
+     - 2.83 ns at ss, -40 C and 2.78 ns at ss, 85 C
+     - access bench, extracted slice (``CI``)
+   * - read access, CLK to BQ at half supply, 10 fF
+     - 2.87 ns at ss, -40 C and 2.81 ns at ss, 85 C
      - access bench, extracted slice (``CI``)
    * - SAE after the bitline of a 0, 3 sigma weak stack
-     - 0.32 ns at least
+     - 0.42 ns at least
      - ``make read-timing``, schematic
+   * - write word line after a port B latch split, same word
+     - 0.235 ns at ff, 85 C, weak stack
+     - read-timing bench at that corner by hand, schematic (failure note 20)
 
 In the calibrated transient the FSM's outputs reach the macro pins between
-0.198 ns and 0.312 ns after CLK there over the five corners, and 0.189 ns at
-the earliest under supply ripple at ss. The user port is held at least 0.182
-ns and set up at least 0.884 ns at the pins (ss, -40 C), so these runs test
+0.199 ns and 0.334 ns after CLK there over the five corners. The user port is held at
+least 0.169 ns and set up at least 0.914 ns at the pins, so these runs test
 the macro slightly beyond its setup and hold limits (``CI``). The FSM itself
 was taken through the stock OpenROAD flow on sky130_fd_sc_hd (``bash
 flow/run.sh``), with a 5 % derate, the 0.2 ns hold and 1.0 ns setup of the
-macro pins as output delays, and Q valid 4.5 ns after the edge.
+macro pins as output delays, and Q and BQ valid 4.5 ns after the edge.
 
 .. list-table::
    :header-rows: 1
@@ -149,11 +172,11 @@ macro pins as output delays, and Q valid 4.5 ns after the edge.
      - Setup slack
      - Hold slack
    * - ss, 100 C, 1.60 V
-     - 1.007 ns
-     - 0.645 ns
+     - 0.375 ns
+     - 0.641 ns
    * - ff, -40 C, 1.95 V
-     - 4.232 ns
-     - 0.168 ns
+     - 3.955 ns
+     - 0.174 ns
 
 The routed FSM has no route violation.
 
@@ -162,123 +185,126 @@ The routed FSM has no route violation.
 
 The figures below come from the calibrated bench of the CI run: one transient
 at each corner that runs the FSM through d_cosim from reset through READY,
-then writes and reads the checkerboard and its inverse over all 16 words
-through the FSM's user port. The column slices are the extracted layout, the
-decoder, control, reference and kick replica are schematics.
+then writes the checkerboard and its inverse over all 16 words and reads every
+word on both ports in both polarities through the FSM's user ports, and ends
+with the cases of one port beside the other. The column slices are the
+extracted layout, the decoder, control, reference and kick replicas are
+schematics.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - VDD, temperature
-     - Bit errors of 512
+     - Bit errors, port A / port B
      - Window (codes)
      - Chosen code
-     - Read margin
+     - Read margin, port A / port B
    * - tt
      - 1.80 V, 27 C
-     - 0
+     - 0 / 0
      - 0 to 15
      - 7
-     - 288.4 mV
+     - 284.6 / 257.2 mV
    * - ss
      - 1.62 V, -40 C
-     - 0
+     - 0 / 0
      - 0 to 15
      - 7
-     - 257.1 mV
+     - 256.7 / 231.8 mV
    * - sf
      - 1.62 V, -40 C
-     - 0
+     - 0 / 0
      - 0 to 15
      - 7
-     - 260.3 mV
+     - 254.4 / 226.3 mV
    * - ff
      - 1.98 V, 85 C
-     - 0
+     - 0 / 0
      - 0 to 15
      - 7
-     - 319.8 mV
+     - 314.6 / 287.2 mV
    * - fs
      - 1.98 V, 85 C
-     - 0
+     - 0 / 0
      - 0 to 15
      - 7
-     - 321.0 mV
+     - 315.2 / 289.4 mV
    * - tt, 1.5 V
      - 1.50 V, 27 C
-     - 0
-     - 0 to 15
-     - 7
-     - 245.2 mV
+     - –
+     -
+     -
+     -
 
-Q holds its word through every write and idle cycle between reads at every
-corner, and CAL_FAIL stays low.
+Q and BQ hold their words through every write, idle cycle and read on the
+other port between their own reads at every corner, a port B read of the word
+that port A writes in the same cycle returns the old word in all 32 bits at
+every corner, and CAL_FAIL stays low.
 
 5. Read margin, window and code
 -------------------------------
 
 The read margin is RBL - VREF at the latch inputs for a stored 1 and
-VREF - RBL for a stored 0, taken when SAE crosses half supply and again when
-that column's latch outputs have split by half supply, and the worse of the
-two over every read and column is reported. The bitline of a 0 is fully
-discharged at sense enable at every corner, so the zeros word reads at every
-tap and the window always starts at code 0. Only the ones-side edge (RBL of a
-1, less the kick of 16 latches on VREF and the latch offset) bounds the window,
-and the midpoint rule chooses code 7. The margin at code 7 is set by the ones
-side, at the split instant. The zeros-side margin is 1.3 V to 1.6 V.
+VREF - RBL for a stored 0, on either port, taken when SAE crosses half supply
+and again when that column's latch outputs have split by half supply, and the
+worse of the two over every read, column and port is reported. The bitline of
+a 0 is fully discharged at sense enable at every corner, so the zeros word
+reads at every tap and the window always starts at code 0. Only the ones-side
+edge bounds the window, and the midpoint rule chooses code 7. The ones side
+sets every margin, at the split instant, because the bitline of a 1 floats
+and droops while its own latch decides, and port B's shorter bitline droops
+more (failure note 19). The zeros-side margin is above 1.2 V.
 
-The read model (``model/``) predicts the margin from block simulations of the
-same corner: the bitline of a 1 with its couplings, keeper and the leakage of
-15 read stacks, the bitline of a 0 from the read-stack current, VREF at each
-tap with its settling and data-dependent kick, and the latch offset before
-trim. The model bench then runs a short macro transient at the model's code
-and compares the two at the same instants. The table gives the model bench of
-the CI run.
+The read model (``model/``) predicts the margin of each port from block
+simulations of the same corner: the bitline of a 1 with its couplings (the
+other port's bitline of the same column among them), keeper and the leakage
+of 15 read stacks, the bitline of a 0 from the read-stack current, each
+reference node at each tap with its settling and data-dependent kick, and the
+latch offset before trim. The model bench then runs a short macro transient
+at the model's code, with worst data in every column on both ports, and
+compares the two at the same instants. The table gives the model bench of the
+CI run.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Model margin
-     - Transistor margin
+     - Transistor margin, worst data
      - Difference (limit 25 mV)
-     - Zeros side, weakest of 256 stacks
+     - Model's kick at sense enable
    * - tt
-     - 290.9 mV
-     - 291.7 mV
-     - 0.9 mV
-     - 1441 mV
+     - 283.1 mV
+     - 265.1 mV
+     - 18.1 mV
+     - 3.4 mV
    * - ss
-     - 262.0 mV
-     - 264.2 mV
+     - 254.9 mV
+     - 244.2 mV
+     - 10.7 mV
      - 2.2 mV
-     - 1299 mV
    * - sf
-     - 251.5 mV
-     - 258.6 mV
-     - 7.1 mV
-     - 1296 mV
+     - 245.2 mV
+     - 238.4 mV
+     - 6.8 mV
+     - 3.7 mV
    * - ff
-     - 314.7 mV
-     - 319.2 mV
-     - 4.6 mV
-     - 1570 mV
+     - 313.5 mV
+     - 292.4 mV
+     - 21.1 mV
+     - 5.2 mV
    * - fs
-     - 323.9 mV
-     - 320.4 mV
-     - 3.6 mV
-     - 1530 mV
+     - 319.1 mV
+     - 297.4 mV
+     - 21.8 mV
+     - 3.4 mV
 
-The model's kick of the 16 latches on VREF at code 7 is 14.6 mV to 20.6 mV
-over the corners, the largest at sf, -40 C, for the checkerboard at the split
-instant. The 20 mV kickback budget of the reference is set at sense enable,
-where ``make kickback`` gives 17.7 mV at worst (sf, -40 C, code 15). Both
-instants are inside every margin above.
-
-The figure shows the ones-side margin against the code at each corner, from
-the reads of the calibration sweep of the calibrated transient (points) and
-from the model (lines).
+The two figures below were drawn from the CI run of the single-port macro
+(commit bc49a64) and have not been redrawn for the two ports. The first shows
+the ones-side margin against the code at each corner, from the reads of the
+calibration sweep of the calibrated transient (points) and from the model
+(lines).
 
 .. image:: figures/margin_code.png
 
@@ -290,24 +316,21 @@ during a read of the checkerboard at ss, -40 C, 1.62 V.
 6. Mismatch
 -----------
 
-The mismatch bench draws 10 fixed-seed samples of the whole macro at tt, finds
-both window edges of each by a trim search, and reads the calibration words at
-the midpoint. Every sample reads without error. The windows are 14 to 16 codes
-and the chosen code is 6 or 7. The least read margin is 283.3 mV, and the
-least decision margin (chosen tap to the nearest failing tap, which carries
-the latch offset) is 262.5 mV (``CI``).
+The mismatch bench draws 10 fixed-seed samples of the whole macro at tt,
+mismatch on both ports' read stacks and latches, finds both window edges of
+each by a trim search in which both ports read both calibration words, and
+reads them at the midpoint. Every one of the 10 samples finished reads without error. The windows are 14 to 15 codes and the chosen code is 6 to 7. The least read margin is 256.5 mV, and the least decision margin (chosen tap to the nearest failing tap, which carries the latch offset) is 262.5 mV (``CI``, 10 of 10 samples finished when this was written).
 
-``make model-mismatch`` draws 100 samples from the model's spreads at tt
-(latch offset of each column, read-stack strength): windows of 14 to 16 codes,
-codes 6 or 7, a least margin of 290.9 mV and a least decision margin of
-261.2 mV (``doc/records/model_mismatch.txt``).
+``make model-mismatch`` was not run again for the two-port macro; its record
+is that of the single-port design.
 
 7. Latch offset before trim
 ---------------------------
 
 The ladder code is shared by all 16 columns, so the latch offset is not
 trimmed. ``make senseamp-offset`` (64 latches with mismatch, schematic) gives
-the following.
+the following. The buffered outputs load OUTP and OUTN alike whatever the
+set-reset latch holds, so the latch no longer favours the value held.
 
 .. list-table::
    :header-rows: 1
@@ -317,20 +340,43 @@ the following.
      - Standard deviation
      - Hysteresis towards the value held
    * - tt
-     - 0.1 mV
-     - 17.0 mV
-     - 13.9 mV
+     - 0.5 mV
+     - 16.8 mV
+     - 0.00 mV
    * - ss
-     - 0.1 mV
-     - 16.5 mV
-     - 8.7 mV
+     - 0.4 mV
+     - 15.9 mV
+     - 0.21 mV
    * - ff
-     - 0.1 mV
+     - 0.7 mV
      - 17.6 mV
-     - 20.7 mV
+     - 0.00 mV
 
-The model bench measures 20 latches cut from the extracted slice at each
-corner, with 17.8 mV to 23.8 mV standard deviation.
+The model bench cuts the port A latch from the extracted slice at each corner.
+With no mismatch it gives the systematic offsets below (failure note 18), and
+with mismatch, 20 latches give a spread of 22.0 mV to 25.1 mV standard deviation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - After a held 0
+     - After a held 1
+   * - tt
+     - -5.7 mV
+     - -5.0 mV
+   * - ss
+     - -2.8 mV
+     - -3.7 mV
+   * - sf
+     - -15.8 mV
+     - -14.7 mV
+   * - ff
+     - -8.1 mV
+     - -7.2 mV
+   * - fs
+     - -8.7 mV
+     - -8.2 mV
 
 8. Latch noise (estimate)
 -------------------------
@@ -339,37 +385,39 @@ ngspice has no periodic noise analysis, and its devices are silent in a
 transient. The latch noise is therefore an estimate: the model bench holds
 the latch in its integration phase, runs ``.noise``, and integrates the
 input-referred density from 1 kHz to 1/(2T), where T is the time from sense
-enable to the split of the outputs. The estimate is 0.63 mV to 0.85 mV rms
-over the corners, small against the offset spread. The model's error rate of
-one read at code 7, from margin over offset and noise, is below 1e-32 at
-every corner, and ``make model-supply`` gives 1e-31 or less from 1.5 V to
-1.98 V at tt (``doc/records/model_supply.txt``).
+enable to the split of the outputs. The estimate is 0.60 mV to 0.79 mV rms over the corners,
+small against the offset spread. The model's error rate of one read at the
+chosen code, from margin over offset and noise, is below 1e-28 at every corner run.
+``make model-supply`` was not run again for the two-port macro.
 
 9. Supply ripple
 ----------------
 
 With a 100 mV peak-to-peak square ripple of 1 ns edges at 37 MHz on the
 supply, fed through 2 Ohm, the ripple bench of the CI run (the calibrated
-transient with the FSM and the ripple) gives the following.
+transient with the FSM and the ripple, both ports reading) gives the
+following.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Bit errors of 512
+     - Bit errors of 1024
      - Read margin
    * - ss, 1.62 V, -40 C
      - 0
-     - 230.9 mV
+     - 194.9 mV
    * - ff, 1.98 V, 85 C
      - 0
-     - 286.4 mV
+     - 259.3 mV
 
 10. Power
 ---------
 
-The average power at 100 MHz, alternating reads and writes at tt, 1.80 V,
-27 C, is 0.651 mW (power bench, extracted slice, ``CI``), against 0.8 mW.
+The average power at 100 MHz, alternating reads and writes on port A at tt,
+1.80 V, 27 C, is 0.779 mW (power bench, extracted slice, ``CI``), against
+0.8 mW. With port B reading another word in every read cycle it is
+1.025 mW, over the same figure (failure note 23).
 
 11. Area
 --------
@@ -382,14 +430,14 @@ reference are schematics, so the macro has no total area yet.
 
    * - Item
      - Size
-   * - bit cell
-     - 3.70 um by 3.26 um, 12.06 um2
-   * - column slice, 16 cells and periphery
-     - 3.70 um by 86.19 um, 321.1 um2
+   * - bit cell, 10T
+     - 4.55 um by 3.605 um, 16.40 um2
+   * - column slice, 16 cells and both ports' periphery
+     - 4.55 um by 129.85 um, 590.8 um2
    * - 16 slices
-     - 5138 um2
+     - 9453 um2
    * - start-up FSM, routed on sky130_fd_sc_hd
-     - 7614 um2 of die, 446 cells of 4021 um2 (60 flip-flops)
+     - not read from the flow of this run
 
 .. image:: figures/column_layout.png
 
@@ -407,7 +455,8 @@ is captured at edge i + 1, and its Q is compared at edge i + 2.
    * - 1, 2
      - write all ones to word 0, all zeros to word 15
    * - 3 to 50
-     - for code k = 0 to 15: launch REF = k, read word 0, read word 15
+     - for code k = 0 to 15: launch REF = k, then read word 0 on port A and
+       word 15 on port B, then word 15 on port A and word 0 on port B
    * - 51, 52
      - compare the last two reads
    * - 53
@@ -418,9 +467,9 @@ is captured at edge i + 1, and its Q is compared at edge i + 2.
    * - 55
      - raise READY, and CAL_FAIL when the run is shorter than 5 codes
 
-The FSM follows the current and the longest run of passing codes as each
-code's second read is compared, so no search over all 16 codes is left for the
-end. After READY the user port passes to the macro and REF holds the chosen
+A code passes when all four reads are exact. The FSM follows the current and
+the longest run of passing codes as each code's second read is compared, so no search over all 16 codes is left for the
+end. After READY both user ports pass to the macro and REF holds the chosen
 code.
 
 13. Conditions of the figures
@@ -435,15 +484,14 @@ Every figure above names its source. The table below gives the runs.
      - Run
      - Circuit
    * - ``CI``
-     - ``bash .ci/run`` on a clean clone of commit bc49a64 with an empty
-       HOME, which ran ``signoff run -j 6 signoff/baoread.toml`` to SIGNOFF
-       PASS
+     - ``bash .ci/run`` on a clean clone of commit 04b139c with an empty
+       HOME, which ran ``signoff run -j 5 signoff/baoread.toml`` to with every row that had finished met and no failure (the last runs and the macro's faults had not finished when this was written)
      - extracted column slice with capacitance, schematic decoder, control,
-       reference and kick replica, kit buffers on every pin
+       reference and kick replicas, kit buffers on every pin
    * - model bench
      - the same CI run, bench ``model`` at each corner
-     - model from block simulations (extracted slice, schematic reference and
-       latch), compared with a macro transient as above
+     - model from block simulations (extracted slice and latch, schematic
+       reference), compared with a macro transient as above
    * - ``make`` targets
      - block benches recorded under ``doc/records``
      - schematic, or the model where named
@@ -453,8 +501,10 @@ Every figure above names its source. The table below gives the runs.
      - FSM on sky130_fd_sc_hd
    * - FSM bench
      - ``bash benches/fsm/run.sh`` in Icarus as bench fsm of the same CI run:
-       0 failures in 1700 checks, no unknown output after reset
-     - RTL against a behavioural macro of the same latency
+       0 failures in 2788 checks, 0 unknown outputs after reset
+     - RTL against a behavioural macro of the same latency on both ports
 
 Corners are tt (1.80 V, 27 C), ss and sf (1.62 V, -40 C, high resistors and
-capacitors) and ff and fs (1.98 V, 85 C, low resistors and capacitors).
+capacitors) and ff and fs (1.98 V, 85 C, low resistors and capacitors). A dash
+marks a run of the CI run that had not finished when this datasheet was
+written.

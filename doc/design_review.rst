@@ -342,3 +342,144 @@ the change.
        errors and 229.5 mV at ss and 291.3 mV at ff on the extracted slice in
        the CI run of the README.
      - ripple rows at ss and ff.
+
+5. Review of the drawn slice, the model and the FSM
+---------------------------------------------------
+
+The drawn slice, the model, the FSM in the transient and the datasheet were
+reviewed from a clean-clone sign-off run and from a bench of worst data that
+the designers did not have. The findings and the runs that now cover them are
+below. Figures are given once, in the README and the datasheet, with their
+runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - high
+     - The cross-coupled pairs of the drawn latch had unlike finger counts
+       on their two sides, which gave 1.6 mV of systematic offset at ss.
+     - Input pair and both cross-coupled pairs drawn as four 0.5 um fingers
+       A B B A, drains on one side, dummies beside each column; the input
+       lines routed so that RBL and VREF see mirror-image couplings
+       (failure notes 15 and 18).
+     - The model bench's latch block on the extracted slice, with no
+       mismatch, prints offset_after0_mv and offset_after1_mv at every
+       corner; the datasheet gives them.
+   * - M2
+     - low
+     - No row read worst data: a 1 beside 15 zeros in its column, or a 0
+       beside 15 ones.
+     - The model bench's macro transient fills the other 14 words so that
+       the low byte reads a lone 1 and the high byte a lone 0, on both
+       ports.
+     - Own row ``read_margin_worst_data`` at every corner, at least 100 mV.
+   * - M3
+     - medium
+     - The margin is one-sided: the zeros side holds over 1 V while the
+       ones side carries every margin.
+     - An aim of 300 mV, not reached. Failure note 19 gives the analysis
+       and the figures.
+     - ``read_margin`` row at every corner.
+   * - M4
+     - medium
+     - The thin-decoupling fault was caught by a block bench only, while it
+       was meant to move a figure of the model.
+     - Own row ``model_kick`` on the model's kick at sense enable, both
+       nodes, at every corner. The fault stays on ``make kick-budget``: with
+       the decoupling thinned to 0.42 um the model's kick at sense enable
+       rose only from 2.4 mV to 4.7 mV at sf, -40 C (the model's reference
+       block on an earlier cut of the two-node reference, schematic), far
+       from 20 mV, so no model row at sense enable can catch it. Its kick at
+       the split instant does cross 20 mV, but that instant is beyond the
+       budget's.
+     - ``model_kick`` at every corner; the faults check runs ``make
+       kick-budget`` on the patched copy.
+   * - M5
+     - low
+     - The SR latch loaded OUTP and OUTN unequally, giving 8.7 mV to
+       20.7 mV of hysteresis.
+     - Equal inverters on OUTP and OUTN and a NOR set-reset latch behind
+       them (failure note 7).
+     - ``make senseamp-offset`` at tt, ss and ff (``doc/records``), and the
+       model bench's no-mismatch offsets after a 0 and after a 1.
+   * - M6
+     - low
+     - The access figure was an interpolation between time points up to
+       0.26 ns apart.
+     - The access bench forces a time point every 20 ps from 0.2 ns before
+       each timed edge to 4 ns after it.
+     - ``make access-step`` runs the access bench at 20 ps and at 10 ps and
+       records both in ``doc/records/access_step.txt``. It has not been run
+       on this design yet, so the halving is not shown.
+   * - M7
+     - low
+     - Job count from a fixed 3.5 GB, and the longest runs started late.
+     - The Makefile takes the job count from the measured peak memory of a
+       calibrated run. The sign-off runs its benches in the order of its
+       rows, and the specification's rows come first, so the calibrated
+       runs start first; the 1.5 V stretch run, a locked row of its own,
+       starts last.
+     - CI run, job count, peak memory and CPU table in the README.
+
+6. Review of the second read port and the spare row
+---------------------------------------------------
+
+Section 7 of the plan was reviewed before it was built. Its findings and the
+runs that cover them are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - high
+     - One sense enable for both ports fires port A's latches on a port B
+       read and overwrites Q.
+     - One inverter chain with two enables, SAE and SAEB, each gated by its
+       own port's latched read, and a kick replica on each.
+     - Own rows ``calibrated_hold_errors`` and ``port_b_hold_errors`` at
+       every corner: the port cases put a port B read and a port A write
+       between two port A reads, and a port A read and write between two
+       port B reads.
+   * - S2
+     - medium
+     - 32 latch inputs on one VREF node double the kick, and the
+       decoupling that holds it breaks the settling budget.
+     - Each port has its own VREF node, tap switches, decoupling and kick
+       replica, from one ladder and decoder.
+     - ``make kickback`` and ``make reference-codes`` with 32 latch inputs,
+       including sf, -40 C, codes 2 and 15, and ff and fs, 85 C, code 0
+       (``doc/records``).
+   * - S3
+     - high
+     - A port B read of the word that port A writes in the same cycle
+       returns neither word.
+     - The write word line waits for the sense chain and two more stacked
+       stages, so port B resolves before the cell flips and returns the old
+       word.
+     - Own rows ``read_during_write_errors`` and ``read_during_write_bits``
+       at every corner: 0xFF00 written over 0x00FF and the inverse while
+       port B reads that word.
+   * - S4
+     - medium
+     - Six runs of a larger macro do not fit in 24 GB.
+     - Job count from the measured peak memory of one calibrated run.
+     - CI run, README.
+   * - S5
+     - medium
+     - Repair inputs cleared by reset leave a defect in a calibration word
+       unrepaired.
+     - Not built: the spare row is an open item in ``signoff/pending``.
+     - Pending.

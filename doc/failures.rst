@@ -6,9 +6,10 @@ Design failures
 ===============
 
 Each entry names what failed, its cause and the fix. Figures name the bench
-and corner that showed them. Entries 1 to 7 and 11 are from the schematic,
-entries 8 and 9 from DRC and LVS of the drawn slice, entries 10, 13, 14, 15
-and 16 from the extracted slice, and entry 12 from the FSM's own layout.
+and corner that showed them. Entries 1 to 7, 11, 20 and 22 are from the
+schematic, entries 8 and 9 from DRC and LVS of the drawn slice, entries 10,
+13 to 19, 21 and 23 from the extracted slice, and entry 12 from the FSM's own
+layout.
 
 
 1. Input latch setup at the slow corner
@@ -148,10 +149,11 @@ bench now counts the reads at 0.5 mV as band_reads and holds only the reads
 at 2 mV to agreement, and the record gives every corner (one band read
 at ff with the final tail).
 
-The hysteresis is left in the design. The calibration reads the ones word
-right after the zeros word, so the ones edge of the window is found in the
-worse case of the two. Buffering OUTP and OUTN ahead of the SR latch would
-remove it at the cost of a stage in the read path.
+OUTP and OUTN now each drive one inverter of the same size, and the SR latch
+is a NOR pair behind them, so the two outputs carry equal loads whatever the
+SR latch holds. ``make senseamp-offset`` on the schematic then gave 0.00 mV,
+0.21 mV and 0.00 mV of hysteresis at tt, ss and ff, with 16.8 mV, 15.9 mV and
+17.6 mV of offset spread. The buffer costs a stage in the read path (entry 19).
 
 8. Input gate shorted to sense enable in the slice layout
 ---------------------------------------------------------
@@ -293,8 +295,8 @@ the transients that drive the pins from sources. The FSM deck sets
 the bridges and d_cosim place their own breakpoints at every digital event.
 The same 20 cycles then took 180 s.
 
-15. Latch cross-coupled pairs drawn unlike each other (open)
-------------------------------------------------------------
+15. Latch cross-coupled pairs drawn unlike each other
+----------------------------------------------------
 
 The model's latch block, cut from the extracted slice, showed a systematic
 offset with no mismatch: 1.6 mV at ss, -40 C, 1.62 V, with +7.4 mV after a
@@ -303,8 +305,14 @@ integration phase at sf, -40 C. The drawn slice has the OUTP side of the
 cross-coupled pair (xcnn, xcpn) as single w=1 um fingers and the OUTN side
 (xcnp, xcpp) as two w=0.5 um fingers each, which LVS merges, so the two sides
 differ in their narrow-width behaviour. The offset is small against the
-17 mV to 21 mV spread, and every row holds. The fix is to draw both sides
-with the same finger count, interdigitated. It is not drawn yet.
+17 mV to 21 mV spread, and every row holds.
+
+The slice was redrawn with the input pair and both cross-coupled pairs as
+columns of four 0.5 um fingers in the order A B B A, every finger with its
+drain on the same side and tied-off dummies beside each column, and with the
+two output buffers drawn as mirror images. The systematic offset of the
+extracted latch is in the datasheet, from the model bench's latch block with
+no mismatch.
 
 16. Latch decision time near threshold
 --------------------------------------
@@ -314,3 +322,160 @@ than 1.5 ns to resolve. A first cut of the model's latch block read Q 1.8 ns
 after SAE rose and counted a slow decision as one for the held value, which
 gave 36 mV of apparent hysteresis. With the macro's 4.9 ns of SAE the same
 latches gave 5.5 mV. The latch block uses the macro's timing.
+
+17. Port B enables merged with port A's gate outputs
+----------------------------------------------------
+
+The first access run of the two-port macro (ss, -40 C) gave 7.96 ns from CLK
+to Q. SAE rose when CLK fell and SAEB stopped at 1.31 V. The new control
+outputs SAEB and RDENB had the names of the internal NAND outputs ``saeb`` and
+``rdenb`` that drive SAE and RDEN, and ngspice reads names without case, so
+each port B driver fought the gate of its port A enable. The pattern bench at
+tt on the schematic still read every word, because the port A latches then
+fired while CLK was low on a precharged bitline and held the result until the
+next read.
+
+The internal gate outputs of the control block are now ``rdnand``, ``wrnand``,
+``wdnand``, ``sanand``, ``rbnand`` and ``sbnand``, and a check of every
+subcircuit for two names that differ only in case finds none. The same access
+run then gave 2.83 ns on Q and 2.87 ns on BQ.
+
+18. Latch input lines drawn unlike each other
+---------------------------------------------
+
+The first two-port slice drew both latches with equal finger counts, but the
+model's latch block on its extraction gave -59.9 mV of offset after a held 0
+and -59.4 mV after a held 1 at tt with no mismatch, on both ports, and the
+access bench lost 70 mV to 80 mV of margin between sense enable and the split
+of the outputs. The extraction showed RBL coupled 0.95 fF to the opposite
+drain DN and 0.17 fF to its own drain DP, against 0.05 fF and 0.25 fF for
+VREF, so the falling drains pulled the bitline down during the decision. SAE
+coupled 0.47 fF to OUTP and 0.19 fF to OUTN, and VSS 0.86 fF to DN and
+0.56 fF to DP. A check that set each mirrored pair of couplings to its mean
+in a copy of the extraction, one pair at a time, gave -22 mV for SAE, -14 mV
+for VSS, about +16 mV for the SN line over OUTN and DP, and a few mV for each
+of the rest, and 0.0 mV with every pair balanced.
+
+Three changes followed, each measured with the latch block at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Offset after a 0 / after a 1
+   * - RBL climbs to its gate on metal 3 away from DN, its lower stub mirrors VREF's
+     - -29.4 / -28.5 mV
+   * - SAE moved off the column beside OUTP, onto metal 3 midway between DP and DN
+     - about -10 mV
+   * - A VSS guard line between the drain columns, set towards DP
+     - -5.6 / -5.0 mV (port B -5.7 / -5.0 mV)
+
+The aim of 0.5 mV is not reached. The rest comes from DP coupled 0.84 fF to
+OUTN against 0.09 fF from DN to OUTP, and from the SN line. A latch drawn as
+a true mirror, with its columns in the order DP, OUTN, OUTP, DN, is the fix,
+and is not drawn yet.
+
+19. One-sided read margin (aim of 300 mV not reached)
+-----------------------------------------------------
+
+The bitline of a 0 is fully discharged at sense enable, so the zeros word
+reads at every tap and the window runs from code 0 to the top of the ladder
+at every corner. The midpoint rule then chooses code 7, where VREF is 39/48 of
+VDD, and the ones side sets every margin: VDD less VREF, less the droop of the
+floating bitline of a 1 while its own latch decides. That droop is 70 mV to
+100 mV at ss, -40 C between the sense instant and the split of the outputs,
+more on port B, whose bitline carries 15.9 fF of wire against 21.8 fF for RBL.
+The CI run of the README gave 257.2 / 231.8 / 226.3 / 287.2 mV at tt / ss /
+sf / ff on port B, the worse port, and 256.7 mV on port A at ss.
+
+A margin of 300 mV at 1.62 V needs VREF at code 7 at or below about 0.75 VDD.
+With the window spanning the ladder that means a ladder whose lowest tap is at
+29 of 48 units (0.60 VDD), below the 0.667 VDD where review finding R1 put the
+lowest tap so that the PMOS tap switches conduct at ss, -40 C, or a smaller
+droop, which needs more bitline capacitance (a slower read of a 0) or a
+smaller latch input device (a larger offset). None of these was simulated in
+this round. Every row of the specification holds with the margins above.
+
+20. Write word line against a port B read of the same word
+-----------------------------------------------------------
+
+A port B read of the word that port A writes in the same cycle must resolve
+before the cell flips. The first cut of the late write enable, two stacked
+stages after the sense chain with the chain's l=0.35 um load pairs, let the
+written cell's word line rise only 0.115 ns after the port B latch had split
+at ff, 85 C, 1.98 V with a 3 sigma weak read stack, and under 0.2 ns at every
+fast corner and crossing (``make read-timing``, schematic). Every run still
+returned the old word. The load pairs of the two late stages are now l=0.8 um.
+The same bench, run by hand on the final control, gave 0.235 ns at ff, 85 C,
+1.98 V with the weak stack and 0.705 ns at ss, -40 C, 1.62 V. The record in
+``doc/records/read_timing.txt`` was taken before this change, and its
+``wwl_split_ns`` and ``wren_ns`` figures are those of the first cut.
+
+21. Model blind to the other port's bitline
+-------------------------------------------
+
+The first two-port model bench at sf, -40 C gave 294.9 mV from the model
+against 238.4 mV from its macro transient, 56.6 mV apart against the 25 mV
+limit. In the macro, a column's RBLB falls to 0 while RBL holds a 1 whenever
+the two ports read opposite data, as in every calibration read, and couples
+about 60 mV onto the floating RBL before sense enable. The model's column
+block held both bitlines of its measured column at the supply, so it never
+saw that coupling. The block now holds RBL of column 1 and RBLB of column 2
+and leaves the other bitline of each column free, and the same bench gave
+245.2 mV against 238.4 mV, 6.8 mV apart.
+
+22. Two reference nodes on one ladder
+-------------------------------------
+
+With the tap switches and decoupling of the single node copied onto VREF and
+VREFB, a one-code step took 26.5 ns to settle to 1 mV at sf, -40 C, code 2,
+against 16 ns, because both nodes draw their step charge through the same
+ladder taps. A code-step capacitor DAC first made of MIM units met every
+budget, but the MIM capacitor is not one of the specification's devices. A
+direct swap to MOS units fails on a charge count: at code 0 all 15 units sit
+inverted, and one unit holds only about 14 steps of its own charge. The kept
+design puts each node's decoupling on a plate node that the code selects onto
+bottom tap k, so the voltage across the decoupling stays at 32/48 VDD at every
+code and a step needs no charge from it, and drives NMOS DAC units (gate on
+the node) from the code bits through a separately switched rail. The
+attempts, in the reference netlist's comments in short, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Worst kick
+     - Worst settling
+   * - decoupling on the plates, no DAC
+     - not run
+     - 25.1 ns (sf, code 2)
+   * - plus DAC drivers on the plate
+     - not run
+     - 27.7 ns (sf, code 8)
+   * - separate rail for the drivers
+     - 24.7 mV (sf, code 15)
+     - 15.1 ns (ff)
+   * - plate held to VDD by a capacitor, m=6
+     - 17.8 mV
+     - 17.8 ns (sf, code 7)
+   * - plate capacitor m=3, rail capacitor m=2, shared drivers (kept)
+     - 19.66 mV (sf, code 15)
+     - 12.48 ns (ss)
+
+The kept design holds the 20 mV kick with 0.34 mV to spare at sf, -40 C,
+code 15, and misses the plan's 6 ns time constant at every corner (9.8 ns to
+15.2 ns, ``make reference-codes``), which the DAC makes up for. Code steps
+down through the bit 3 rail and overlaps of two selects on the plate switches
+were not simulated in the block benches; the calibrated transients step the
+code down from 15 to the chosen code at every corner.
+
+23. Power with both ports reading
+---------------------------------
+
+The power bench with port B reading another word in every read cycle gave
+1.027 mW at tt against 0.8 mW, while the specified sequence with port A alone
+gave 0.772 mW (``signoff sim``, extracted slice). A port B read costs about
+5.1 pJ: its bitlines, its 16 latches with their buffered outputs and set-reset
+latches, BQ, SAEB and its wire to the far side of the slice, and port B's
+decoder. The second figure is a stretch row, ``power_both_ports``, and is not
+met.
