@@ -158,7 +158,7 @@ def fsm_deck(title, user_commands, library, order, delay, lead, waveform_file, r
         f".include {run.environment('SIGNOFF_HEADER')}",
         f".include {run.environment('SIGNOFF_NETLIST')}",
         f".include {ROOT / 'netlist' / 'baoread.sp'}",
-        ".option bypass=1 klu",
+        run.PATTERN_OPTIONS,
         "",
         stimulus.supply(ripple),
         "",

@@ -32,7 +32,8 @@ def ports(waves, commands):
 
 def pattern():
     commands = stimulus.pattern(PIN_CODE)
-    waves, cpu = run.simulate("pattern", "baoread checkerboard pattern with the reference code on pins", commands)
+    waves, cpu = run.simulate("pattern", "baoread checkerboard pattern with the reference code on pins", commands,
+                              options=run.PATTERN_OPTIONS)
     (a, held_a, holds_a), (b, held_b, holds_b) = ports(waves, commands).values()
     print(*margin.both_ports(a, b, held_a, held_b), sep="\n")
     print(f"hold_errors = {held_a + held_b}")

@@ -5,8 +5,8 @@
 midpoint code and reports the read margin there.
 
 Each probe is a short transient that writes the two calibration words and reads
-them back at one code. Every probe of a run includes the same header, so it
-draws the same mismatch. The ones word passes at every code below its edge and
+them back at one code. All probes of a run are transients of one ngspice
+session with REF altered between them, so they share one mismatch draw. The ones word passes at every code below its edge and
 the zeros word at every code above its edge. Both end codes are probed first,
 because a window that spans the ladder then needs one probe more, at its
 midpoint. An edge inside the ladder is searched from the margin of the
@@ -29,6 +29,7 @@ from . import calibrated, margin, run, stimulus
 
 LOWEST, HIGHEST = 0, 15
 LADDER_UNITS, BOTTOM_UNITS = 48, 32
+REF_PINS = [f"ref{bit}" for bit in range(4)]
 
 
 class Ports:
@@ -46,14 +47,23 @@ class Ports:
 
 
 class Probes:
-    def __init__(self):
-        self.results, self.cpu = {}, 0.0
+    """Trim probes of one sample, run in one ngspice session with REF altered between them."""
+
+    def __init__(self, vdd):
+        self.results, self.cpu, self.vdd, self.session = {}, 0.0, vdd, None
 
     def __call__(self, code):
         if code not in self.results:
             commands = stimulus.trim_probe(code)
-            waves, cpu = run.simulate(f"probe{code:02d}", f"baoread trim probe at code {code}", commands)
-            self.cpu += cpu
+            if self.session is None:
+                text = run.deck("baoread trim probes", commands, None, options=run.PATTERN_OPTIONS, fixed=REF_PINS, run=False)
+                self.session = run.Session("probes", text, run.folder(),
+                                           run.extracted_column(run.environment("SIGNOFF_NETLIST")))
+            name = f"probe{code:02d}"
+            levels = commands[0].pins()
+            self.session.send([*(f"alter v{pin} dc = {self.vdd * levels[pin]:g}" for pin in REF_PINS),
+                               *stimulus.analysis(commands, f"{name}.txt"), "destroy all"])
+            waves = margin.load(run.folder() / f"{name}.txt")
             good = {0xFFFF: True, 0x0000: True}
             found = []
             for port, signals, prefix in (("a", margin.PORT_A, "v(q"), ("b", margin.PORT_B, "v(bq")):
@@ -63,6 +73,11 @@ class Probes:
                 found.append(margin.measure(waves, reads, signals))
             self.results[code] = (good[0xFFFF], good[0x0000], Ports(*found))
         return self.results[code]
+
+    def close(self):
+        if self.session is not None:
+            self.cpu += self.session.close()
+            self.session = None
 
 
 def _edge(probe, which, passing, failing, step_mv):
@@ -116,10 +131,10 @@ def decision_margin(code, zeros_edge, ones_edge, vdd):
 
 
 def main():
-    probe = Probes()
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if vdd != vdd:
         sys.exit("mismatch: SIGNOFF_VDD is not set; run this bench through signoff")
+    probe = Probes(vdd)
     step_mv = vdd / LADDER_UNITS * 1e3
     try:
         ones_edge = highest_passing(probe, 0, step_mv)
@@ -129,8 +144,12 @@ def main():
                      f"ones word up to code {ones_edge})")
         code = (zeros_edge + ones_edge) // 2
         ones, zeros, result = probe(code)
+        probe.close()
     except (run.SimulationError, margin.WaveformError) as error:
         sys.exit(f"mismatch: {error}")
+    finally:
+        if probe.session is not None:
+            probe.session.process.kill()
 
     decision_mv, bounded = decision_margin(code, zeros_edge, ones_edge, vdd)
     print(f"window_low_code = {zeros_edge}")

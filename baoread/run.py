@@ -14,6 +14,13 @@ from . import margin, stimulus
 ROOT = Path(__file__).resolve().parents[1]
 ERRORS = re.compile(r"(?im)^(error\b.*|.*\bfailed\b.*|.*singular matrix.*|.*timestep too small.*)$")
 
+# Simulator options
+# The long pattern transients, which count bit errors and read margins of
+# hundreds of mV, run at reltol 2e-3. That takes a fifth off their CPU time.
+# Access, power and the model's own transient keep the default 1e-3.
+OPTIONS = ".option bypass=1 klu"
+PATTERN_OPTIONS = ".option bypass=1 klu reltol=2e-3"
+
 
 class SimulationError(Exception):
     pass
@@ -60,38 +67,43 @@ def fine_steps(windows, step):
     return "\n".join(["* time points where delays are read", f"vfine fine 0 pwl(0 0 {corners})", "rfine fine 0 1meg"])
 
 
-def deck(title, commands, waveform_file, ripple=False, offset=None, fine=""):
+def deck(title, commands, waveform_file, ripple=False, offset=None, fine="", options=OPTIONS, fixed=(), run=True,
+         preload=None):
     """A transient of the macro under the given commands, on the signoff header and netlist.
 
     Inputs move at the setup and hold limits, or offset after each edge where
-    an offset is given.
+    an offset is given. Pins in fixed are DC sources, and without run the deck
+    only loads the circuit for a session. Words in preload start in the array.
     """
     text = "\n".join([
         title,
         f".include {environment('SIGNOFF_HEADER')}",
         f".include {environment('SIGNOFF_NETLIST')}",
         f".include {ROOT / 'netlist' / 'baoread.sp'}",
-        ".option bypass=1 klu",
+        options,
         "",
         stimulus.supply(ripple),
         "",
-        stimulus.sources(commands, offset, timing_limits=offset is None),
+        stimulus.sources(commands, offset, timing_limits=offset is None, fixed=fixed),
         "",
         stimulus.macro_instance(),
         "",
         fine,
         "",
-        stimulus.transient(commands, waveform_file),
+        stimulus.initial_words(preload) if preload else "",
+        "",
+        stimulus.transient(commands, waveform_file, run=run),
         ".end",
         "",
     ])
     return flatten_probes(text) if extracted_column(environment("SIGNOFF_NETLIST")) else text
 
 
-def simulate(name, title, commands, ripple=False, offset=None, fine=""):
+def simulate(name, title, commands, ripple=False, offset=None, fine="", options=OPTIONS, preload=None):
     """Runs one transient and returns its waveforms and CPU seconds."""
     place = folder()
-    (place / f"{name}.sp").write_text(deck(title, commands, f"{name}.txt", ripple, offset, fine))
+    (place / f"{name}.sp").write_text(deck(title, commands, f"{name}.txt", ripple, offset, fine, options,
+                                           preload=preload))
     return simulate_deck(place, name)
 
 
@@ -106,3 +118,60 @@ def simulate_deck(place, name):
         raise SimulationError(f"ngspice failed on {name}.sp: {(found or ['exit code %d' % done.returncode])[0]}")
     cpu = (ended.children_user + ended.children_system) - (begun.children_user + begun.children_system)
     return margin.load(place / f"{name}.txt"), cpu
+
+
+class Session:
+    """One ngspice process in pipe mode. The circuit is parsed once and keeps
+    its mismatch sample while sources are altered between transients, which
+    saves the half minute that the kit's binned models take to expand."""
+
+    DONE = "baoread_session_done"
+
+    def __init__(self, name, text, place, flatten=False):
+        self.place, self.name, self.flatten = Path(place), name, flatten
+        (self.place / f"{name}.sp").write_text(text)
+        self.log = open(self.place / f"{name}.log", "w")
+        self.begun = os.times()
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.place, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.send([])
+
+    def send(self, lines):
+        """Sends control lines and returns what ngspice printed for them."""
+        text = "\n".join([*lines, f"echo {self.DONE}"]) + "\n"
+        try:
+            self.process.stdin.write(flatten_probes(text) if self.flatten else text)
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"ngspice of {self.name} has ended; see {self.name}.log") from None
+        printed = []
+        for line in self.process.stdout:
+            if line.strip() == self.DONE:
+                break
+            printed.append(line)
+        else:
+            self.log.write("".join(printed))
+            raise SimulationError(f"ngspice of {self.name} ended early; see {self.name}.log")
+        text = "".join(printed)
+        self.log.write(text)
+        self.log.flush()
+        if found := ERRORS.findall(text):
+            raise SimulationError(f"ngspice failed in {self.name}: {found[0]}")
+        return text
+
+    def close(self):
+        """Ends ngspice and returns its CPU seconds."""
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+        rest = self.process.stdout.read()
+        code = self.process.wait()
+        self.log.write(rest)
+        self.log.close()
+        ended = os.times()
+        if code != 0:
+            raise SimulationError(f"ngspice of {self.name} exited with code {code}")
+        return (ended.children_user + ended.children_system) - (self.begun.children_user + self.begun.children_system)

@@ -144,11 +144,20 @@ def trim_probe(code):
 WORST_FILL = 0xFF00
 
 
-def worst_data_probe(code):
-    """A trim probe with every other word filled so that each column reads its worst data."""
-    fill = [write(address, WORST_FILL, code) for address in range(WORDS) if address not in (ONES_WORD, ZEROS_WORD)]
-    probe = trim_probe(code)
-    return probe[:2] + fill + probe[2:]
+def worst_data_fill():
+    """The other 14 words of a worst-data probe, loaded as the array's initial state."""
+    return {address: WORST_FILL for address in range(WORDS) if address not in (ONES_WORD, ZEROS_WORD)}
+
+
+def initial_words(words):
+    """.ic lines that start the given words in the array, so no cycle writes them."""
+    lines = ["* array contents at the start"]
+    for address, data in sorted(words.items()):
+        for column in range(COLUMNS):
+            bit = (data >> column) & 1
+            cell = f"xdut.xcolumn{column}.xcell{address}"
+            lines.append(f".ic v({cell}.q)={level(bit)} v({cell}.qb)={level(1 - bit)}")
+    return "\n".join(lines)
 
 
 def alternating(ref, cycles=10, port_b=False):
@@ -251,12 +260,13 @@ def pin_points(levels, offset, timing_limits, steady, first_limited=1):
     return points, value
 
 
-def sources(commands, offset=None, timing_limits=False):
+def sources(commands, offset=None, timing_limits=False, fixed=()):
     """PWL sources behind kit buffers for CLK and every input pin.
 
     Inputs change offset after each edge, or, under timing_limits, at the
     setup and hold limits with the complement in between (REF at the hold
-    limit alone).
+    limit alone). Pins in fixed hold their first level as DC sources, which
+    a session may alter between transients.
     """
     offset = HOLD if timing_limits else offset
     stop = stop_time(commands)
@@ -267,6 +277,12 @@ def sources(commands, offset=None, timing_limits=False):
              "xdrvclk   clks 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_4"]
     for pin in PIN_ORDER:
         levels = [command.pins()[pin] for command in commands]
+        if pin in fixed:
+            if len(set(levels)) > 1:
+                raise ValueError(f"pin {pin} changes, so it can't be a DC source")
+            lines.append(f"v{pin:<8s} {pin}s 0 dc {level(levels[0])}")
+            lines.append(f"xdrv{pin:<5s} {pin}s 0 0 vdrv vdrv {pin} sky130_fd_sc_hd__buf_2")
+            continue
         points, value = pin_points(levels, offset, timing_limits, pin in STEADY_PINS)
         points.append((stop, level(value)))
         lines.append(f"v{pin:<8s} {pin}s 0 {pwl(points)}")
@@ -306,19 +322,25 @@ def saved(latches=True):
     return names
 
 
-def transient(commands, waveform_file, also_saved=(), measures=(), latches=True, settings=()):
-    names = " ".join(saved(latches))
+def analysis(commands, waveform_file, also_saved=(), measures=(), latches=True):
+    """The transient, its measures and its waveform file, as control lines."""
+    return [f"tran 100p {stop_time(commands) * 1e9:.4f}n 0 1n",
+            *measures,
+            f"wrdata {waveform_file} {' '.join([*saved(latches), *also_saved])}"]
+
+
+def transient(commands, waveform_file, also_saved=(), measures=(), latches=True, settings=(), run=True):
+    """The save list and control block. Without run the block only sets up, and
+    the analysis lines are sent later to an open session."""
     return "\n".join([
-        f".save {' '.join([names, *also_saved])}",
+        f".save {' '.join([*saved(latches), *also_saved])}",
         "",
         ".control",
         "set num_threads=1",
         *settings,
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 100p {stop_time(commands) * 1e9:.4f}n 0 1n",
-        *measures,
-        f"wrdata {waveform_file} {' '.join([names, *also_saved])}",
+        *(analysis(commands, waveform_file, also_saved, measures, latches) if run else []),
         ".endc",
     ])
 

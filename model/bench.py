@@ -7,7 +7,8 @@ Runs the block simulations of the corner, writes their parameters to
 parameters.json in the run folder, and computes from that file alone the
 window, the calibrated code and the margins of both ports. A worst-data probe
 of the whole macro at that code then gives the transistor margins of both
-ports at the same two instants.
+ports at the same two instants. It writes and reads the two calibration words,
+and the other 14 words start in the array as the worst-data fill.
 """
 
 import json
@@ -122,8 +123,9 @@ def main():
         ports = read.load_ports(folder / PARAMETER_FILE)
         code, figures = model_figures(ports)
 
-        commands = stimulus.worst_data_probe(code)
-        waves, macro_cpu = run.simulate("macro", f"baoread worst-data probe at the model's code {code}", commands)
+        commands = stimulus.trim_probe(code)
+        waves, macro_cpu = run.simulate("macro", f"baoread worst-data probe at the model's code {code}", commands,
+                                        preload=stimulus.worst_data_fill())
         results = {port: margin.measure(waves, stimulus.schedule(commands, port)[0], signals)
                    for port, signals in SIGNALS.items()}
     except (blocks.BlockError, blocks.netlists.NetlistError, read.ParameterError, run.SimulationError,

@@ -65,14 +65,21 @@ def test_the_port_cases_collide_twice_with_both_data_polarities():
 
 
 def test_worst_data_puts_a_lone_value_in_every_column():
-    memory = {}
-    for command in stimulus.worst_data_probe(7):
+    memory = stimulus.worst_data_fill()
+    for command in stimulus.trim_probe(7):
         if command.enable and command.write:
             memory[command.address] = command.data
     assert len(memory) == stimulus.WORDS
     for column in range(stimulus.COLUMNS):
         bits = [(memory[word] >> column) & 1 for word in range(stimulus.WORDS)]
         assert sorted(bits) in ([0] * 15 + [1], [0] + [1] * 15)
+
+
+def test_the_initial_words_set_both_nodes_of_every_cell():
+    lines = stimulus.initial_words({3: 0x0001}).splitlines()[1:]
+    assert len(lines) == stimulus.COLUMNS
+    assert lines[0] == ".ic v(xdut.xcolumn0.xcell3.q)={vdd} v(xdut.xcolumn0.xcell3.qb)=0"
+    assert lines[1] == ".ic v(xdut.xcolumn1.xcell3.q)=0 v(xdut.xcolumn1.xcell3.qb)={vdd}"
 
 
 # ------------------------------------------------------------------------------
