@@ -132,7 +132,8 @@ READ_RUNS := "tt 27 1.80 weak=0" "tt 27 1.80 weak=1" \
 read-timing:
 	$(call record,read-timing,benches/blocks/read_timing.sp,$(READ_RUNS),grep -E '^(b_)?(rwl|rwlb|rbl0|rblb0|sae|saeb|q_fall|q_rise|bq_fall|bq_rise|access|slack|wren|wwl|split|wwl_split)_ns = |^(rbl0_at_sae|rblb0_at_saeb) = |^(b_)?margin_(zero|one)_mv = |^saeb?_false = |^(old_word|written|failures) = |^wall|run failed',read_timing.txt)
 
-# The access bench at ss, -40 C with its own largest time step and with half of it
+# The access bench at ss, both temperatures, with its own largest time step and
+# with half of it
 ACCESS_STEPS := 20e-12 10e-12
 
 access-step: all
@@ -140,9 +141,12 @@ access-step: all
 	@{ echo "# Written by make access-step: the access bench at ss_n40C_1v62 on the extracted slice, by time step"; \
 	  for step in $(ACCESS_STEPS); do \
 	    echo "== largest step $$step s in the timed reads"; \
-	    BAOREAD_ACCESS_STEP=$$step signoff sim $(CONFIG) access --corner ss_n40C_1v62 > build/access_step.log 2>&1 \
-	      || { echo "run failed, see build/access_step.log"; exit 1; }; \
-	    grep -E '^(time_step_ps|read_access_ns|b_read_access_ns|cpu_seconds) = ' build/access_step.log; \
+	    BAOREAD_ACCESS_STEP=$$step signoff sim -j $(JOBS) --out build/signoff/access-step-$$step $(CONFIG) access \
+	      --corner ss_n40C_1v62 > build/access_step.log 2>&1 || { echo "run failed, see build/access_step.log"; exit 1; }; \
+	    for log in build/signoff/access-step-$$step/spec/access/*/command.log; do \
+	      echo "-- $$(basename $$(dirname $$log))"; \
+	      grep -E '^(time_step_ps|read_access_ns|b_read_access_ns|cpu_seconds) = ' $$log || { echo "no figures in $$log"; exit 1; }; \
+	    done; \
 	  done; } > doc/records/access_step.txt; status=$$?; cat doc/records/access_step.txt; exit $$status
 
 CONTROL_RUNS := "ss -40 1.62" "tt 27 1.80" "ff 85 1.98"

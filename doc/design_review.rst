@@ -376,9 +376,10 @@ runs.
      - low
      - No row read worst data: a 1 beside 15 zeros in its column, or a 0
        beside 15 ones.
-     - The model bench's macro transient fills the other 14 words so that
-       the low byte reads a lone 1 and the high byte a lone 0, on both
-       ports.
+     - The model bench's macro transient starts the other 14 words in the
+       array as its initial state, so that the low byte reads a lone 1 and
+       the high byte a lone 0, on both ports, and writes and reads the two
+       calibration words.
      - Own row ``read_margin_worst_data`` at every corner, at least 100 mV.
    * - M3
      - medium
@@ -415,9 +416,10 @@ runs.
        0.26 ns apart.
      - The access bench forces a time point every 20 ps from 0.2 ns before
        each timed edge to 4 ns after it.
-     - ``make access-step`` runs the access bench at 20 ps and at 10 ps and
-       records both in ``doc/records/access_step.txt``. It has not been run
-       on this design yet, so the halving is not shown.
+     - ``make access-step`` runs the access bench at 20 ps and at 10 ps at
+       ss, -40 C and 85 C, and records both in
+       ``doc/records/access_step.txt``. Halving the step moved Q and BQ by
+       4.2 ps at most (extracted slice).
    * - M7
      - low
      - Job count from a fixed 3.5 GB, and the longest runs started late.

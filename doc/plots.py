@@ -27,47 +27,50 @@ CORNERS = ["tt_027C_1v80", "ss_n40C_1v62", "sf_n40C_1v62", "ff_085C_1v98", "fs_0
 COLOURS = dict(zip(CORNERS, ["black", "tab:blue", "tab:cyan", "tab:red", "tab:orange"]))
 
 
-def sweep_margins(waves):
-    """Worst margin of the ones word and of the zeros word at each code of the calibration sweep."""
+PORTS = {"a": margin.PORT_A, "b": margin.PORT_B}
+
+
+def sweep_margins(waves, port):
+    """Ones-side margin of one port at each code of the calibration sweep."""
     commands = calibrated.calibration_commands()
-    reads, _ = stimulus.schedule(commands)
-    ones, zeros = {}, {}
+    reads, _ = stimulus.schedule(commands, port)
+    ones = {}
     for one in reads:
+        if one.expected != 0xFFFF:
+            continue
         cycle = int(round((one.edge_s - stimulus.FIRST_EDGE) / stimulus.PERIOD))
-        code = commands[cycle].ref
-        result = margin.measure(waves, [one])
-        target = ones if one.expected == 0xFFFF else zeros
-        target[code] = result.margin_mv
+        ones[commands[cycle].ref] = margin.measure(waves, [one], PORTS[port]).margin_mv
     codes = sorted(ones)
-    return codes, [ones[code] for code in codes], [zeros[code] for code in codes]
+    return codes, [ones[code] for code in codes]
 
 
-def model_margins(folder):
-    """The model's ones-side margin in mV at each code, from the parameters that its bench left."""
+def model_margins(folder, port):
+    """The model's ones-side margin of one port in mV at each code, from the parameters that its bench left."""
     path = folder / "parameters.json"
     if not path.is_file():
         return None
-    parameters = read.load(path)
+    parameters = read.load(path, port)
     return [read.margins(parameters, code).ones * 1e3 for code in range(16)]
 
 
 def margin_figure(spec, target):
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=110)
     for corner in CORNERS:
-        run = spec / "calibrated" / corner
-        waves = margin.load(run / "calibrated.txt")
-        codes, ones, zeros = sweep_margins(waves)
-        axis.plot(codes, ones, "o", color=COLOURS[corner], markersize=4, label=f"{corner} transistors")
-        predicted = model_margins(spec / "model" / corner)
-        if predicted:
-            axis.plot(range(16), predicted, "-", color=COLOURS[corner], linewidth=1)
-    axis.axhline(100, color="grey", linestyle="--", linewidth=0.8)
+        waves = margin.load(spec / "calibrated" / corner / "calibrated.txt")
+        for port, marker, line in (("a", "o", "-"), ("b", "s", "--")):
+            codes, ones = sweep_margins(waves, port)
+            axis.plot(codes, ones, marker, color=COLOURS[corner], markersize=4, fillstyle="full" if port == "a" else "none",
+                      label=f"{corner} port {port.upper()}")
+            predicted = model_margins(spec / "model" / corner, port)
+            if predicted:
+                axis.plot(range(16), predicted, line, color=COLOURS[corner], linewidth=1)
+    axis.axhline(100, color="grey", linestyle=":", linewidth=0.8)
     axis.set_xlabel("reference code")
     axis.set_ylabel("ones-side read margin (mV)")
     axis.set_title("Read margin against code (points: extracted slice, lines: model)")
     axis.set_xticks(range(16))
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=6, ncol=2)
     figure.tight_layout()
     figure.savefig(target)
 
