@@ -8,8 +8,8 @@ Design failures
 Each entry names what failed, its cause and the fix. Figures name the bench
 and corner that showed them. Entries 1 to 7, 11, 20 and 22 are from the
 schematic, entries 8 and 9 from DRC and LVS of the drawn slice, entries 10,
-13 to 19, 21 and 23 from the extracted slice, and entry 12 from the FSM's own
-layout.
+13 to 19, 21, 23 and 24 from the extracted slice, and entry 12 from the FSM's
+own layout.
 
 
 1. Input latch setup at the slow corner
@@ -479,3 +479,61 @@ gave 0.772 mW (``signoff sim``, extracted slice). A port B read costs about
 latches, BQ, SAEB and its wire to the far side of the slice, and port B's
 decoder. The second figure is a stretch row, ``power_both_ports``, and is not
 met.
+
+
+24. Sign-off over its time budget
+---------------------------------
+
+The CI run of the two-port macro took 103 min, against 80 min on 8 cores and
+a 120 min limit for the whole CI job. Two causes add up. Every ngspice run of
+the macro holds 4.45 GB, with a short peak of 4.82 GB while the netlist is
+expanded (``/usr/bin/time`` on the pattern deck), because each of the 5400 kit
+transistors carries its own copy of the 48 binned models of its device, about
+780 kB an instance and 1.03 million expanded lines. So only 5 runs fit side
+by side in 24.7 GB, and 3 cores stay idle. The sign-off also starts its runs
+in the order of its rows, the specification's first, so the 1.5 V calibrated
+run of the last locked row starts after every other macro run has started,
+and its 22 min to 35 min come on top.
+
+A 25-cycle window of the pattern deck at tt spent 27 s parsing and expanding
+the netlist and 352 s in the transient, 70 % of it in device evaluation, at
+118 time points and 580 Newton iterations a cycle. The options below were
+tried on that window, four runs side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - CPU against the default
+   * - ``method=gear``
+     - slower, stopped after 1.3 times the default's time
+   * - ``bypass=0``
+     - 1.15
+   * - ``vntol=1e-5 abstol=1e-11``
+     - 0.96
+   * - ``trtol=10``
+     - 0.91
+   * - ``reltol=1.5e-3``
+     - 0.89
+   * - ``reltol=2e-3`` (kept for the pattern transients)
+     - 0.78
+   * - ``reltol=3e-3``
+     - 0.76
+   * - ``reltol=3e-3 trtol=10``
+     - 0.70
+
+Three changes were kept. The pattern, calibrated, ripple and mismatch
+transients run at reltol 2e-3, while access, power and the model's transient
+keep the default. On the calibrated run at tt (``signoff sim``, extracted
+slice) this took the CPU from 1991 s to 1428 s, left the window, code, bit
+errors and hold checks as they were and read the margin 5.6 mV lower
+(251.6 mV against 257.2 mV), which is the conservative side. The probes of a
+mismatch sample now share one ngspice session in pipe mode, with REF altered
+between transients, so the netlist is expanded once a sample instead of once
+a probe (sample 1: 304 s against 420 s, same window and code, margin 3.9 mV
+lower at the new reltol). The model bench loads the 14 words of worst-data fill
+as the array's initial state instead of writing them, so its macro transient
+has 5 cycles instead of 19 (tt: 299 s against 493 s for the whole bench,
+transistor margin 263.0 mV against 265.1 mV, model agreement 20.2 mV against
+18.1 mV). At fs and sf the same figures moved by less than 0.3 mV.
+
