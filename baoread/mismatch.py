@@ -149,7 +149,7 @@ def main():
         sys.exit(f"mismatch: {error}")
     finally:
         if probe.session is not None:
-            probe.session.process.kill()
+            probe.session.kill()
 
     decision_mv, bounded = decision_margin(code, zeros_edge, ones_edge, vdd)
     print(f"window_low_code = {zeros_edge}")

@@ -159,6 +159,16 @@ class Session:
             raise SimulationError(f"ngspice failed in {self.name}: {found[0]}")
         return text
 
+    def kill(self):
+        """Ends ngspice at once, after an error."""
+        self.process.kill()
+        self.process.wait()
+        for stream in (self.process.stdin, self.process.stdout, self.log):
+            try:
+                stream.close()
+            except (BrokenPipeError, OSError):
+                pass
+
     def close(self):
         """Ends ngspice and returns its CPU seconds."""
         if self.process.poll() is None:
@@ -168,6 +178,7 @@ class Session:
             except BrokenPipeError:
                 pass
         rest = self.process.stdout.read()
+        self.process.stdout.close()
         code = self.process.wait()
         self.log.write(rest)
         self.log.close()

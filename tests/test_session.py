@@ -30,7 +30,7 @@ def test_an_error_of_ngspice_fails(tmp_path):
     session = run.Session("divider", DIVIDER, tmp_path)
     with pytest.raises(run.SimulationError, match="no such vector"):
         session.send(["op", "wrdata missing.txt v(nowhere)"])
-    session.process.kill()
+    session.kill()
 
 
 def test_a_session_that_has_ended_fails(tmp_path):
@@ -39,6 +39,7 @@ def test_a_session_that_has_ended_fails(tmp_path):
     session.process.wait()
     with pytest.raises(run.SimulationError):
         session.send(["op"])
+    session.kill()
 
 
 def test_probe_names_follow_an_extracted_column(tmp_path):
