@@ -6,11 +6,12 @@ midpoint code and reports the read margin there.
 
 Each probe is a short transient that writes the two calibration words and reads
 them back at one code. All probes of a run are transients of one ngspice
-session with REF altered between them, so they share one mismatch draw. The ones word passes at every code below its edge and
-the zeros word at every code above its edge. Both end codes are probed first,
-because a window that spans the ladder then needs one probe more, at its
-midpoint. An edge inside the ladder is searched from the margin of the
-nearest passing probe, one code step (VDD/48) per step of margin.
+session with REF altered between them, so they share one mismatch draw. The
+ones word passes at every code below its edge and the zeros word at every
+code above its edge. Both end codes are probed first, because a window that
+spans the ladder then needs one probe more, at its midpoint. An edge inside
+the ladder is searched from the margin of the nearest passing probe, one code
+step (VDD/48) per step of margin.
 
 Both ports read both words in every probe, and a word passes only when both
 read it exactly.

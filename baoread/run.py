@@ -16,7 +16,7 @@ ERRORS = re.compile(r"(?im)^(error\b.*|.*\bfailed\b.*|.*singular matrix.*|.*time
 
 # Simulator options
 # The long pattern transients, which count bit errors and read margins of
-# hundreds of mV, run at reltol 2e-3. That takes a fifth off their CPU time.
+# hundreds of mV, run at reltol 2e-3. That takes about a quarter off their CPU.
 # Access, power and the model's own transient keep the default 1e-3.
 OPTIONS = ".option bypass=1 klu"
 PATTERN_OPTIONS = ".option bypass=1 klu reltol=2e-3"
