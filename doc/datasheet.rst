@@ -154,13 +154,13 @@ timing at the macro pins is given below.
      - 0.42 ns at least
      - ``make read-timing``, schematic
    * - write word line after a port B latch split, same word
-     - 0.235 ns at ff, 85 C, weak stack
-     - read-timing bench at that corner by hand, schematic (failure note 20)
+     - 0.235 ns at ff, 85 C
+     - ``make read-timing``, schematic, old word read in all 24 runs (failure note 20)
 
 In the calibrated transient the FSM's outputs reach the macro pins between
-0.199 ns and 0.334 ns after CLK there over the five corners. The user port is held at
-least 0.169 ns and set up at least 0.914 ns at the pins, so these runs test
-the macro slightly beyond its setup and hold limits (``CI``). The FSM itself
+0.199 ns and 0.334 ns after CLK there over the five corners. The user port
+is held at least 0.169 ns and set up at least 0.914 ns at the pins, so
+these runs test the macro slightly beyond its setup and hold limits (``CI``). The FSM itself
 was taken through the stock OpenROAD flow on sky130_fd_sc_hd (``bash
 flow/run.sh``), with a 5 % derate, the 0.2 ns hold and 1.0 ns setup of the
 macro pins as output delays, and Q and BQ valid 4.5 ns after the edge.
@@ -183,7 +183,8 @@ The routed FSM has no route violation.
 4. Electrical characteristics
 -----------------------------
 
-The figures below come from the calibrated bench of the CI run: one transient
+The figures below come from the calibrated bench (``CI``, with the 1.5 V row
+from ``sim``): one transient
 at each corner that runs the FSM through d_cosim from reset through READY,
 then writes the checkerboard and its inverse over all 16 words and reads every
 word on both ports in both polarities through the FSM's user ports, and ends
@@ -232,10 +233,10 @@ schematics.
      - 315.2 / 289.4 mV
    * - tt, 1.5 V
      - 1.50 V, 27 C
-     - –
-     -
-     -
-     -
+     - 0 / 0
+     - 0 to 15
+     - 7
+     - 237.6 / 213.2 mV
 
 Q and BQ hold their words through every write, idle cycle and read on the
 other port between their own reads at every corner, a port B read of the word
@@ -276,35 +277,36 @@ CI run.
      - Model's kick at sense enable
    * - tt
      - 283.1 mV
-     - 265.1 mV
-     - 18.1 mV
+     - 263.0 mV
+     - 20.2 mV
      - 3.4 mV
    * - ss
      - 254.9 mV
-     - 244.2 mV
-     - 10.7 mV
+     - 236.5 mV
+     - 18.4 mV
      - 2.2 mV
    * - sf
      - 245.2 mV
-     - 238.4 mV
-     - 6.8 mV
+     - 238.1 mV
+     - 7.0 mV
      - 3.7 mV
    * - ff
      - 313.5 mV
-     - 292.4 mV
-     - 21.1 mV
+     - 291.2 mV
+     - 22.3 mV
      - 5.2 mV
    * - fs
      - 319.1 mV
-     - 297.4 mV
-     - 21.8 mV
+     - 297.2 mV
+     - 21.9 mV
      - 3.4 mV
 
-The two figures below were drawn from the CI run of the single-port macro
-(commit bc49a64) and have not been redrawn for the two ports. The first shows
-the ones-side margin against the code at each corner, from the reads of the
-calibration sweep of the calibrated transient (points) and from the model
-(lines).
+The two figures below were drawn by ``doc/plots.py`` from the calibrated
+runs of the CI run of 04b139c and the model runs of the CI run of 27f8547. The
+first shows the ones-side margin of each port against the code at each
+corner, from the reads of the calibration sweep of the calibrated transient
+(points, port A filled and port B open) and from the model (lines, port B
+dashed).
 
 .. image:: figures/margin_code.png
 
@@ -319,10 +321,16 @@ during a read of the checkerboard at ss, -40 C, 1.62 V.
 The mismatch bench draws 10 fixed-seed samples of the whole macro at tt,
 mismatch on both ports' read stacks and latches, finds both window edges of
 each by a trim search in which both ports read both calibration words, and
-reads them at the midpoint. Every one of the 10 samples finished reads without error. The windows are 14 to 15 codes and the chosen code is 6 to 7. The least read margin is 256.5 mV, and the least decision margin (chosen tap to the nearest failing tap, which carries the latch offset) is 262.5 mV (``CI``, 10 of 10 samples finished when this was written).
+reads them at the midpoint. All probes of a sample run in one ngspice
+session. Every one of the 10 samples reads without error. The windows are
+14 to 16 codes and the chosen code is 6 to 7. The least read margin is
+254.6 mV, and the least decision margin (chosen tap to the nearest failing
+tap, which carries the latch offset) is 262.5 mV (``CI``).
 
-``make model-mismatch`` was not run again for the two-port macro; its record
-is that of the single-port design.
+The model draws 100 samples of its own (``make model-mismatch``, both ports,
+block parameters from the extracted column at tt). Every sample finds a window
+of 14 to 16 codes and chooses code 6 or 7, with a model margin of 283.1 mV and
+a decision margin of 259.6 mV at least.
 
 7. Latch offset before trim
 ---------------------------
@@ -388,7 +396,8 @@ input-referred density from 1 kHz to 1/(2T), where T is the time from sense
 enable to the split of the outputs. The estimate is 0.60 mV to 0.79 mV rms over the corners,
 small against the offset spread. The model's error rate of one read at the
 chosen code, from margin over offset and noise, is below 1e-28 at every corner run.
-``make model-supply`` was not run again for the two-port macro.
+Over the supply at tt (``make model-supply``, 1.50 V to 1.98 V) it stays
+below 1e-27, as the model's margin falls from 311.1 mV to 233.0 mV.
 
 9. Supply ripple
 ----------------
@@ -402,14 +411,14 @@ following.
    :header-rows: 1
 
    * - Corner
-     - Bit errors of 1024
+     - Bit errors, both ports
      - Read margin
    * - ss, 1.62 V, -40 C
-     - 0
-     - 194.9 mV
+     - 0 of 1024
+     - 198.2 mV
    * - ff, 1.98 V, 85 C
-     - 0
-     - 259.3 mV
+     - 0 of 1024
+     - 257.4 mV
 
 10. Power
 ---------
@@ -437,7 +446,7 @@ reference are schematics, so the macro has no total area yet.
    * - 16 slices
      - 9453 um2
    * - start-up FSM, routed on sky130_fd_sc_hd
-     - not read from the flow of this run
+     - 4394 um2 at 60 % utilization
 
 .. image:: figures/column_layout.png
 
@@ -484,8 +493,17 @@ Every figure above names its source. The table below gives the runs.
      - Run
      - Circuit
    * - ``CI``
-     - ``bash .ci/run`` on a clean clone of commit 04b139c with an empty
-       HOME, which ran ``signoff run -j 5 signoff/baoread.toml`` to with every row that had finished met and no failure (the last runs and the macro's faults had not finished when this was written)
+     - ``bash .ci/run`` on a clean clone of commit 27f8547 with an empty
+       HOME, which ran ``signoff run -j 5 signoff/baoread.toml``. Its
+       calibrated transient ran at reltol 2e-3 and failed the read margin
+       at ff and fs (failure note 24), so the calibrated figures come from
+       the CI run of commit 04b139c, whose calibrated deck is the same, byte
+       for byte, as that of fa5a495 at the default reltol
+     - extracted column slice with capacitance, schematic decoder, control,
+       reference and kick replicas, kit buffers on every pin
+   * - ``sim``
+     - ``signoff sim signoff/baoread.toml calibrated --corner tt_027C_1v80``
+       at commit fa5a495, the 1.5 V run
      - extracted column slice with capacitance, schematic decoder, control,
        reference and kick replicas, kit buffers on every pin
    * - model bench
@@ -505,6 +523,7 @@ Every figure above names its source. The table below gives the runs.
      - RTL against a behavioural macro of the same latency on both ports
 
 Corners are tt (1.80 V, 27 C), ss and sf (1.62 V, -40 C, high resistors and
-capacitors) and ff and fs (1.98 V, 85 C, low resistors and capacitors). A dash
-marks a run of the CI run that had not finished when this datasheet was
-written.
+capacitors) and ff and fs (1.98 V, 85 C, low resistors and capacitors). The
+pattern, ripple and mismatch transients run at reltol 2e-3, and the
+calibrated, access, power and model transients at the default 1e-3 (failure
+note 24).

@@ -399,7 +399,12 @@ runs.
        block on an earlier cut of the two-node reference, schematic), far
        from 20 mV, so no model row at sense enable can catch it. Its kick at
        the split instant does cross 20 mV, but that instant is beyond the
-       budget's.
+       budget's. A second slip was tried for the model row: each kick
+       replica driven from the wrong inverter of its SAE buffer, so that it
+       draws charge with the latches. The model's column, bitline and
+       reference blocks at sf, -40 C, code 7 gave a kick at sense enable of
+       6.9 mV with it (schematic column) and 3.6 mV without it (extracted
+       column), again far from 20 mV, so that slip was not added as a fault.
      - ``model_kick`` at every corner; the faults check runs ``make
        kick-budget`` on the patched copy.
    * - M5
@@ -423,11 +428,16 @@ runs.
    * - M7
      - low
      - Job count from a fixed 3.5 GB, and the longest runs started late.
-     - The Makefile takes the job count from the measured peak memory of a
-       calibrated run. The sign-off runs its benches in the order of its
-       rows, and the specification's rows come first, so the calibrated
-       runs start first; the 1.5 V stretch run, a locked row of its own,
-       starts last.
+     - The Makefile takes the job count from the measured memory of one
+       macro run, which allows 5 runs in 24.7 GB. The sign-off starts its
+       runs in the order of its rows, the specification's first, so the
+       calibrated runs start first and the 1.5 V stretch run, a locked row
+       of its own, starts last. The pattern, ripple and mismatch transients
+       at reltol 2e-3, one ngspice session for the probes of a mismatch
+       sample and the worst-data fill loaded as the initial state cut the
+       benches' CPU, but the calibrated transient needs the default reltol
+       (failure note 24), so the CI run takes about 91 min by the schedule
+       of the CI run of 27f8547. The 80 min budget is not met.
      - CI run, job count, peak memory and CPU table in the README.
 
 6. Review of the second read port and the spare row
@@ -477,8 +487,9 @@ runs that cover them are below.
    * - S4
      - medium
      - Six runs of a larger macro do not fit in 24 GB.
-     - Job count from the measured peak memory of one calibrated run.
-     - CI run, README.
+     - Job count from the measured memory of one macro run: 4.45 GB held,
+       4.82 GB for a few seconds while the netlist is expanded, so 5 runs.
+     - CI run, README section 6.
    * - S5
      - medium
      - Repair inputs cleared by reset leave a defect in a calibration word

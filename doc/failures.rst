@@ -515,25 +515,43 @@ tried on that window, four runs side by side.
      - 0.91
    * - ``reltol=1.5e-3``
      - 0.89
-   * - ``reltol=2e-3`` (kept for the pattern transients)
+   * - ``reltol=2e-3`` (kept for the pattern, ripple and mismatch transients)
      - 0.78
    * - ``reltol=3e-3``
      - 0.76
    * - ``reltol=3e-3 trtol=10``
      - 0.70
 
-Three changes were kept. The pattern, calibrated, ripple and mismatch
-transients run at reltol 2e-3, while access, power and the model's transient
-keep the default. On the calibrated run at tt (``signoff sim``, extracted
+Three changes were made. The pattern, calibrated, ripple and mismatch
+transients ran at reltol 2e-3, while access, power and the model's transient
+kept the default. On the calibrated run at tt (``signoff sim``, extracted
 slice) this took the CPU from 1991 s to 1428 s, left the window, code, bit
 errors and hold checks as they were and read the margin 5.6 mV lower
-(251.6 mV against 257.2 mV), which is the conservative side. The probes of a
-mismatch sample now share one ngspice session in pipe mode, with REF altered
-between transients, so the netlist is expanded once a sample instead of once
-a probe (sample 1: 304 s against 420 s, same window and code, margin 3.9 mV
-lower at the new reltol). The model bench loads the 14 words of worst-data fill
-as the array's initial state instead of writing them, so its macro transient
-has 5 cycles instead of 19 (tt: 299 s against 493 s for the whole bench,
-transistor margin 263.0 mV against 265.1 mV, model agreement 20.2 mV against
-18.1 mV). At fs and sf the same figures moved by less than 0.3 mV.
+(251.6 mV against 257.2 mV). The probes of a mismatch sample now share one
+ngspice session in pipe mode, with REF altered between transients, so the
+netlist is expanded once a sample instead of once a probe (sample 1: 304 s
+against 420 s, same window and code, margin 3.9 mV lower at the new reltol).
+The model bench loads the 14 words of worst-data fill as the array's initial
+state instead of writing them, so its macro transient has 5 cycles instead of
+19 (tt: 299 s against 493 s for the whole bench, transistor margin 263.0 mV
+against 265.1 mV, model agreement 20.2 mV against 18.1 mV). At fs and sf the
+same figures moved by less than 0.3 mV (``signoff sim``). In the CI run of
+27f8547 the transistor margin moved by 7.7 mV at ss (236.5 mV against
+244.2 mV, model agreement 18.4 mV against 10.7 mV) and by 1.2 mV at ff, the
+preloaded array giving the lower margin at every corner.
 
+The CI run of commit 27f8547 (``bash .ci/run`` on a clean clone, 5 runs side
+by side) took 74.9 min wall, within the 80 min budget, and failed one row.
+The read margin of port B at ff was -56.6 mV and at fs -1.4 mV, with no bit
+wrong. Both came from the read of the word that port A writes in the same
+cycle, at the instant when the latch outputs have split. At reltol 2e-3 the
+bitline of port B began to fall with the written cell 0.35 ns after SAEB and
+the outputs split 0.50 ns after it, where the default reltol gives the fall at
+0.60 ns and a margin of 347 mV at the split in the same read (CI run of
+04b139c). The looser tolerance moved the write word line about 0.2 ns earlier
+against port B's latch, which the 0.235 ns of that race at ff (``make
+read-timing``) does not absorb. The calibrated transient went back to the
+default reltol, which makes its deck the same as that of the 04b139c run, and
+the ripple, pattern and mismatch transients, which read no word while it is
+written, keep 2e-3. By the schedule of the 27f8547 run the whole CI run then
+takes about 91 min, and the 80 min budget is not met.
