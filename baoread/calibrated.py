@@ -199,7 +199,7 @@ def main():
     print(f"pin_hold_min_ns = {hold_min * 1e9:.3f}")
     print(f"pin_setup_min_ns = {setup_min * 1e9:.3f}")
     print(f"cosim_delay_ns = {delay * 1e9:.4f}")
-    print(f"cpu_seconds = {(ended.children_user + ended.children_system) - (begun.children_user + begun.children_system):.0f}")
+    print(f"cpu_seconds = {run.children_cpu(begun, ended):.0f}")
     print(f"transient_cpu_seconds = {cpu:.0f}")
 
 

@@ -118,8 +118,12 @@ def simulate_deck(place, name):
     found = ERRORS.findall(done.stdout + done.stderr)
     if done.returncode != 0 or found:
         raise SimulationError(f"ngspice failed on {name}.sp: {(found or ['exit code %d' % done.returncode])[0]}")
-    cpu = (ended.children_user + ended.children_system) - (begun.children_user + begun.children_system)
-    return margin.load(place / f"{name}.txt"), cpu
+    return margin.load(place / f"{name}.txt"), children_cpu(begun, ended)
+
+
+def children_cpu(begun, ended):
+    """CPU seconds of the child processes that ended between two os.times() readings."""
+    return (ended.children_user + ended.children_system) - (begun.children_user + begun.children_system)
 
 
 class Session:
@@ -187,4 +191,4 @@ class Session:
         ended = os.times()
         if code != 0:
             raise SimulationError(f"ngspice of {self.name} exited with code {code}")
-        return (ended.children_user + ended.children_system) - (self.begun.children_user + self.begun.children_system)
+        return children_cpu(self.begun, ended)

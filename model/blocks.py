@@ -72,7 +72,7 @@ class Blocks:
         begun = os.times()
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=place, capture_output=True, text=True)
         ended = os.times()
-        self.cpu += (ended.children_user + ended.children_system) - (begun.children_user + begun.children_system)
+        self.cpu += run.children_cpu(begun, ended)
         output = done.stdout + done.stderr
         (place / "run.log").write_text(output)
         found = ERRORS.findall(output)
