@@ -140,11 +140,8 @@ def main():
         # The port cases have rows of their own in the calibrated bench alone
         user = user_commands(port_cases=not arguments.ripple)
         macro = calibration_commands() + user[cosim.READY_EDGE - 1:]
-        # The port cases race the write word line against port B's latch, so
-        # only the ripple run, which has none, takes the looser reltol
-        options = run.PATTERN_OPTIONS if arguments.ripple else run.OPTIONS
         deck = cosim.fsm_deck("baoread start-up calibration and pattern through the FSM", user, library, order, delay, lead,
-                              "calibrated.txt", arguments.ripple, options)
+                              "calibrated.txt", arguments.ripple)
         (place / "calibrated.sp").write_text(deck)
         waves, cpu = run.simulate_deck(place, "calibrated")
         ended = os.times()

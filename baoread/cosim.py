@@ -150,7 +150,7 @@ def _user_sources(commands, lead):
     return lines
 
 
-def fsm_deck(title, user_commands, library, order, delay, lead, waveform_file, ripple=False, options=run.OPTIONS):
+def fsm_deck(title, user_commands, library, order, delay, lead, waveform_file, ripple=False):
     """The whole macro with the FSM between the user port and the macro pins."""
     vdd = "{vdd}"
     lines = [
@@ -158,7 +158,7 @@ def fsm_deck(title, user_commands, library, order, delay, lead, waveform_file, r
         f".include {run.environment('SIGNOFF_HEADER')}",
         f".include {run.environment('SIGNOFF_NETLIST')}",
         f".include {ROOT / 'netlist' / 'baoread.sp'}",
-        options,
+        run.PATTERN_OPTIONS,
         "",
         stimulus.supply(ripple),
         "",

@@ -15,11 +15,10 @@ ROOT = Path(__file__).resolve().parents[1]
 ERRORS = re.compile(r"(?im)^(error\b.*|.*\bfailed\b.*|.*singular matrix.*|.*timestep too small.*)$")
 
 # Simulator options
-# The pattern, ripple and mismatch transients, which count bit errors and read
-# margins of hundreds of mV, run at reltol 2e-3. That takes about a quarter off
-# their CPU. The calibrated transient keeps the default 1e-3, because at 2e-3
-# its read of a word being written raced the write word line 0.2 ns early at
-# ff. Access, power and the model's own transient keep it too.
+# The pattern, calibrated, ripple and mismatch transients, which count bit
+# errors and read margins of hundreds of mV, run at reltol 2e-3. That takes
+# about a quarter off their CPU. Access, power and the model's own transient
+# keep the default 1e-3.
 OPTIONS = ".option bypass=1 klu"
 PATTERN_OPTIONS = ".option bypass=1 klu reltol=2e-3"
 

@@ -126,7 +126,7 @@ A command captured at edge i executes in cycle i, and its read data can be
 sampled at edge i + 1, on either port. Port B may read in any cycle, also
 while port A writes. A port B read of the word that port A writes in the same
 cycle returns the old word: the write word line rises only after the sense
-chain and two more stacked stages, when port B's latches have resolved. The
+chain and four more stacked stages, when port B's latches have resolved. The
 timing at the macro pins is given below.
 
 .. list-table::

@@ -478,7 +478,7 @@ runs that cover them are below.
      - high
      - A port B read of the word that port A writes in the same cycle
        returns neither word.
-     - The write word line waits for the sense chain and two more stacked
+     - The write word line waits for the sense chain and four more stacked
        stages, so port B resolves before the cell flips and returns the old
        word.
      - Own rows ``read_during_write_errors`` and ``read_during_write_bits``

@@ -72,7 +72,7 @@ A command captured at edge i executes in cycle i, and its read data can be
 sampled at edge i + 1, on either port. Port B may read in any cycle, also
 while port A writes. A port B read of the word that port A writes in the same
 cycle returns the old word, because the write word line rises only after the
-sense chain and two more stages. The start-up FSM (`rtl/baoread_cal.sv`) sits
+sense chain and four more stages. The start-up FSM (`rtl/baoread_cal.sv`) sits
 between the user port and these pins. After reset it writes two calibration
 words, sweeps REF over the 16 codes with port A reading one calibration word
 while port B reads the other, sets the midpoint of the window that both ports
