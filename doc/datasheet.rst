@@ -154,12 +154,13 @@ timing at the macro pins is given below.
      - 0.42 ns at least
      - ``make read-timing``, schematic
    * - write word line after a port B latch split, same word
-     - 0.235 ns at ff, 85 C
-     - ``make read-timing``, schematic, old word read in all 24 runs (failure note 20)
+     - 0.603 ns at ff, -40 C
+     - ``make read-timing``, schematic, old word read in all 24 runs, one
+       marked failed by its operating point (failure notes 20 and 25)
 
 In the calibrated transient the FSM's outputs reach the macro pins between
-0.199 ns and 0.334 ns after CLK there over the five corners. The user port
-is held at least 0.169 ns and set up at least 0.914 ns at the pins, so
+0.204 ns and 0.364 ns after CLK there over the five corners. The user port
+is held at least 0.180 ns and set up at least 0.952 ns at the pins, so
 these runs test the macro slightly beyond its setup and hold limits (``CI``). The FSM itself
 was taken through the stock OpenROAD flow on sky130_fd_sc_hd (``bash
 flow/run.sh``), with a 5 % derate, the 0.2 ns hold and 1.0 ns setup of the
@@ -183,9 +184,8 @@ The routed FSM has no route violation.
 4. Electrical characteristics
 -----------------------------
 
-The figures below come from the calibrated bench (``CI``, with the 1.5 V row
-from ``sim``): one transient
-at each corner that runs the FSM through d_cosim from reset through READY,
+The figures below come from the calibrated bench (``CI``): one transient at
+each corner that runs the FSM through d_cosim from reset through READY,
 then writes the checkerboard and its inverse over all 16 words and reads every
 word on both ports in both polarities through the FSM's user ports, and ends
 with the cases of one port beside the other. The column slices are the
@@ -206,37 +206,37 @@ schematics.
      - 0 / 0
      - 0 to 15
      - 7
-     - 284.6 / 257.2 mV
+     - 280.3 / 252.3 mV
    * - ss
      - 1.62 V, -40 C
      - 0 / 0
      - 0 to 15
      - 7
-     - 256.7 / 231.8 mV
+     - 253.2 / 227.0 mV
    * - sf
      - 1.62 V, -40 C
      - 0 / 0
      - 0 to 15
      - 7
-     - 254.4 / 226.3 mV
+     - 251.6 / 220.1 mV
    * - ff
      - 1.98 V, 85 C
      - 0 / 0
      - 0 to 15
      - 7
-     - 314.6 / 287.2 mV
+     - 309.1 / 282.7 mV
    * - fs
      - 1.98 V, 85 C
      - 0 / 0
      - 0 to 15
      - 7
-     - 315.2 / 289.4 mV
+     - 308.3 / 284.4 mV
    * - tt, 1.5 V
      - 1.50 V, 27 C
      - 0 / 0
      - 0 to 15
      - 7
-     - 237.6 / 213.2 mV
+     - 235.2 / 211.4 mV
 
 Q and BQ hold their words through every write, idle cycle and read on the
 other port between their own reads at every corner, a port B read of the word
@@ -277,32 +277,32 @@ CI run.
      - Model's kick at sense enable
    * - tt
      - 283.1 mV
-     - 263.0 mV
-     - 20.2 mV
+     - 264.5 mV
+     - 18.7 mV
      - 3.4 mV
    * - ss
-     - 254.9 mV
-     - 236.5 mV
-     - 18.4 mV
+     - 250.8 mV
+     - 243.0 mV
+     - 7.8 mV
      - 2.2 mV
    * - sf
      - 245.2 mV
-     - 238.1 mV
-     - 7.0 mV
-     - 3.7 mV
+     - 237.6 mV
+     - 7.6 mV
+     - 3.6 mV
    * - ff
      - 313.5 mV
      - 291.2 mV
      - 22.3 mV
      - 5.2 mV
    * - fs
-     - 319.1 mV
-     - 297.2 mV
-     - 21.9 mV
+     - 319.2 mV
+     - 294.5 mV
+     - 24.7 mV
      - 3.4 mV
 
 The two figures below were drawn by ``doc/plots.py`` from the calibrated
-runs of the CI run of 04b139c and the model runs of the CI run of 27f8547. The
+and model runs of the CI run of e123272. The
 first shows the ones-side margin of each port against the code at each
 corner, from the reads of the calibration sweep of the calibrated transient
 (points, port A filled and port B open) and from the model (lines, port B
@@ -324,7 +324,7 @@ each by a trim search in which both ports read both calibration words, and
 reads them at the midpoint. All probes of a sample run in one ngspice
 session. Every one of the 10 samples reads without error. The windows are
 14 to 16 codes and the chosen code is 6 to 7. The least read margin is
-254.6 mV, and the least decision margin (chosen tap to the nearest failing
+259.8 mV, and the least decision margin (chosen tap to the nearest failing
 tap, which carries the latch offset) is 262.5 mV (``CI``).
 
 The model draws 100 samples of its own (``make model-mismatch``, both ports,
@@ -415,18 +415,18 @@ following.
      - Read margin
    * - ss, 1.62 V, -40 C
      - 0 of 1024
-     - 198.2 mV
+     - 195.1 mV
    * - ff, 1.98 V, 85 C
      - 0 of 1024
-     - 257.4 mV
+     - 256.4 mV
 
 10. Power
 ---------
 
 The average power at 100 MHz, alternating reads and writes on port A at tt,
-1.80 V, 27 C, is 0.779 mW (power bench, extracted slice, ``CI``), against
+1.80 V, 27 C, is 0.789 mW (power bench, extracted slice, ``CI``), against
 0.8 mW. With port B reading another word in every read cycle it is
-1.025 mW, over the same figure (failure note 23).
+1.047 mW, over the same figure (failure note 23).
 
 11. Area
 --------
@@ -493,17 +493,8 @@ Every figure above names its source. The table below gives the runs.
      - Run
      - Circuit
    * - ``CI``
-     - ``bash .ci/run`` on a clean clone of commit 27f8547 with an empty
-       HOME, which ran ``signoff run -j 5 signoff/baoread.toml``. Its
-       calibrated transient ran at reltol 2e-3 and failed the read margin
-       at ff and fs (failure note 24), so the calibrated figures come from
-       the CI run of commit 04b139c, whose calibrated deck is the same, byte
-       for byte, as that of fa5a495 at the default reltol
-     - extracted column slice with capacitance, schematic decoder, control,
-       reference and kick replicas, kit buffers on every pin
-   * - ``sim``
-     - ``signoff sim signoff/baoread.toml calibrated --corner tt_027C_1v80``
-       at commit fa5a495, the 1.5 V run
+     - ``bash .ci/run`` on a clean clone of commit e123272 with an empty
+       HOME, which ran ``signoff run -j 5 signoff/baoread.toml``
      - extracted column slice with capacitance, schematic decoder, control,
        reference and kick replicas, kit buffers on every pin
    * - model bench
@@ -524,6 +515,6 @@ Every figure above names its source. The table below gives the runs.
 
 Corners are tt (1.80 V, 27 C), ss and sf (1.62 V, -40 C, high resistors and
 capacitors) and ff and fs (1.98 V, 85 C, low resistors and capacitors). The
-pattern, ripple and mismatch transients run at reltol 2e-3, and the
-calibrated, access, power and model transients at the default 1e-3 (failure
-note 24).
+pattern, calibrated, ripple and mismatch transients run at reltol 2e-3, and
+the access, power and model transients at the default 1e-3 (failure notes 24
+and 25).

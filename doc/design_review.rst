@@ -435,9 +435,10 @@ runs.
        of its own, starts last. The pattern, ripple and mismatch transients
        at reltol 2e-3, one ngspice session for the probes of a mismatch
        sample and the worst-data fill loaded as the initial state cut the
-       benches' CPU, but the calibrated transient needs the default reltol
-       (failure note 24), so the CI run takes about 91 min by the schedule
-       of the CI run of 27f8547. The 80 min budget is not met.
+       benches' CPU. The calibrated transient runs at 2e-3 too, since the
+       write word line rises at least 0.6 ns after port B's latch has split
+       (failure notes 24 and 25). The CI run of e123272 took 71.8 min wall and
+       302 CPU min.
      - CI run, job count, peak memory and CPU table in the README.
 
 6. Review of the second read port and the spare row

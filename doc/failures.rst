@@ -385,7 +385,7 @@ VDD, and the ones side sets every margin: VDD less VREF, less the droop of the
 floating bitline of a 1 while its own latch decides. That droop is 70 mV to
 100 mV at ss, -40 C between the sense instant and the split of the outputs,
 more on port B, whose bitline carries 15.9 fF of wire against 21.8 fF for RBL.
-The CI run of the README gave 257.2 / 231.8 / 226.3 / 287.2 mV at tt / ss /
+The CI run of 04b139c gave 257.2 / 231.8 / 226.3 / 287.2 mV at tt / ss /
 sf / ff on port B, the worse port, and 256.7 mV on port A at ss.
 
 A margin of 300 mV at 1.62 V needs VREF at code 7 at or below about 0.75 VDD.
@@ -407,9 +407,9 @@ at ff, 85 C, 1.98 V with a 3 sigma weak read stack, and under 0.2 ns at every
 fast corner and crossing (``make read-timing``, schematic). Every run still
 returned the old word. The load pairs of the two late stages are now l=0.8 um.
 The same bench, run by hand on the final control, gave 0.235 ns at ff, 85 C,
-1.98 V with the weak stack and 0.705 ns at ss, -40 C, 1.62 V. The record in
-``doc/records/read_timing.txt`` was taken before this change, and its
-``wwl_split_ns`` and ``wren_ns`` figures are those of the first cut.
+1.98 V with the weak stack and 0.705 ns at ss, -40 C, 1.62 V. That race
+later proved too short at the looser tolerance of the calibrated transient
+(note 25).
 
 21. Model blind to the other port's bitline
 -------------------------------------------
@@ -555,3 +555,45 @@ default reltol, which makes its deck the same as that of the 04b139c run, and
 the ripple, pattern and mismatch transients, which read no word while it is
 written, keep 2e-3. By the schedule of the 27f8547 run the whole CI run then
 takes about 91 min, and the 80 min budget is not met.
+
+25. Write word line race at the looser tolerance
+------------------------------------------------
+
+The 0.235 ns by which the write word line followed port B's latch split at
+ff, 85 C (note 20) held at the default reltol but not at 2e-3, where the
+calibrated transient of the CI run of 27f8547 read port B's margin of the word
+being written at -56.6 mV (note 24). A race that a tolerance of the simulator
+can close is too short for silicon as well, so the write enable was delayed
+rather than the transient kept at the tighter tolerance. The late write
+enable now has four stacked stages after the sense chain instead of two, with
+the same l=0.8 um load pairs. ``make read-timing`` (schematic, 24 runs) gives
+the write word line 0.603 ns after the split at worst (ff, -40 C, 1.98 V) and
+1.44 ns at ss, -40 C, 1.62 V, and the old word in every run. WREN rises
+2.95 ns after CLK at ss, -40 C, 1.62 V (``make control-timing``), which leaves
+about 2.3 ns of write pulse before CLK falls. The two stages add about
+10 uW at tt (0.789 mW against 0.779 mW, ``signoff sim`` of the power bench).
+
+The calibrated transient runs at reltol 2e-3 again. Before the whole CI run,
+``signoff sim`` of the calibrated bench gave port B margins of 282.7 mV at ff
+and 284.4 mV at fs, where the 27f8547 run had -56.6 mV and -1.4 mV, and 227.0
+mV at ss and 220.1 mV at sf, with no bit wrong and every read of the word
+being written returning the old word. The CI run of e123272 took 71.8 min wall
+and 302 CPU min, within the budget of 80 min and 360 min, and ended with
+SIGNOFF PASS. Against the calibrated runs at the default reltol (CI run of
+04b139c) port B's margin fell by 6.2 mV at most (sf, 220.1 mV against 226.3
+mV). Model agreement at fs rose from 21.9 mV in the CI run of 27f8547 to 24.7
+mV, 0.3 mV inside its 25 mV limit, because the transistor margin of the worst-
+data probe fell by 2.7 mV while the model, which has no write timing, stayed
+where it was. That row now has the least room of the sign-off.
+
+The read-timing bench met a trap on the way. With two more stages in the
+control, source stepping no longer finds the operating point at sf, -40 C,
+1.62 V with the weak stack, and ngspice falls back to a transient operating
+point, whose warning marks the run as failed in the record. The transient of
+that run still runs to its end and prints its figures, with the old word read
+and the new word written. Neither gmin stepping in either form, 20 source
+steps, node sets on the late stages, nor starting the array's cells with
+``.ic`` (on both nodes, on Q alone, or as node sets) gave a clean operating
+point. With the cells started, source stepping ran for 8 min to 18 min at
+sf, -40 C before it failed or was stopped. The run stays in the record as
+failed.

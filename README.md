@@ -82,47 +82,40 @@ the macro. Its ports and sequence are in the datasheet.
 ## 3. Results
 
 Every figure below comes from one run of `bash .ci/run` on a clean clone of
-commit 27f8547 with an empty HOME (`signoff run -j 5 signoff/baoread.toml`,
-74.9 min wall for the whole of `.ci/run`), except the calibrated bench. That
-run ended with SIGNOFF PASS for the slice and SIGNOFF FAIL for the macro,
-because its calibrated transient ran at reltol 2e-3 and then read port B's
-margin of a word being written at -56.6 mV at ff and -1.4 mV at fs, with no
-bit wrong (failure note 24). Commit fa5a495 returns the calibrated transient
-to the default reltol, which makes its deck the same, byte for byte, as that
-of the CI run of commit 04b139c. The calibrated figures at the five corners
-are therefore those of the 04b139c run, and the 1.5 V figure is from
-`signoff sim` of the calibrated bench at fa5a495. No whole CI run of fa5a495
-was made. The column slice is the extracted layout with its capacitance,
-and the decoder, control, reference and kick replicas are schematics. The
-corners are tt (1.80 V, 27 C), ss and sf (1.62 V, -40 C) and ff and fs
-(1.98 V, 85 C). Every margin is the worse of the two ports and of the two
-sampling instants, when SAE crosses half supply and when the latch outputs
-have split by half supply. The datasheet, `doc/datasheet.rst`, gives the
-same figures with their conditions.
+commit e123272 with an empty HOME (`signoff run -j 5 signoff/baoread.toml`,
+71.8 min wall for the whole of `.ci/run`), which ended with SIGNOFF PASS for
+the slice (`signoff/column.toml`) and for the macro (`signoff/baoread.toml`).
+The column slice is the extracted layout with its capacitance, and the
+decoder, control, reference and kick replicas are schematics. The corners are
+tt (1.80 V, 27 C), ss and sf (1.62 V, -40 C) and ff and fs (1.98 V, 85 C).
+Every margin is the worse of the two ports and of the two sampling instants,
+when SAE crosses half supply and when the latch outputs have split by half
+supply. The datasheet, `doc/datasheet.rst`, gives the same figures with their
+conditions.
 
 | Row | Limit | Bench and corner | Figure |
 |---|---|---|---|
 | function_typical | 0 errors | pattern, tt, REF on pins at code 7, both ports | 0 of 1024 bits, 0 of 544 hold checks wrong |
 | calibrated_errors, port_b_errors | 0 errors | calibrated (FSM in the transient), tt / ss / sf / ff / fs | 0 / 0 / 0 / 0 / 0 of 1120 bits (port B 0 / 0 / 0 / 0 / 0 of 576) |
 | window_codes, code_clearance | at least 5, at least 2 | calibrated, every corner | windows 16 / 16 / 16 / 16 / 16 codes, code 7 / 7 / 7 / 7 / 7 |
-| read_margin | at least 100 mV | calibrated, tt / ss / sf / ff / fs | 257.2 / 231.8 / 226.3 / 287.2 / 289.4 mV (port A 284.6 / 256.7 / 254.4 / 314.6 / 315.2 mV) |
+| read_margin | at least 100 mV | calibrated, tt / ss / sf / ff / fs | 252.3 / 227.0 / 220.1 / 282.7 / 284.4 mV (port A 280.3 / 253.2 / 251.6 / 309.1 / 308.3 mV) |
 | calibrated_hold_errors, port_b_hold_errors | 0 | calibrated, every corner | 0 / 0 / 0 / 0 / 0 (port B 0 / 0 / 0 / 0 / 0) |
 | read_during_write_errors, _bits | 0, at least 32 | calibrated, every corner | 0 / 0 / 0 / 0 / 0 of 32 / 32 / 32 / 32 / 32 bits |
 | fsm_code_agreement, fsm_calibration_failed | 0, 0 | calibrated, every corner | 0 / 0 / 0 / 0 / 0; 0 / 0 / 0 / 0 / 0 |
 | setup_errors | 0 errors | calibrated, ss, user port at the setup and hold limits | 0 of 1120 bits |
 | access_time, access_time_b | at most 4.5 ns | access, ss at -40 C / 85 C | Q 2.83 / 2.78 ns, BQ 2.87 / 2.81 ns |
 | access_time_stretch | at most 3.0 ns | access, ss at -40 C / 85 C | as above, port A |
-| read_margin_mismatch | at least 60 mV | mismatch, tt, 10 samples | 254.6 mV at worst |
+| read_margin_mismatch | at least 60 mV | mismatch, tt, 10 samples | 259.8 mV at worst |
 | mismatch_errors, mismatch_window | 0 errors, at least 5 codes | mismatch, tt | 0 errors, windows of 14 to 16 codes |
-| ripple_errors, ripple_margin | 0 errors, above 50 mV | ripple (FSM in the transient), ss / ff | 0 / 0 errors, 198.2 / 257.4 mV |
-| power | at most 0.8 mW | power, tt, port A alternating | 0.779 mW |
-| power_both_ports (stretch, own) | at most 0.8 mW | power_both, tt, port B reading too | 1.025 mW |
-| model_agreement | at most 25 mV | model, tt / ss / sf / ff / fs | 20.2 / 18.4 / 7.0 / 22.3 / 21.9 mV |
-| read_margin_worst_data (own) | at least 100 mV | model bench's macro transient, tt / ss / sf / ff / fs | 263.0 / 236.5 / 238.1 / 291.2 / 297.2 mV |
-| model_kick (own) | at most 20 mV | model, tt / ss / sf / ff / fs | 3.4 / 2.2 / 3.7 / 5.2 / 3.4 mV |
+| ripple_errors, ripple_margin | 0 errors, above 50 mV | ripple (FSM in the transient), ss / ff | 0 / 0 errors, 195.1 / 256.4 mV |
+| power | at most 0.8 mW | power, tt, port A alternating | 0.789 mW |
+| power_both_ports (stretch, own) | at most 0.8 mW | power_both, tt, port B reading too | 1.047 mW |
+| model_agreement | at most 25 mV | model, tt / ss / sf / ff / fs | 18.7 / 7.8 / 7.6 / 22.3 / 24.7 mV |
+| read_margin_worst_data (own) | at least 100 mV | model bench's macro transient, tt / ss / sf / ff / fs | 264.5 / 243.0 / 237.6 / 291.2 / 294.5 mV |
+| model_kick (own) | at most 20 mV | model, tt / ss / sf / ff / fs | 3.4 / 2.2 / 3.6 / 5.2 / 3.4 mV |
 | fsm_failures, fsm_checks, fsm_reset_unknowns | 0, at least 1, 0 | fsm (Icarus) | 0 failures in 2788 checks, 0 unknown outputs after reset |
 | flow_route_violations, flow slack | 0, at least 0 | fsm_flow, ss 100 C 1.60 V and ff -40 C 1.95 V, 5 % derate | 0 violations, setup 0.375 / 3.955 ns, hold 0.641 / 0.174 ns (slow / fast) |
-| low_supply_stretch | 0 errors | calibrated, tt at 1.5 V | 0 errors of 1120 bits, 213.2 mV |
+| low_supply_stretch | 0 errors | calibrated, tt at 1.5 V | 0 errors of 1120 bits, 211.4 mV |
 
 The window reaches both ends of the ladder at every corner, so the code
 chosen is 7. Port B sets every margin, because its bitline droops more while
@@ -155,8 +148,8 @@ access bench at two time steps, are recorded under `doc/records`.
 | VREF time constant, ladder and switch against decoupling | `make reference-codes` | 9.8 ns to 15.2 ns, over the plan's 6 ns at every corner; the code-step DAC settles the step that the 6 ns stood for |
 | Latch offset before trim, 64 latches | `make senseamp-offset` | 0.5 / 0.4 / 0.7 mV mean and 16.8 / 15.9 / 17.6 mV sigma at tt / ss / ff |
 | Latch hysteresis towards the value held | `make senseamp-offset` | 0.00 / 0.21 / 0.00 mV at tt / ss / ff |
-| WREN after SAEB | `make control-timing` | 0.62 / 0.38 / 0.27 ns at ss / tt / ff |
-| Write word line after a port B latch split, same word | `make read-timing`, 24 runs over corners, crossings and both read-stack strengths | 0.235 ns at worst (ff, 85 C), old word read in every run |
+| WREN after SAEB | `make control-timing` | 1.59 / 1.01 / 0.75 ns at ss / tt / ff |
+| Write word line after a port B latch split, same word | `make read-timing`, 24 runs over corners, crossings and both read-stack strengths | 0.603 ns at worst (ff, -40 C, 1.98 V), old word read in every run; the run at sf, -40 C with the weak stack is marked failed because ngspice took its operating point from its transient fallback (failure note 25) |
 | Crossings, array, decoder, control, reference, kickback | `make crossings` | 40 runs, none failed; every kick under 20 mV and every settling under 16 ns, the 6 ns time constant missed as above |
 | Access at 20 ps and 10 ps largest steps, ss, -40 C / 85 C (extracted slice) | `make access-step` | Q 2.8262 / 2.8254 ns and 2.7757 / 2.7799 ns, BQ 2.8716 / 2.8735 ns and 2.8141 / 2.8131 ns, so halving the step moves the figure by 4.2 ps at most |
 
@@ -240,44 +233,40 @@ ngspice run of the macro holds the kit's models for each of its devices.
 
 ## 6. Benches and CPU time
 
-The CPU time of each bench below is from the CI run of 27f8547, and for the
-calibrated bench from the CI run of 04b139c (section 3). The job count comes
-from the free memory at the start of the sign-off and the measured memory of
-one macro run (`MACRO_RUN_KB`, 4.6 GB): 5 runs side by side on 8 cores,
-because 6 would not fit in the machine's 24.7 GB. The largest resident memory
-of one ngspice run, sampled every 5 s during the run of 27f8547, was 4.48 GB. While ngspice expands the netlist it holds 4.82 GB for a
-few seconds (`/usr/bin/time` on the pattern deck), because each of the 5400
-kit transistors carries its own copy of its device's 48 binned models
-(failure note 24). Every macro transient uses ngspice's KLU solver and a
-largest time step of 1 ns. The pattern, ripple and mismatch transients run
-at reltol 2e-3, and the calibrated, access, power and model transients at
-the default 1e-3 (failure note 24).
+The CPU time of each bench below is from the CI run of e123272 (section 3).
+The job count comes from the free memory at the start of the sign-off and the
+measured memory of one macro run (`MACRO_RUN_KB`, 4.6 GB): 5 runs side by side
+on 8 cores, because 6 would not fit in the machine's 24.7 GB. The largest
+resident memory of one ngspice run, sampled every 5 s during that run, was
+4.47 GB. While ngspice expands the netlist it holds 4.82 GB for a few seconds
+(`/usr/bin/time` on the pattern deck), because each of the 5400 kit
+transistors carries its own copy of its device's 48 binned models (failure
+note 24). Every macro transient uses ngspice's KLU solver and a largest time
+step of 1 ns. The pattern, calibrated, ripple and mismatch transients run at
+reltol 2e-3, and the access, power and model transients at the default 1e-3
+(failure notes 24 and 25).
 
 | Bench | Runs | CPU a run | CPU in all |
 |---|---|---|---|
-| pattern (67 cycles) | 1 | 13.1 min to 13.1 min | 13.1 min |
-| calibrated (FSM in the transient, 128 cycles), 5 corners (CI run of 04b139c) and 1.5 V (`signoff sim` at fa5a495) | 6 | 25.8 min to 37.7 min | 200.6 min |
-| ripple (as calibrated, with the ripple, 122 cycles) | 2 | 23.4 min to 25.4 min | 48.9 min |
-| access (20 ps steps in the timed reads) | 2 | 4.1 min to 4.2 min | 8.4 min |
-| mismatch (10 samples at tt, one session a sample) | 10 | 3.5 min to 6.2 min | 52.4 min |
-| model (blocks and a 5-cycle worst-data probe) | 5 | 4.6 min to 6.7 min | 28.3 min |
-| power | 1 | 2.4 min wall | 2.4 min wall |
-| power_both | 1 | 2.3 min wall | 2.3 min wall |
+| pattern (67 cycles) | 1 | 11.7 min to 11.7 min | 11.7 min |
+| calibrated (FSM in the transient, 128 cycles), 5 corners and 1.5 V | 6 | 20.9 min to 26.8 min | 135.2 min |
+| ripple (as calibrated, with the ripple, 122 cycles) | 2 | 25.0 min to 26.2 min | 51.2 min |
+| access (20 ps steps in the timed reads) | 2 | 3.7 min to 3.9 min | 7.6 min |
+| mismatch (10 samples at tt, one session a sample) | 10 | 3.0 min to 5.7 min | 46.5 min |
+| model (blocks and a 5-cycle worst-data probe) | 5 | 6.6 min to 7.3 min | 34.3 min |
+| power | 1 | 2.6 min wall | 2.6 min wall |
+| power_both | 1 | 2.9 min wall | 2.9 min wall |
 | fsm (Icarus) | 1 | 0 s wall | 0 s wall |
 | fsm_flow (OpenROAD, 2 threads) | 1 | 1.9 min wall | 1.9 min wall |
 
-The benches' own CPU figures in the table add up to 352 min, with the
-calibrated runs at the default reltol, and the slice's sign-off, the faults
-and the set-up take a few minutes more. The whole of `.ci/run` of 27f8547 took
-74.9 min wall with 5 runs side by side, its calibrated runs at reltol 2e-3
-(1262 s to 1777 s each). With the calibrated runs back at the default reltol
-the same schedule gives about 91 min for the whole CI run and about 360 CPU
-min, so the 80 min budget is not met and the CPU budget is at its limit. The sign-off starts its runs in the order
-of its rows, the specification's first, so the calibrated runs start first
-and the 1.5 V calibrated run of the stretch row, the last locked row, starts
-last, after about 61 min, and ends the sign-off about 26 min later. On a
-machine with 2 cores the same runs would take about 181 min, over CI's
-120 min.
+The benches' own CPU figures in the table add up to 287 min, and the
+slice's sign-off, the faults and the set-up take a few minutes more. The
+machine's CPU time over the whole of `.ci/run` was 302 min, and its wall
+time 71.8 min with 5 runs side by side. The sign-off starts its runs in the
+order of its rows, the specification's first, so the calibrated runs start
+first and the 1.5 V calibrated run of the stretch row, the last locked row,
+starts last, after about 49 min. On a machine with 2 cores the same
+runs would take about 148 min, over CI's 120 min.
 
 ## 7. Documents
 
