@@ -122,7 +122,8 @@ chosen is 7. Port B sets every margin, because its bitline droops more while
 its own latch decides (failure note 19). In the mismatch samples the windows
 are 14 to 16 codes and the least decision margin (chosen tap to the nearest
 failing tap) is 262.5 mV. The zeros side is above 1.2 V, because the bitline
-of a 0 is fully discharged at sense enable.
+of a 0 is fully discharged at sense enable. Model agreement at fs, 24.7 mV, is
+0.3 mV inside its limit and has the least room of any row (failure note 25).
 
 Four planted faults of the macro and the slice, each a patch that the faults
 check applies to a copy, are caught in that run.
