@@ -574,17 +574,17 @@ about 2.3 ns of write pulse before CLK falls. The two stages add about
 10 uW at tt (0.789 mW against 0.779 mW, ``signoff sim`` of the power bench).
 
 The calibrated transient runs at reltol 2e-3 again. Before the whole CI run,
-``signoff sim`` of the calibrated bench gave port B margins of 282.7 mV at ff
+``signoff sim`` of the calibrated bench (extracted slice) gave port B margins of 282.7 mV at ff
 and 284.4 mV at fs, where the 27f8547 run had -56.6 mV and -1.4 mV, and 227.0
 mV at ss and 220.1 mV at sf, with no bit wrong and every read of the word
 being written returning the old word. The CI run of e123272 took 71.8 min wall
 and 302 CPU min, within the budget of 80 min and 360 min, and ended with
 SIGNOFF PASS. Against the calibrated runs at the default reltol (CI run of
-04b139c) port B's margin fell by 6.2 mV at most (sf, 220.1 mV against 226.3
-mV). Model agreement at fs rose from 21.9 mV in the CI run of 27f8547 to 24.7
-mV, 0.3 mV inside its 25 mV limit, because the transistor margin of the worst-
-data probe fell by 2.7 mV while the model, which has no write timing, stayed
-where it was. That row now has the least room of the sign-off.
+04b139c) port B's margin fell by 6.2 mV at most (sf, 220.1 mV against
+226.3 mV). Model agreement at fs rose from 21.9 mV in the CI run of 27f8547 to
+24.7 mV, 0.3 mV inside its 25 mV limit, because the transistor margin of the
+worst-data probe fell by 2.7 mV while the model, which has no write timing,
+stayed where it was. That row now has the least room of the sign-off.
 
 The read-timing bench met a trap on the way. With two more stages in the
 control, source stepping no longer finds the operating point at sf, -40 C,
