@@ -24,6 +24,9 @@ PARAMETER_FILE = "parameters.json"
 CODE_STEP_WAIT = 16e-9
 
 SIGNALS = {"a": margin.PORT_A, "b": margin.PORT_B}
+
+# The ones margin is compared at both sampling instants, on each port
+INSTANTS = ("sense", "split")
 UNITS = ("mv", "v", "kohm", "pf")
 
 
@@ -146,6 +149,9 @@ def main():
         }
         figures[port_name("margin_error_mv", port)] = abs(figures[port_name("model_margin_mv", port)]
                                                           - result.margin_mv)
+        for instant in INSTANTS:
+            figures[port_name(f"{instant}_error_mv", port)] = abs(figures[port_name(f"model_ones_{instant}_mv", port)]
+                                                                  - figures[port_name(f"transistor_ones_{instant}_mv", port)])
     worst = min(results.values(), key=lambda result: result.margin_mv)
     figures |= {
         "transistor_margin_mv": worst.margin_mv,
@@ -155,6 +161,8 @@ def main():
         "worst_data_margin_mv": worst.margin_mv,
     }
     figures["margin_error_mv"] = abs(figures["model_margin_mv"] - figures["transistor_margin_mv"])
+    for instant in INSTANTS:
+        figures[f"{instant}_error_mv"] = max(figures[port_name(f"{instant}_error_mv", port)] for port in results)
     figures["column_extracted"] = int(ports["a"].column == "extracted")
     figures["cpu_seconds"] = found.cpu + macro_cpu
     figures["block_cpu_seconds"] = found.cpu

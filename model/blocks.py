@@ -133,6 +133,7 @@ def tap_fraction(code):
 
 PROFILE_STEP = 10e-12
 PROFILE_SPAN = 2.5e-9
+PREB_SPAN = 4e-9
 
 # Vectors of each port in the column block: sense enable, the word line of
 # the ones word, its reference node, the floating bitline of column 0, its
@@ -246,6 +247,12 @@ def _column_port(blocks, waves, commands, port, code):
     delays = np.arange(0.0, PROFILE_SPAN + PROFILE_STEP / 2, PROFILE_STEP)
     kick = [coupled(sense, sense + delay) for delay in delays]
 
+    # Charge into the held bitline from the edge to sense enable, and PREB over
+    # the same read, as profiles against the time after the edge
+    early = np.arange(0.0, sense - edge + PROFILE_STEP, PROFILE_STEP)
+    coupling = [coupled(edge - 0.05e-9, edge + delay) for delay in early]
+    gate = np.arange(0.0, PREB_SPAN + PROFILE_STEP / 2, PROFILE_STEP)
+
     zero_edge, _, zero_sense, zero_split = instants(zeros)
     rbl = waves[nets["rbl"]]
     return {
@@ -263,6 +270,10 @@ def _column_port(blocks, waves, commands, port, code):
         "wordline_coupling_fc": (before_sense - precharge_charge) * 1e15,
         "kick_delay_ns": list(delays * 1e9),
         "kick_rbl_fc": [-value * 1e15 for value in kick],
+        "coupling_delay_ns": list(early * 1e9),
+        "coupling_rbl_fc": [value * 1e15 for value in coupling],
+        "preb_delay_ns": list(gate * 1e9),
+        "preb_v": list(np.interp(edge + gate, time, waves["v(xdut.preb)"])),
         "held_leakage_na": -leakage * 1e9,
         "check_rbl_one_sense_v": float(np.interp(sense, time, rbl)),
         "check_rbl_one_split_v": float(np.interp(split, time, rbl)),
@@ -317,6 +328,12 @@ def bitline(blocks):
         # i(v) of a holding source is the current that the column pushes into it
         level_one, current_one = _points(output, f"{prefix}hold_point")
         level_zero, current_zero = _points(output, f"{prefix}read_point")
+
+        # The hold curve carries the conductance with PREB high, so the
+        # precharge device's own is what PREB adds to it
+        gate, conductance = _points(output, f"{prefix}precharge_point")
+        if np.any(np.diff(gate) <= 0) or abs(gate[-1] - blocks.vdd) > 1e-3:
+            raise BlockError(f"the bitline block's port {port.upper()} precharge points do not rise to the supply")
         found[port] = {
             "bitline_ff": values[f"{prefix}bitline_ff"],
             "bitline_sensing_ff": values[f"{prefix}bitline_sensing_ff"],
@@ -325,6 +342,8 @@ def bitline(blocks):
             "hold_current_ua": list(-current_one * 1e6),
             "read_level_v": list(level_zero),
             "read_current_ua": list(-current_zero * 1e6),
+            "precharge_gate_v": list(gate),
+            "precharge_us": list((conductance - conductance[-1]) * 1e6),
         }
     return found["a"] | {"port_b": found["b"]}
 
@@ -334,7 +353,10 @@ def bitline(blocks):
 # ------------------------------------------------------------------------------
 
 KICK_CODES = (7, 15)
-SENSE_TIMES = (10e-9, 25e-9, 40e-9)
+# One read every 10 ns as in the macro, so each read starts from what the last
+# one left on VREF
+SENSE_TIMES = (10e-9, 20e-9, 30e-9)
+STOP = 37e-9
 PATTERNS = ("ones", "zeros", "checker")
 SENSE_HIGH = 5e-9
 KICK_START, KICK_STOP = -0.5e-9, 2.5e-9
@@ -390,6 +412,7 @@ def reference(blocks, bitline_f, sae_rise):
         "SAE": _sense_points(sae_rise["a"]),
         "SAEB": _sense_points(sae_rise["b"]),
         "KICKCODES": " ".join(map(str, KICK_CODES)),
+        "STOP": f"{STOP * 1e9:g}n",
         "SAVED": " ".join(_reference_saved()),
     })
     waves = {code: blocks.waves("reference", f"kick{code}.txt") for code in KICK_CODES}
@@ -414,14 +437,16 @@ def _reference_port(blocks, output, kicks, nets):
     # zeros, latch 0 a 0 in every read but the ones.
     half = blocks.vdd / 2
     delays = np.arange(KICK_START, KICK_STOP + PROFILE_STEP / 2, PROFILE_STEP)
-    profiles, at_sense, at_split, splits = {}, {}, {}, {}
+    profiles, at_sense, at_split, splits, residual = {}, {}, {}, {}, {}
     for code in KICK_CODES:
         waves = kicks[code]
         time, vref = waves["time"], waves[f"v({nets['vref']})"]
+        settled = float(np.interp(SENSE_TIMES[0] - 1.2e-9, time, vref))
         for when, pattern in zip(SENSE_TIMES, nets["patterns"]):
             sense = required(crossing(time, waves[f"v({nets['sae']})"], half, when - 1e-9, when + 2e-9, True),
                              f"{nets['sae'].upper()} in the {pattern} read at code {code}")
             base = float(np.interp(when - 1.2e-9, time, vref))
+            residual[f"{pattern}_{code}"] = (base - settled) * 1e3
             profiles[f"{pattern}_{code}"] = list((np.interp(sense + delays, time, vref) - base) * 1e3)
             at_sense[f"{pattern}_{code}"] = (float(np.interp(sense, time, vref)) - base) * 1e3
             for latch, side in ((1, "one"), (0, "zero")):
@@ -441,6 +466,7 @@ def _reference_port(blocks, output, kicks, nets):
         "kick_vref_mv": profiles,
         "kick_sense_mv": at_sense,
         "kick_split_mv": at_split,
+        "kick_residual_mv": residual,
         "split_after_sense_ns": splits,
     }
 

@@ -59,7 +59,10 @@ class Parameters:
     zeros_split_s: float
     precharged_v: float
     precharge_coupling_c: float
-    wordline_coupling_c: float
+    coupling_delay_s: tuple
+    coupling_rbl_c: tuple
+    preb_delay_s: tuple
+    preb_v: tuple
     kick_delay_s: tuple
     kick_rbl_c: tuple
 
@@ -71,6 +74,8 @@ class Parameters:
     hold_current_a: tuple
     read_level_v: tuple
     read_current_a: tuple
+    precharge_gate_v: tuple
+    precharge_siemens: tuple
 
     # reference with the kick replica and 16 latches
     tap_v: tuple
@@ -79,6 +84,7 @@ class Parameters:
     kick_codes: tuple
     kick_sense_v: dict
     kick_split_v: dict
+    kick_residual_v: dict
     split_after_sense_s: dict
 
     # latch and read-stack mismatch, latch noise
@@ -106,13 +112,16 @@ class Parameters:
 _SCALED = {  # stored name: (field, scale to SI)
     "precharge_ns": ("precharge_s", 1e-9), "wordline_ns": ("wordline_s", 1e-9), "sense_ns": ("sense_s", 1e-9),
     "split_ns": ("split_s", 1e-9), "zeros_sense_ns": ("zeros_sense_s", 1e-9), "zeros_split_ns": ("zeros_split_s", 1e-9),
-    "precharge_coupling_fc": ("precharge_coupling_c", 1e-15), "wordline_coupling_fc": ("wordline_coupling_c", 1e-15),
+    "precharge_coupling_fc": ("precharge_coupling_c", 1e-15), "coupling_delay_ns": ("coupling_delay_s", 1e-9),
+    "coupling_rbl_fc": ("coupling_rbl_c", 1e-15), "preb_delay_ns": ("preb_delay_s", 1e-9),
+    "precharge_us": ("precharge_siemens", 1e-6),
     "kick_delay_ns": ("kick_delay_s", 1e-9), "kick_rbl_fc": ("kick_rbl_c", 1e-15), "bitline_ff": ("bitline_f", 1e-15),
     "bitline_sensing_ff": ("bitline_sensing_f", 1e-15),
     "bitline_low_ff": ("bitline_low_f", 1e-15), "wordline_full_ns": ("wordline_full_s", 1e-9),
     "hold_current_ua": ("hold_current_a", 1e-6), "read_current_ua": ("read_current_a", 1e-6),
     "source_kohm": ("source_ohm", 1e3), "vref_pf": ("vref_f", 1e-12), "kick_sense_mv": ("kick_sense_v", 1e-3),
-    "kick_split_mv": ("kick_split_v", 1e-3), "split_after_sense_ns": ("split_after_sense_s", 1e-9),
+    "kick_split_mv": ("kick_split_v", 1e-3), "kick_residual_mv": ("kick_residual_v", 1e-3),
+    "split_after_sense_ns": ("split_after_sense_s", 1e-9),
     "offset_after0_mv": ("offset_after0_v", 1e-3), "offset_after1_mv": ("offset_after1_v", 1e-3),
     "offset_sigma_mv": ("offset_sigma_v", 1e-3), "noise_mv": ("noise_v", 1e-3),
 }
@@ -141,10 +150,10 @@ PORTS = ("a", "b")
 PORT_B = "port_b"
 PORT_NAMES = (
     "column_code", "precharge_ns", "wordline_ns", "wordline_full_ns", "sense_ns", "split_ns", "zeros_sense_ns",
-    "zeros_split_ns", "precharged_v", "precharge_coupling_fc", "wordline_coupling_fc", "kick_delay_ns", "kick_rbl_fc",
-    "bitline_ff", "bitline_sensing_ff", "bitline_low_ff", "hold_level_v", "hold_current_ua", "read_level_v",
-    "read_current_ua", "tap_v", "source_kohm", "vref_pf", "kick_codes", "kick_sense_mv", "kick_split_mv",
-    "split_after_sense_ns",
+    "zeros_split_ns", "precharged_v", "precharge_coupling_fc", "coupling_delay_ns", "coupling_rbl_fc", "preb_delay_ns",
+    "preb_v", "kick_delay_ns", "kick_rbl_fc", "bitline_ff", "bitline_sensing_ff", "bitline_low_ff", "hold_level_v",
+    "hold_current_ua", "read_level_v", "read_current_ua", "precharge_gate_v", "precharge_us", "tap_v", "source_kohm",
+    "vref_pf", "kick_codes", "kick_sense_mv", "kick_split_mv", "kick_residual_mv", "split_after_sense_ns",
 )
 
 
@@ -189,8 +198,10 @@ def from_dict(values, port="a"):
     for name in ("tap_v", "source_ohm", "vref_f"):
         if len(getattr(parameters, name)) != CODES:
             raise ParameterError(f"parameter {name} has {len(getattr(parameters, name))} entries, not {CODES}")
-    if len(parameters.kick_delay_s) != len(parameters.kick_rbl_c):
-        raise ParameterError("kick_delay_ns and kick_rbl_fc differ in length")
+    for times, values in (("kick_delay_s", "kick_rbl_c"), ("coupling_delay_s", "coupling_rbl_c"),
+                          ("preb_delay_s", "preb_v"), ("precharge_gate_v", "precharge_siemens")):
+        if len(getattr(parameters, times)) != len(getattr(parameters, values)):
+            raise ParameterError(f"the profiles {times} and {values} differ in length")
     if len(parameters.hold_level_v) != len(parameters.hold_current_a) or len(parameters.read_level_v) != len(parameters.read_current_a):
         raise ParameterError("a current curve and its levels differ in length")
     if parameters.bitline_f <= 0 or parameters.vdd <= 0 or parameters.noise_band_hz <= 0:
@@ -230,30 +241,41 @@ def hold_current(p, level):
     return float(np.interp(level, p.hold_level_v, p.hold_current_a))
 
 
+def precharge_current(p, when, level):
+    """Current that the precharge device gives a bitline while PREB rises after the edge."""
+    gate = float(np.interp(when, p.preb_delay_s, p.preb_v))
+    return float(np.interp(gate, p.precharge_gate_v, p.precharge_siemens)) * (p.vdd - level)
+
+
+def coupled_before_sense(p, when):
+    """Charge coupled into a held bitline from the edge on, up to sense enable."""
+    return float(np.interp(min(when, p.sense_s), p.coupling_delay_s, p.coupling_rbl_c))
+
+
 def rbl_one(p, when):
     """RBL of a stored 1 at an instant after the CLK edge.
 
-    It starts from the precharged level, takes the charge coupled in when PREB
-    rises (precharge off) and when RWL rises through the read stack, and then
-    the charge that its own latch draws from sense enable on, all on the
-    bitline capacitance, while the keeper and the leakage of the other stacks
-    act on it.
+    It starts from the precharged level and takes the charge that a held
+    bitline takes in the same read up to sense enable (PREB, RWL and the other
+    port's bitline coupling in), and then the charge that its own latch draws
+    from sense enable on, all on the bitline capacitance, while the keeper and
+    the leakage of the other stacks act on it. PREB rises slowly, so the
+    precharge device still conducts for most of a nanosecond after the edge
+    and pulls back much of what is coupled in early.
 
     The latch's draw was measured on a bitline held at the supply. As the
     channel of its input device forms, the device adds its gate capacitance
     to the bitline (up to the capacitance measured with SAE high), and on a
     floating bitline that has fallen it draws that much less charge.
     """
-    level, now, charge = p.precharged_v, 0.0, 0.0
+    level, now, charge = p.precharged_v, 0.0, coupled_before_sense(p, 0.0)
     final = max(p.kick_rbl_c) if max(p.kick_rbl_c) > 0 else 1.0
     steps = int(math.ceil(when / TIME_STEP))
     for _ in range(steps):
         later = min(when, now + TIME_STEP)
         charge -= hold_current(p, level) * (later - now)
-        if now < p.precharge_s <= later:
-            charge += p.precharge_coupling_c
-        if now < p.wordline_s <= later:
-            charge += p.wordline_coupling_c
+        charge += precharge_current(p, now, level) * (later - now)
+        charge += coupled_before_sense(p, later) - coupled_before_sense(p, now)
         drawn = float(np.interp(later - p.sense_s, p.kick_delay_s, p.kick_rbl_c, left=0.0))
         channel = (p.bitline_sensing_f - p.bitline_f) * min(1.0, max(0.0, drawn / final))
         level = (p.bitline_f * p.precharged_v + charge - drawn + channel * p.vdd) / (p.bitline_f + channel)
@@ -342,8 +364,20 @@ def kick(p, code, pattern, instant, side):
     return _by_code(p, p.kick_split_v, pattern + "_" + side + "_{code}", code)
 
 
+def residual(p, code, pattern):
+    """What the read before leaves on VREF when a read of a pattern starts.
+
+    Reads come every 10 ns and VREF recovers from a kick with a time constant
+    of 10 ns to 15 ns, so a read starts from where the last one left it. The
+    reference block reads the patterns in the order of the trim probe.
+    """
+    if pattern not in PATTERNS:
+        raise ValueError(f"unknown data pattern {pattern}")
+    return _by_code(p, p.kick_residual_v, pattern + "_{code}", code)
+
+
 def vref(p, code, pattern, instant, side, step=None, wait=None):
-    level = tap(p, code) + kick(p, code, pattern, instant, side)
+    level = tap(p, code) + residual(p, code, pattern) + kick(p, code, pattern, instant, side)
     if step is not None:
         level += settle_residual(p, code, step, wait)
     return level

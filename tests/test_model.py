@@ -41,6 +41,43 @@ def test_input_channel_adds_to_bitline():
     assert read.rbl_one(thicker, 1.3e-9) == pytest.approx(58.2 / 33, abs=1e-6)
 
 
+def test_precharge_device_pulls_back_coupling():
+    # 10 uS from the precharge device on 30 fF is a 3 ns time constant, so the
+    # 20 mV coupled in at 0.1 ns and the -10 mV at 0.25 ns decay from there
+    values = json.loads((CASES / "margin.json").read_text())
+    leaky = read.from_dict(values | {"precharge_us": [10.0, 10.0]})
+    expected = 1.8 + 0.020 * math.exp(-0.7 / 3) - 0.010 * math.exp(-0.55 / 3)
+    assert read.rbl_one(leaky, 0.8e-9) == pytest.approx(expected, abs=1e-4)
+    assert read.rbl_one(leaky, 0.8e-9) < read.rbl_one(read.from_dict(values), 0.8e-9) - 2e-3
+
+
+def test_precharge_device_follows_preb():
+    # PREB up by 0.2 ns: the 10 uS at a low gate no longer acts on the coupling
+    values = json.loads((CASES / "margin.json").read_text())
+    turned_off = read.from_dict(values | {"precharge_gate_v": [0.0, 0.9, 1.8], "precharge_us": [10.0, 0.0, 0.0],
+                                          "preb_delay_ns": [0.0, 0.05, 0.2, 10.0], "preb_v": [0.0, 0.0, 1.8, 1.8]})
+    assert read.rbl_one(turned_off, 0.8e-9) == pytest.approx(1.810, abs=2e-3)
+
+
+def test_residual_of_the_read_before(plain):
+    # The read before leaves VREF 5 mV high for the ones and 3 mV low for the
+    # zeros: the ones lose 5 mV at both instants, the zeros 3 mV
+    values = json.loads((CASES / "margin.json").read_text())
+    residual = {key: 0.0 for key in values["kick_sense_mv"]} | {"ones_7": 5.0, "ones_15": 5.0,
+                                                                 "zeros_7": -3.0, "zeros_15": -3.0}
+    shifted = read.margins(read.from_dict(values | {"kick_residual_mv": residual}), 7)
+    found = read.margins(plain, 7)
+    assert shifted.ones_sense == pytest.approx(found.ones_sense - 0.005, abs=1e-9)
+    assert shifted.ones_split == pytest.approx(found.ones_split - 0.005, abs=1e-9)
+    assert shifted.zeros_sense == pytest.approx(found.zeros_sense - 0.003, abs=1e-9)
+
+
+def test_profiles_of_unequal_length():
+    values = json.loads((CASES / "margin.json").read_text())
+    with pytest.raises(read.ParameterError, match="preb_delay_s and preb_v"):
+        read.from_dict(values | {"preb_v": [1.8]})
+
+
 def test_stored_zero(plain):
     found = read.margins(plain, 7)
     assert found.rbl_zero == pytest.approx((0.0, 0.0), abs=1e-9)

@@ -18,12 +18,14 @@ vhigh     high  0  {vdd}
 vlow      low   0  0
 xbrwl     high  0 0 vdd vdd rwl0  sky130_fd_sc_hd__buf_4
 xbrwlb    high  0 0 vdd vdd rwlb0 sky130_fd_sc_hd__buf_4
-xbpreb    high  0 0 vdd vdd preb  sky130_fd_sc_hd__buf_4
 xboff     low   0 0 vdd vdd off   sky130_fd_sc_hd__buf_4
 xbdl      low   0 0 vdd vdd dl    sky130_fd_sc_hd__buf_2
 vsense    senses 0 0
 xbsae     senses 0 0 vdd vdd sae  sky130_fd_sc_hd__buf_4
 xbsaeb    senses 0 0 vdd vdd saeb sky130_fd_sc_hd__buf_4
+* PREB from a source of its own, so that the precharge devices can be
+* biased part way through their turn-off
+vpreb     preb  0  {vdd}
 vvref     vrefs 0  {@TAP@*vdd}
 rvref     vrefs vref  5k
 rvrefb    vrefs vrefb 5k
@@ -139,6 +141,40 @@ while step < 26
 end
 alter vone dc = supply_value
 alter vbone dc = supply_value
+
+* Conductance of the bitline to the supply at 20 mV either side of it, with
+* PREB part way up. The precharge device still conducts while PREB rises
+* after the CLK edge, and pulls a coupled bitline back towards the supply.
+let step = 0
+while step < 21
+  let gate = supply_value*step/20
+  alter vpreb dc = gate
+  let level = supply_value + 0.02
+  alter vone dc = level
+  alter vbone dc = level
+  op
+  let current = i(vone)
+  set above = "$&current"
+  let current = i(vbone)
+  set babove = "$&current"
+  setplot const
+  destroy all
+  let level = supply_value - 0.02
+  alter vone dc = level
+  alter vbone dc = level
+  op
+  let conductance = (i(vone) - ($above))/0.04
+  echo "precharge_point = $&gate $&conductance"
+  let conductance = (i(vbone) - ($babove))/0.04
+  echo "b_precharge_point = $&gate $&conductance"
+  setplot const
+  destroy all
+  let step = step + 1
+end
+alter vpreb dc = supply_value
+alter vone dc = supply_value
+alter vbone dc = supply_value
+
 let step = 0
 while step < 21
   let level = (supply_value + 0.05)*step/20

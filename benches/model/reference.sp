@@ -35,7 +35,7 @@ iprobeb   0 vrefb dc 0 ac 0
 * ------------------------------------------------------------------------------
 * Sense enables
 * ------------------------------------------------------------------------------
-* SAE and SAEB rise together at 10 ns, 25 ns and 40 ns for 5 ns, each from a
+* SAE and SAEB rise together at 10 ns, 20 ns and 30 ns for 5 ns, each from a
 * kit buffer whose input ramp gives about the rise time that the column block
 * measured on that port. 92 um of wire on each.
 vsae      saes  0  pwl(0 0 @SAE@)
@@ -73,7 +73,7 @@ foreach code @KICKCODES@
   alter vcode1 dc = level1
   alter vcode2 dc = level2
   alter vcode3 dc = level3
-  tran 20p 47n 0 200p
+  tran 20p @STOP@ 0 200p
   wrdata kick{$code}.txt @SAVED@
   setplot const
   destroy all
