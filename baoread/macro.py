@@ -7,6 +7,9 @@ Each writes a transient of the macro through run.py, which probes the latch
 outputs under their schematic or extracted names, and measures it. The
 pattern moves its inputs at the setup and hold limits. The access bench moves
 them 1.0 ns after each edge, away from the CLK edge that it times.
+
+With BAOREAD_CLOCK_HIGH set (seconds), the pattern runs with that CLK high
+time and the port cases after the checkerboard, for make clock-times.
 """
 
 import os
@@ -30,16 +33,84 @@ def ports(waves, commands):
     return found
 
 
+def clock_high():
+    """The CLK high time asked for through BAOREAD_CLOCK_HIGH, or None for half the period."""
+    value = os.environ.get("BAOREAD_CLOCK_HIGH")
+    if not value:
+        return None
+    try:
+        return stimulus.clock_high(float(value))
+    except ValueError as error:
+        raise SystemExit(f"pattern: BAOREAD_CLOCK_HIGH = {value}: {error}") from None
+
+
 def pattern():
     commands = stimulus.pattern(PIN_CODE)
-    waves, cpu = run.simulate("pattern", "baoread checkerboard pattern with the reference code on pins", commands,
-                              options=run.PATTERN_OPTIONS)
+    title = "baoread checkerboard pattern with the reference code on pins"
+    high, cells = clock_high(), ()
+    if high is not None:
+        commands = commands[:-2] + stimulus.port_cases(PIN_CODE)
+        title += f", port cases, CLK high {high * 1e9:g} ns"
+        cells = [cell(word, column) for word in TIMED_WORDS for column in range(stimulus.COLUMNS)]
+    waves, cpu = run.simulate("pattern", title, commands, options=run.PATTERN_OPTIONS, high=high, also_saved=cells)
     (a, held_a, holds_a), (b, held_b, holds_b) = ports(waves, commands).values()
+    if high is not None:
+        flips, missed = write_flips(waves, commands)
+        print(f"clock_high_ns = {high * 1e9:.2f}")
+        print(f"clock_low_ns = {(stimulus.PERIOD - high) * 1e9:.2f}")
+        if flips:
+            print(f"write_flip_ns = {max(flips) * 1e9:.3f}")
+        print(f"write_misses = {missed}")
     print(*margin.both_ports(a, b, held_a, held_b), sep="\n")
     print(f"hold_errors = {held_a + held_b}")
     print(f"b_hold_errors = {held_b}")
     print(f"bits_held = {(holds_a + holds_b) * stimulus.COLUMNS}")
     print(f"cpu_seconds = {cpu:.0f}")
+
+
+# ------------------------------------------------------------------------------
+# Write timing
+# ------------------------------------------------------------------------------
+
+# Words whose cells are saved and timed under a CLK high time: both
+# checkerboard phases, and the word that port B reads while port A writes it
+TIMED_WORDS = (0, 1, stimulus.COLLISION_WORD)
+
+
+def cell(word, column):
+    return f"v(xdut.xcolumn{column}.xcell{word}.q)"
+
+
+def write_flips(waves, commands, words=TIMED_WORDS):
+    """Delays from the CLK pin to each timed cell's flip at half supply, over the
+    writes that change it, and the count of cells that never flip in their cycle.
+
+    A word's first write is not timed, because its cells start from the
+    operating point.
+    """
+    time, clock, supply = waves["time"], waves["v(clk)"], waves["v(vddm)"]
+    memory, flips, missed = {}, [], 0
+    for cycle, command in enumerate(commands):
+        if not (command.enable and command.write):
+            continue
+        old, memory[command.address] = memory.get(command.address), command.data
+        if command.address not in words or old is None:
+            continue
+        begin = stimulus.edge(cycle)
+        half = float(np.interp(begin, time, supply)) / 2
+        start = crossing(time, clock, half, begin - 1e-9, True)
+        if start is None:
+            raise margin.WaveformError(f"no CLK edge near {begin:.4g} s")
+        for column in range(stimulus.COLUMNS):
+            rising = bool((command.data >> column) & 1)
+            if rising == bool((old >> column) & 1):
+                continue
+            flip = crossing(time, waves[cell(command.address, column)], half, start, rising)
+            if flip is None or flip > begin + stimulus.PERIOD:
+                missed += 1
+            else:
+                flips.append(flip - start)
+    return flips, missed
 
 
 def crossing(time, values, level, start, rising):

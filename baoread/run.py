@@ -69,12 +69,13 @@ def fine_steps(windows, step):
 
 
 def deck(title, commands, waveform_file, ripple=False, offset=None, fine="", options=OPTIONS, fixed=(), run=True,
-         preload=None):
+         preload=None, high=None, also_saved=()):
     """A transient of the macro under the given commands, on the signoff header and netlist.
 
     Inputs move at the setup and hold limits, or offset after each edge where
     an offset is given. Pins in fixed are DC sources, and without run the deck
     only loads the circuit for a session. Words in preload start in the array.
+    CLK is high for half the period unless a high time is given.
     """
     text = "\n".join([
         title,
@@ -85,7 +86,7 @@ def deck(title, commands, waveform_file, ripple=False, offset=None, fine="", opt
         "",
         stimulus.supply(ripple),
         "",
-        stimulus.sources(commands, offset, timing_limits=offset is None, fixed=fixed),
+        stimulus.sources(commands, offset, timing_limits=offset is None, fixed=fixed, high=high),
         "",
         stimulus.macro_instance(),
         "",
@@ -93,18 +94,19 @@ def deck(title, commands, waveform_file, ripple=False, offset=None, fine="", opt
         "",
         stimulus.initial_words(preload) if preload else "",
         "",
-        stimulus.transient(commands, waveform_file, run=run),
+        stimulus.transient(commands, waveform_file, also_saved, run=run),
         ".end",
         "",
     ])
     return flatten_probes(text) if extracted_column(environment("SIGNOFF_NETLIST")) else text
 
 
-def simulate(name, title, commands, ripple=False, offset=None, fine="", options=OPTIONS, preload=None):
+def simulate(name, title, commands, ripple=False, offset=None, fine="", options=OPTIONS, preload=None, high=None,
+             also_saved=()):
     """Runs one transient and returns its waveforms and CPU seconds."""
     place = folder()
     (place / f"{name}.sp").write_text(deck(title, commands, f"{name}.txt", ripple, offset, fine, options,
-                                           preload=preload))
+                                           preload=preload, high=high, also_saved=also_saved))
     return simulate_deck(place, name)
 
 

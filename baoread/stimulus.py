@@ -260,20 +260,35 @@ def pin_points(levels, offset, timing_limits, steady, first_limited=1):
     return points, value
 
 
-def sources(commands, offset=None, timing_limits=False, fixed=()):
+def clock_high(high=None):
+    """CLK high time from mid-swing to mid-swing, half the period unless given.
+
+    Both phases must be longer than one edge, or the pulse would lose its top
+    or its bottom.
+    """
+    high = PERIOD / 2 if high is None else high
+    if min(round(high, 15), round(PERIOD - high, 15)) <= EDGE_TIME:
+        raise ValueError(f"CLK high time {high * 1e9:g} ns leaves no room for the {EDGE_TIME * 1e9:g} ns edges "
+                         f"in the {PERIOD * 1e9:g} ns period")
+    return high
+
+
+def sources(commands, offset=None, timing_limits=False, fixed=(), high=None):
     """PWL sources behind kit buffers for CLK and every input pin.
 
     Inputs change offset after each edge, or, under timing_limits, at the
     setup and hold limits with the complement in between (REF at the hold
-    limit alone). Pins in fixed hold their first level as DC sources, which
+    limit alone). Both limits are taken from the rising edge, whatever the
+    CLK high time. Pins in fixed hold their first level as DC sources, which
     a session may alter between transients.
     """
     offset = HOLD if timing_limits else offset
+    high = clock_high(high)
     stop = stop_time(commands)
     lines = ["* clock and inputs through kit buffers on their own supply",
              "vdrv      vdrv 0 {vdd}",
              f"vclk      clks 0 pulse(0 {{vdd}} {(FIRST_EDGE - EDGE_TIME / 2) * 1e9:.4f}n {EDGE_TIME * 1e9:g}n "
-             f"{EDGE_TIME * 1e9:g}n {(PERIOD / 2 - EDGE_TIME) * 1e9:.4f}n {PERIOD * 1e9:g}n)",
+             f"{EDGE_TIME * 1e9:g}n {(high - EDGE_TIME) * 1e9:.4f}n {PERIOD * 1e9:g}n)",
              "xdrvclk   clks 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_4"]
     for pin in PIN_ORDER:
         levels = [command.pins()[pin] for command in commands]
