@@ -138,6 +138,12 @@ timing at the macro pins is given below.
    * - clock period
      - 10 ns
      - every bench
+   * - minimum CLK high time
+     - 4.0 ns
+     - ``make clock-times``, extracted slice, ss, -40 C, 1.62 V
+   * - minimum CLK low time
+     - 3.5 ns
+     - ``make clock-times``, extracted slice, ss, -40 C, 1.62 V
    * - input setup before CLK
      - 1.0 ns at most
      - calibrated bench, every corner, inputs at the limit (``CI``)
@@ -157,6 +163,17 @@ timing at the macro pins is given below.
      - 0.603 ns at ff, -40 C
      - ``make read-timing``, schematic, old word read in all 24 runs, one
        marked failed by its operating point (failure notes 20 and 25)
+
+The CLK high time is bounded by the write, which starts late (WREN 2.95 ns
+after CLK at ss, -40 C, 1.62 V in ``make control-timing``) and ends when CLK
+falls. With 4.0 ns high the last timed cell (words 0, 1 and 5) flips 3.55 ns
+after CLK at ss, 0.45 ns before CLK falls. With 3.5 ns high it flips at
+3.49 ns at ss and at 3.16 ns at sf, so ss is the worst corner although sf has
+the harder cell, and at 3.0 ns high none of the 88 timed flips happens and
+560 of 1120 bits read wrong. The low time is bounded by bitline precharge,
+latch reset and decoder settling, slowest at ss, -40 C, 1.62 V. With 3.5 ns
+low the least read margin is 226.0 mV, and even 2.5 ns low reads without
+error at 226.5 mV, against 231.4 mV with 6.5 ns low.
 
 In the calibrated transient the FSM's outputs reach the macro pins between
 0.204 ns and 0.364 ns after CLK there over the five corners. The user port
