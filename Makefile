@@ -7,9 +7,9 @@ CONFIG  := signoff/baoread.toml
 TYPICAL := tt_027C_1v80
 BLOCK   := benches/blocks/run_block.sh
 
-.PHONY: all netlists decks layout layout-figure pattern test unit signoff print-jobs bench reference-codes kickback \
-        kick-budget control-timing senseamp-offset read-timing crossings access-step fsm flow model-mismatch \
-        model-supply plots clean
+.PHONY: all netlists decks layout layout-figure pattern test unit signoff run-times print-jobs bench reference-codes kickback \
+        kick-budget control-timing senseamp-offset read-timing crossings access-step clock-times fsm flow \
+        model-mismatch model-supply plots clean
 
 all: netlists decks layout
 
@@ -63,6 +63,16 @@ signoff: all
 	signoff run -j $(JOBS) $(CONFIG)
 
 test: unit signoff
+
+# Start and end of each run of the last sign-off of the macro, in minutes after
+# the first start, from the times of the files in its run folders
+RUNS ?= build/signoff/baoread/spec
+run-times:
+	@[ -d $(RUNS) ] || { echo "no sign-off run under $(RUNS)"; exit 1; }
+	@echo "start    end  run (minutes after the first start)"
+	@for run in $(RUNS)/*/*/; do \
+	  find "$$run" -type f -printf '%T@\n' | sort -n | sed -n '1p;$$p' | tr '\n' ' '; echo "$$run"; \
+	done | sort -n | awk 'NR == 1 { first = $$1 } { printf "%5.1f  %5.1f  %s\n", ($$1 - first) / 60, ($$2 - first) / 60, $$3 }'
 
 # One bench at one corner while designing: make bench BENCH=access CORNER=ss_n40C_1v62
 BENCH  ?= pattern
@@ -148,6 +158,29 @@ access-step: all
 	      grep -E '^(time_step_ps|read_access_ns|b_read_access_ns|cpu_seconds) = ' $$log || { echo "no figures in $$log"; exit 1; }; \
 	    done; \
 	  done; } > doc/records/access_step.txt; status=$$?; cat doc/records/access_step.txt; exit $$status
+
+# The pattern bench with the port cases at other CLK high times of the 10 ns
+# period, by corner and high time in ns. Two runs at a time, one thread each,
+# because each holds 4.5 GB. A run that ends without figures is recorded as
+# failed.
+CLOCK_RUNS := "ss_n40C_1v62 3.5" "sf_n40C_1v62 3.5" "ss_n40C_1v62 6.5" "ss_n40C_1v62 4.0" \
+              "ss_n40C_1v62 3.0" "ss_n40C_1v62 7.5"
+CLOCK_JOBS := 2
+CLOCK_FIGURES := clock_high_ns|clock_low_ns|write_flip_ns|write_misses|(a_|b_)?bit_errors|bits_read|hold_errors|bits_held|(a_|b_)?read_margin_mv|cpu_seconds
+
+clock-times: all
+	@mkdir -p build/clock-times
+	@printf '%s\n' $(CLOCK_RUNS) | xargs -P $(CLOCK_JOBS) -L 1 sh -c 'BAOREAD_CLOCK_HIGH=$${1}e-9 signoff sim -j 1 \
+	  --out build/signoff/clock-$$0-$$1 $(CONFIG) pattern --corner $$0 > build/clock-times/$$0-$$1.log 2>&1; true'
+	@{ echo "# Written by make clock-times: the pattern bench with the port cases on the extracted slice, by corner and CLK high time"; \
+	  for run in $(CLOCK_RUNS); do \
+	    set -- $$run; \
+	    echo "== $$1, CLK high $$2 ns"; \
+	    log=$$(ls build/signoff/clock-$$1-$$2/spec/pattern/*/command.log 2>/dev/null | head -1); \
+	    grep -E '^($(CLOCK_FIGURES)) = ' "$$log" 2>/dev/null | grep -q '^cpu_seconds' \
+	      && grep -E '^($(CLOCK_FIGURES)) = ' "$$log" \
+	      || { echo "run failed, see build/clock-times/$$1-$$2.log"; grep -E '^pattern: ' "$$log" 2>/dev/null; }; \
+	  done; } > doc/records/clock_times.txt; cat doc/records/clock_times.txt
 
 CONTROL_RUNS := "ss -40 1.62" "tt 27 1.80" "ff 85 1.98"
 
