@@ -8,8 +8,8 @@ Design failures
 Each entry names what failed, its cause and the fix. Figures name the bench
 and corner that showed them. Entries 1 to 7, 11, 20 and 22 are from the
 schematic, entries 8 and 9 from DRC and LVS of the drawn slice, entries 10,
-13 to 19, 21, 23 and 24 from the extracted slice, and entry 12 from the FSM's
-own layout.
+13 to 19, 21 and 23 to 27 from the extracted slice, and entry 12 from the
+FSM's own layout.
 
 
 1. Input latch setup at the slow corner
@@ -597,3 +597,84 @@ steps, node sets on the late stages, nor starting the array's cells with
 point. With the cells started, source stepping ran for 8 min to 18 min at
 sf, -40 C before it failed or was stopped. The run stays in the record as
 failed.
+
+26. Read model high at the fast corners
+---------------------------------------
+
+The CI run of e123272 met the model agreement row at every corner, but the
+model's margin was above the transistors' at all five, by 18.7 / 7.8 / 7.6 /
+22.3 / 24.7 mV at tt / ss / sf / ff / fs at the split of the latch outputs,
+and by up to 44 mV at sense enable. Its bitline of a 1 on port A stood above
+the supply at sense enable at ff and fs (2.009 V and 2.005 V at 1.98 V). Three
+attempts were made, each on the parameter files of ``signoff sim`` runs of
+the model bench at tt, ff and fs (extracted slice), with the block runs
+repeated and the worst-data probes of those runs as the transistor side.
+
+The first compared the model's bitline of a 1 with the floating bitline of
+its own column block, which the column block measures but the model never
+used. The model stood 23 mV to 29 mV above it at sense enable and 15 mV to
+21 mV at the split, so the error lay in the model's equations and not in the
+block. The model took the charge coupled into a held bitline and placed it on
+the floating one as two steps, at PREB's rise and at RWL's. PREB rises slowly,
+from 0.2 V to 1.7 V over about 1 ns at tt, and the precharge device conducts
+for most of that time (291 uS with PREB low, 64 uS at 0.9 V and 11.5 uS at
+1.08 V, over the 14.5 uS of the keeper and leakage, tt). It pulls the floating
+bitline back to the supply as the couplings push it up, and then as the
+other port's falling bitline pulls it down. In the idle cycle of the column
+block at tt the held bitline took in 3.58 fC, which is 101 mV on 35.4 fF,
+while the floating one rose by 60 mV at most. The bitline block now measures
+the bitline's conductance to the supply at 21 levels of PREB, the column
+block records PREB and the held bitline's charge from the edge to sense
+enable as profiles, and the model integrates both. The model then met its
+column block within 1.3 mV at both instants, and the macro at the split
+within 3.2 / 3.0 / 6.2 mV at tt / ff / fs. At sense enable port B was still
+16.5 / 8.2 / 18.3 mV high.
+
+The second found what was left in VREFB. In the worst-data probe at tt,
+VREFB stood 5.3 mV above its tap at the start of port B's read of the ones
+word. The read of the zeros word 10 ns earlier had left it there, because VREF
+recovers from a kick with a time constant of 10 ns to 15 ns. The reference
+block fired its sense enables 15 ns apart and took each kick from VREF
+1.2 ns before its own sense, so the model never saw what the read before
+leaves. The reference block now fires every 10 ns, as the macro reads, and
+records how far each read starts from the settled tap (6.35 mV for port B's
+ones read at tt, code 7), and the model adds it to VREF. The same runs then
+gave the model 2.1 mV and 3.2 mV below the transistors at the split at tt and
+ff and 1.0 mV above at fs, and at sense enable 11.2 / 1.7 / 12.9 mV above on
+port B. ``signoff sim`` of the whole model bench at ss and sf gave 4.5 mV and
+5.9 mV at the split and 3.4 mV and 10.1 mV at sense enable, with the model
+below the transistors at both.
+
+The third looked for the rest of the error at sense enable, which lies on
+port B. Around the sense instant the bitline of a 1 peaks: the rising SAE
+couples it up and the latch then starts to draw from it, so the figure there
+moves with the shape of the SAE edge. In the macro both sense enables rise
+more slowly than in the column block and fire 27 ps to 30 ps later in the
+read in which port A reads the zeros word (SAE at 0.950 ns after CLK against
+0.920 ns in the read before, tt), while the column block fires both reads at
+0.920 ns. The column block carries the 13 absent columns as fixed gate and
+wire loads on SAE and SAEB, so it cannot show a load that depends on the
+data that 16 latches read. No change was made for it in this round.
+
+27. Planted circuit fault that the model did not see
+----------------------------------------------------
+
+A planted circuit fault must move a figure of the model and be caught there.
+The first two tried aimed at the kick that the replica cancels: the
+decoupling of both reference nodes at the minimum width, and a kick replica
+on the wrong phase. Both moved the model's figures (at sf the thin decoupling
+took VREF from 0.765 pF to 0.328 pF and the kick at the split from 20.6 mV to
+41.8 mV, by hand), but the model's kick at sense enable, the only kick that a
+row held, stayed far under its 20 mV budget, so neither was caught. The thin
+decoupling stays on ``make kick-budget``.
+
+The third is a slip in a block that the model takes whole from a block run:
+the REF bus enters the code decoder of the reference in reverse bit order.
+The calibration sweeps every code and still passes at all 16, because each
+code still selects some tap, so it hides the slip, but its middle code 7 now
+selects tap 14. The own row model_margin holds the model's margin at the code
+that its own calibration chooses to 100 mV at every corner. ``signoff sim``
+of the model bench on a patched copy at tt (extracted slice) gave a model
+margin of 17.75 mV against CITTMODEL mV in the CI run without it, and the worst-data
+probe at the same code read 15.36 mV on the transistors, 2.4 mV from the
+model, still without a bit wrong. The fault is caught by that row.
