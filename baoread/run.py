@@ -112,14 +112,29 @@ def simulate(name, title, commands, ripple=False, offset=None, fine="", options=
 
 def simulate_deck(place, name):
     """Runs name.sp in place, which writes name.txt, and returns its waveforms and CPU seconds."""
-    begun = os.times()
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=place, capture_output=True, text=True)
-    ended = os.times()
-    (place / f"{name}.log").write_text(done.stdout + done.stderr)
-    found = ERRORS.findall(done.stdout + done.stderr)
-    if done.returncode != 0 or found:
-        raise SimulationError(f"ngspice failed on {name}.sp: {(found or ['exit code %d' % done.returncode])[0]}")
-    return margin.load(place / f"{name}.txt"), children_cpu(begun, ended)
+    code, output, cpu = ngspice(place, f"{name}.sp", f"{name}.log")
+    found = ERRORS.findall(output)
+    if code != 0 or found:
+        raise SimulationError(f"ngspice failed on {name}.sp: {(found or ['exit code %d' % code])[0]}")
+    return margin.load(place / f"{name}.txt"), cpu
+
+
+def ngspice(place, deck, log):
+    """Runs ngspice in batch mode on deck in place and writes what it printed
+    to log. Returns its exit code, that text and its own CPU seconds.
+
+    The CPU is taken from the one child's resource usage, so runs in other
+    threads of the bench are not counted with it.
+    """
+    place = Path(place)
+    with open(place / log, "w") as out, open(place / f"{log}.err", "w") as err:
+        child = subprocess.Popen(["ngspice", "-b", deck], cwd=place, stdout=out, stderr=err)
+        _, status, usage = os.wait4(child.pid, 0)
+    child.returncode = os.waitstatus_to_exitcode(status)
+    output = (place / log).read_text(errors="replace") + (place / f"{log}.err").read_text(errors="replace")
+    (place / log).write_text(output)
+    (place / f"{log}.err").unlink()
+    return child.returncode, output, usage.ru_utime + usage.ru_stime
 
 
 def children_cpu(begun, ended):

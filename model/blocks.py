@@ -10,9 +10,9 @@ column under signoff). Nothing is read from an earlier run.
 """
 
 import math
-import os
 import re
-import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -46,6 +46,7 @@ class Blocks:
         self.extracted = netlists.column_is_extracted(self.text)
         self.latch = netlists.latch(self.text)
         self.cpu = 0.0
+        self.count = threading.Lock()
 
     # --------------------------------------------------------------------------
     # Running
@@ -69,15 +70,12 @@ class Blocks:
         if header is not None:
             text = text.replace(f".include {self.header}", f".include {header}", 1)
         (place / "deck.sp").write_text(text)
-        begun = os.times()
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=place, capture_output=True, text=True)
-        ended = os.times()
-        self.cpu += run.children_cpu(begun, ended)
-        output = done.stdout + done.stderr
-        (place / "run.log").write_text(output)
+        code, output, cpu = run.ngspice(place, "deck.sp", "run.log")
+        with self.count:
+            self.cpu += cpu
         found = ERRORS.findall(output)
-        if done.returncode != 0 or found:
-            raise BlockError(f"ngspice failed on {place / 'deck.sp'}: {(found or ['exit code %d' % done.returncode])[0]}")
+        if code != 0 or found:
+            raise BlockError(f"ngspice failed on {place / 'deck.sp'}: {(found or ['exit code %d' % code])[0]}")
         return output
 
     def waves(self, name, file):
@@ -620,15 +618,18 @@ def measure(blocks, corner):
     """
     found = {"vdd": blocks.vdd, "corner": corner, "column": "extracted" if blocks.extracted else "schematic"}
     port_b = {}
-    for figures in (column(blocks), bitline(blocks)):
-        port_b |= figures.pop("port_b")
-        found |= figures
-    ports = {"a": found, "b": port_b}
-    figures = reference(blocks, {port: table["bitline_ff"] * 1e-15 for port, table in ports.items()},
-                        {port: table["sae_rise_ns"] * 1e-9 for port, table in ports.items()})
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        # column and bitline first, then the three blocks that take their loads and times
+        for figures in [job.result() for job in (pool.submit(column, blocks), pool.submit(bitline, blocks))]:
+            port_b |= figures.pop("port_b")
+            found |= figures
+        ports = {"a": found, "b": port_b}
+        jobs = (pool.submit(reference, blocks, {port: table["bitline_ff"] * 1e-15 for port, table in ports.items()},
+                            {port: table["sae_rise_ns"] * 1e-9 for port, table in ports.items()}),
+                pool.submit(latch, blocks, found["bitline_ff"] * 1e-15),
+                pool.submit(noise, blocks, (found["split_ns"] - found["sense_ns"]) * 1e-9))
+        figures, latched, noisy = [job.result() for job in jobs]
     port_b |= figures.pop("port_b")
-    found |= figures
-    found |= latch(blocks, found["bitline_ff"] * 1e-15)
-    found |= noise(blocks, (found["split_ns"] - found["sense_ns"]) * 1e-9)
+    found |= figures | latched | noisy
     found["port_b"] = port_b
     return found
