@@ -32,7 +32,7 @@ LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 SCHEMATICS = ["baoread_decoder", "baoread_reference", "baoread_control"]
 COLUMN_FILES = ["baoread_column", "baoread_bitcell", "baoread_bitline", "baoread_senseamp"]
-RUN_CELLS = "build/signoff/model-*/spec/model/tt_027C_1v80/cells.spice"
+RUN_CELLS = "build/signoff/*/spec/model/tt_027C_1v80/cells.spice"
 
 SAMPLES = 100
 SAMPLE_SEED = 2024
