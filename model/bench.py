@@ -6,14 +6,16 @@
 Runs the block simulations of the corner, writes their parameters to
 parameters.json in the run folder, and computes from that file alone the
 window, the calibrated code and the margins of both ports. A worst-data probe
-of the whole macro at that code gives the transistor margins of both ports at
-the same two instants. It writes and reads the two calibration words,
+of the whole macro at that code then gives the transistor margins of both
+ports at the same two instants. It writes and reads the two calibration words,
 and the other 14 words start in the array as the worst-data fill.
+
+With --blocks-only the bench stops before the probe and prints the model's
+figures alone.
 """
 
 import json
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from baoread import margin, run, stimulus
 from . import blocks, read
@@ -25,11 +27,6 @@ PARAMETER_FILE = "parameters.json"
 CODE_STEP_WAIT = 16e-9
 
 SIGNALS = {"a": margin.PORT_A, "b": margin.PORT_B}
-
-# The probe starts beside the block runs at the code that the calibration
-# takes when the window spans the ladder, and runs again if the model's own
-# calibration chooses another
-EXPECTED_CODE = 7
 
 # The ones margin is compared at both sampling instants, on each port
 INSTANTS = ("sense", "split")
@@ -114,14 +111,6 @@ def model_figures(ports):
     return code, figures
 
 
-def probe(code):
-    """The worst-data transient of the macro at a code; returns its waveforms, commands and CPU seconds."""
-    commands = stimulus.trim_probe(code)
-    waves, cpu = run.simulate(f"macro_code{code}", f"baoread worst-data probe at code {code}", commands,
-                              preload=stimulus.worst_data_fill())
-    return waves, commands, cpu
-
-
 def port_name(name, port):
     """model_margin_mv of port B is model_margin_b_mv, transistor_bit_errors is transistor_bit_errors_b."""
     stem, unit = name.rsplit("_", 1)
@@ -129,21 +118,27 @@ def port_name(name, port):
 
 
 def main():
+    blocks_only = sys.argv[1:] == ["--blocks-only"]
+    if sys.argv[1:] and not blocks_only:
+        sys.exit(f"model: unknown arguments {' '.join(sys.argv[1:])}")
     try:
         folder = run.folder()
         corner = run.environment("SIGNOFF_CORNER")
         vdd = float(run.environment("SIGNOFF_VDD"))
         found = blocks.Blocks(run.environment("SIGNOFF_HEADER"), run.environment("SIGNOFF_NETLIST"), folder, vdd)
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            early = pool.submit(probe, EXPECTED_CODE)
-            table = blocks.measure(found, corner)
-            (folder / PARAMETER_FILE).write_text(json.dumps(table, indent=1) + "\n")
-            ports = read.load_ports(folder / PARAMETER_FILE)
-            code, figures = model_figures(ports)
-            waves, commands, macro_cpu = early.result()
-        if code != EXPECTED_CODE:
-            waves, commands, cpu = probe(code)
-            macro_cpu += cpu
+        table = blocks.measure(found, corner)
+        (folder / PARAMETER_FILE).write_text(json.dumps(table, indent=1) + "\n")
+
+        ports = read.load_ports(folder / PARAMETER_FILE)
+        code, figures = model_figures(ports)
+        if blocks_only:
+            figures |= {"cpu_seconds": found.cpu, "block_cpu_seconds": found.cpu}
+            show(figures)
+            return
+
+        commands = stimulus.trim_probe(code)
+        waves, macro_cpu = run.simulate("macro", f"baoread worst-data probe at the model's code {code}", commands,
+                                        preload=stimulus.worst_data_fill())
         results = {port: margin.measure(waves, stimulus.schedule(commands, port)[0], signals)
                    for port, signals in SIGNALS.items()}
     except (blocks.BlockError, blocks.netlists.NetlistError, read.ParameterError, run.SimulationError,
@@ -181,6 +176,10 @@ def main():
     figures["column_extracted"] = int(ports["a"].column == "extracted")
     figures["cpu_seconds"] = found.cpu + macro_cpu
     figures["block_cpu_seconds"] = found.cpu
+    show(figures)
+
+
+def show(figures):
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4g}")
 
