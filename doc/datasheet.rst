@@ -277,12 +277,16 @@ more (failure note 19). The zeros-side margin is above 1.2 V.
 The read model (``model/``) predicts the margin of each port from block
 simulations of the same corner: the bitline of a 1 with its couplings (the
 other port's bitline of the same column among them), keeper and the leakage
-of 15 read stacks, the bitline of a 0 from the read-stack current, each
-reference node at each tap with its settling and data-dependent kick, and the
-latch offset before trim. The model bench then runs a short macro transient
-at the model's code, with worst data in every column on both ports, and
-compares the two at the same instants. The table gives the model bench of the
-CI run.
+of 15 read stacks, the precharge device that pulls it back towards the supply
+while PREB rises, the bitline of a 0 from the read-stack current, each
+reference node at each tap with its settling, its data-dependent kick and
+what the read before left on it, and the latch offset before trim. The model
+bench then runs a short macro transient at the model's code, with worst data
+in every column on both ports, and compares the two at both instants on both
+ports. The table gives the model bench of the CI run. The margin of the worse
+port lies at the split at every corner, and the specification's 25 mV limit
+holds there. At sense enable the aim is 12.5 mV, which port B misses at fs
+by 0.5 mV (failure note 26).
 
 .. list-table::
    :header-rows: 1
@@ -291,35 +295,48 @@ CI run.
      - Model margin
      - Transistor margin, worst data
      - Difference (limit 25 mV)
+     - Difference at sense enable, worse port
      - Model's kick at sense enable
    * - tt
-     - 283.1 mV
+     - 262.5 mV
      - 264.5 mV
-     - 18.7 mV
-     - 3.4 mV
+     - 1.96 mV
+     - 11.3 mV
+     - 4.7 mV
    * - ss
-     - 250.8 mV
+     - 238.5 mV
      - 243.0 mV
-     - 7.8 mV
-     - 2.2 mV
-   * - sf
-     - 245.2 mV
-     - 237.6 mV
-     - 7.6 mV
-     - 3.6 mV
-   * - ff
-     - 313.5 mV
-     - 291.2 mV
-     - 22.3 mV
-     - 5.2 mV
-   * - fs
-     - 319.2 mV
-     - 294.5 mV
-     - 24.7 mV
+     - 4.50 mV
      - 3.4 mV
+     - 3.0 mV
+   * - sf
+     - 231.7 mV
+     - 237.6 mV
+     - 5.93 mV
+     - 10.1 mV
+     - 4.5 mV
+   * - ff
+     - 289.4 mV
+     - 291.2 mV
+     - 1.84 mV
+     - 6.5 mV
+     - 6.9 mV
+   * - fs
+     - 295.5 mV
+     - 294.5 mV
+     - 1.00 mV
+     - 13.0 mV
+     - 4.8 mV
+
+The model's margin at its own calibrated code is held to 100 mV at every
+corner by the own row model_margin, from the bench model_code, which runs the
+same blocks and the model without the transient. A REF bus reversed at the reference's
+decoder (planted fault ``reference_code_reversed``) leaves the calibration
+passing and takes that margin to 13.9 mV to 22.9 mV (faults check of the CI
+run, failure note 27).
 
 The two figures below were drawn by ``doc/plots.py`` from the calibrated
-and model runs of the CI run of e123272. The
+and model runs of the CI run of d443796. The
 first shows the ones-side margin of each port against the code at each
 corner, from the reads of the calibration sweep of the calibrated transient
 (points, port A filled and port B open) and from the model (lines, port B
@@ -346,8 +363,8 @@ tap, which carries the latch offset) is 262.5 mV (``CI``).
 
 The model draws 100 samples of its own (``make model-mismatch``, both ports,
 block parameters from the extracted column at tt). Every sample finds a window
-of 14 to 16 codes and chooses code 6 or 7, with a model margin of 283.1 mV and
-a decision margin of 259.6 mV at least.
+of 14 or 15 codes and chooses code 6 or 7, with a model margin of 262.5 mV and
+a decision margin of 255.6 mV at least.
 
 7. Latch offset before trim
 ---------------------------
@@ -412,9 +429,9 @@ the latch in its integration phase, runs ``.noise``, and integrates the
 input-referred density from 1 kHz to 1/(2T), where T is the time from sense
 enable to the split of the outputs. The estimate is 0.60 mV to 0.79 mV rms over the corners,
 small against the offset spread. The model's error rate of one read at the
-chosen code, from margin over offset and noise, is below 1e-28 at every corner run.
+chosen code, from margin over offset and noise, is below 1e-25 at every corner run.
 Over the supply at tt (``make model-supply``, 1.50 V to 1.98 V) it stays
-below 1e-27, as the model's margin falls from 311.1 mV to 233.0 mV.
+below 1e-24, as the model's margin falls from 288.8 mV to 222.4 mV.
 
 9. Supply ripple
 ----------------
@@ -510,7 +527,7 @@ Every figure above names its source. The table below gives the runs.
      - Run
      - Circuit
    * - ``CI``
-     - ``bash .ci/run`` on a clean clone of commit e123272 with an empty
+     - ``bash .ci/run`` on a clean clone of commit d443796 with an empty
        HOME, which ran ``signoff run -j 5 signoff/baoread.toml``
      - extracted column slice with capacitance, schematic decoder, control,
        reference and kick replicas, kit buffers on every pin

@@ -497,3 +497,80 @@ runs that cover them are below.
        unrepaired.
      - Not built: the spare row is an open item in ``signoff/pending``.
      - Pending.
+
+7. Review of the second read port
+---------------------------------
+
+The two-port macro was reviewed from a clean-clone sign-off run (SIGNOFF PASS,
+77.3 min wall and 318 CPU min) and from two held-out benches that read the
+macro with CLK high for 35 %, 40 % and 60 % of the period and with worst data
+on both ports reading one word. Its findings and the runs that cover them are
+below. P3 and P4 stay open for the redrawn latch and the matched ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - high
+     - The model's margin is above the transistors' at every corner, by
+       7.6 mV to 24.7 mV at the split of the latch outputs and by up to
+       44 mV at sense enable, with 0.32 mV of room left in the model
+       agreement row at fs.
+     - Two terms the model missed, each from a block simulation: the
+       precharge device, which pulls a coupled bitline back to the supply
+       while PREB rises, and what the read before leaves on VREF, now that
+       the reference block reads every 10 ns (failure note 26).
+     - model_agreement row at every corner. The model bench prints the
+       agreement at both instants (``sense_error_mv``, ``split_error_mv``).
+       The CI run of d443796 gave 0.85 mV to 5.93 mV at the split and 3.4 mV
+       to 13.0 mV at sense enable, 0.5 mV over the 12.5 mV aim on port B at
+       fs (``model_aim`` in ``signoff/pending``).
+   * - P2
+     - high
+     - No planted circuit fault moves a figure of the model and is caught by
+       it.
+     - The fault ``reference_code_reversed`` feeds the REF bus into the
+       reference's code decoder in reverse bit order. The calibration still
+       passes at every code, and its middle code selects tap 14. The own row
+       model_margin holds the model's margin at its own calibrated code to
+       100 mV at every corner, from the block simulations alone (bench
+       model_code), so that the fault's five reruns stay short (failure notes
+       27 and 28).
+     - Faults check of the CI run of d443796, model margin 13.9 mV to 22.9 mV
+       on the patched copy over the five corners, against 231.7 mV to
+       295.5 mV without it.
+   * - P3
+     - medium
+     - The drawn latch is not a true mirror, with -2.8 mV to -15.8 mV of
+       systematic offset, and its spread is wider than the schematic's.
+     - Open, with the redrawn latch (``latch_offset`` in
+       ``signoff/pending``).
+     - Pending.
+   * - P4
+     - medium
+     - Port B sets every margin row, 25 mV to 32 mV under port A.
+     - Open, with the matched ports (``margin_aim`` in
+       ``signoff/pending``).
+     - Pending.
+   * - P5
+     - low
+     - The datasheet gives no minimum CLK high or low time.
+     - The datasheet's timing table gives both, each with the run that shows
+       it at its worst corner.
+     - ``make clock-times``, recorded in ``doc/records/clock_times.txt``.
+   * - P6
+     - medium
+     - The runs start in the order of the rows, so the 1.5 V calibrated run
+       started 52 min into a 77.3 min run.
+     - The lock lists its rows with the longest transients first. The own
+       rows follow in the same order, and CI prints the start and end of
+       every run (``make run-times``).
+     - CI run of d443796, README section 6. The 1.5 V calibrated run
+       started at 21.1 min, and the run ended with SIGNOFF PASS in 72.7 min
+       wall and 335 CPU min.

@@ -8,7 +8,7 @@ Design failures
 Each entry names what failed, its cause and the fix. Figures name the bench
 and corner that showed them. Entries 1 to 7, 11, 20 and 22 are from the
 schematic, entries 8 and 9 from DRC and LVS of the drawn slice, entries 10,
-13 to 19, 21 and 23 to 27 from the extracted slice, and entry 12 from the
+13 to 19, 21 and 23 to 28 from the extracted slice, and entry 12 from the
 FSM's own layout.
 
 
@@ -675,6 +675,38 @@ code still selects some tap, so it hides the slip, but its middle code 7 now
 selects tap 14. The own row model_margin holds the model's margin at the code
 that its own calibration chooses to 100 mV at every corner. ``signoff sim``
 of the model bench on a patched copy at tt (extracted slice) gave a model
-margin of 17.75 mV against CITTMODEL mV in the CI run without it, and the worst-data
+margin of 17.75 mV against 262.5 mV in the CI run without it, and the worst-data
 probe at the same code read 15.36 mV on the transistors, 2.4 mV from the
-model, still without a bit wrong. The fault is caught by that row.
+model, still without a bit wrong. The fault is caught by that row. In the CI
+run of f4d8278 the faults check gave 13.9 mV to 22.9 mV over the five corners.
+
+28. Model row of a planted fault over the time budget
+-----------------------------------------------------
+
+The first CI run with the fault ``reference_code_reversed`` (clean clone of
+f4d8278) ended with SIGNOFF PASS but took 89.0 min wall, over the 80 min
+budget. The faults check reruns a fault's row at every corner one run at a
+time, after the rows of the specification, so the five model runs of that
+fault added 29.7 min to the 58.8 min of the rows. Each model run simulated
+its six blocks one after another (2.7 min at tt) and then its worst-data
+transient of the macro (3.1 min), which the row model_margin does not need.
+
+The first fix ran the blocks three at a time in the order that their inputs
+allow (the column and bitline first, then the reference, latch and noise,
+which take their loads and times) and started the macro transient beside
+them at code 7. ``signoff sim`` of the model bench at tt alone took 3 min
+10 s wall against 5.8 min, with the same figures. In the next CI run (clean
+clone of 7669a3e) the kernel killed ngspice runs for want of memory, among
+them 3 of the 5 model runs, both ripple runs and two calibrated runs, and
+their rows gave no value. The
+job count allows 4.6 GB a run, and the macro transient (4.46 GB) with three
+blocks beside it (2.49 GB in all, sampled at tt) took more.
+
+The model bench now runs its blocks three at a time and its macro transient
+after them, so that a run stays within one macro's memory. The row
+model_margin takes its figure from the bench model_code, which runs the same
+blocks and the model and stops before the transient (``python3 -m model.bench
+--blocks-only``), in 91 s wall and 151 s CPU at tt (``signoff sim``,
+extracted slice) with the same model margin, 262.5 mV. The blocks run twice
+at each corner of the sign-off, once a bench, and the fault reruns only the
+short bench. The CI run of d443796 took 72.7 min wall.

@@ -82,8 +82,8 @@ the macro. Its ports and sequence are in the datasheet.
 ## 3. Results
 
 Every figure below comes from one run of `bash .ci/run` on a clean clone of
-commit e123272 with an empty HOME (`signoff run -j 5 signoff/baoread.toml`,
-71.8 min wall for the whole of `.ci/run`), which ended with SIGNOFF PASS for
+commit d443796 with an empty HOME (`signoff run -j 5 signoff/baoread.toml`,
+72.7 min wall for the whole of `.ci/run`), which ended with SIGNOFF PASS for
 the slice (`signoff/column.toml`) and for the macro (`signoff/baoread.toml`).
 The column slice is the extracted layout with its capacitance, and the
 decoder, control, reference and kick replicas are schematics. The corners are
@@ -110,9 +110,10 @@ conditions.
 | ripple_errors, ripple_margin | 0 errors, above 50 mV | ripple (FSM in the transient), ss / ff | 0 / 0 errors, 195.1 / 256.4 mV |
 | power | at most 0.8 mW | power, tt, port A alternating | 0.789 mW |
 | power_both_ports (stretch, own) | at most 0.8 mW | power_both, tt, port B reading too | 1.047 mW |
-| model_agreement | at most 25 mV | model, tt / ss / sf / ff / fs | 18.7 / 7.8 / 7.6 / 22.3 / 24.7 mV |
+| model_agreement | at most 25 mV | model, tt / ss / sf / ff / fs | 1.96 / 4.50 / 5.93 / 1.84 / 1.00 mV |
 | read_margin_worst_data (own) | at least 100 mV | model bench's macro transient, tt / ss / sf / ff / fs | 264.5 / 243.0 / 237.6 / 291.2 / 294.5 mV |
-| model_kick (own) | at most 20 mV | model, tt / ss / sf / ff / fs | 3.4 / 2.2 / 3.6 / 5.2 / 3.4 mV |
+| model_margin (own) | at least 100 mV | model_code (blocks and model, no transient), its own calibrated code, tt / ss / sf / ff / fs | 262.5 / 238.5 / 231.7 / 289.4 / 295.5 mV |
+| model_kick (own) | at most 20 mV | model, tt / ss / sf / ff / fs | 4.7 / 3.0 / 4.5 / 6.9 / 4.8 mV |
 | fsm_failures, fsm_checks, fsm_reset_unknowns | 0, at least 1, 0 | fsm (Icarus) | 0 failures in 2788 checks, 0 unknown outputs after reset |
 | flow_route_violations, flow slack | 0, at least 0 | fsm_flow, ss 100 C 1.60 V and ff -40 C 1.95 V, 5 % derate | 0 violations, setup 0.375 / 3.955 ns, hold 0.641 / 0.174 ns (slow / fast) |
 | low_supply_stretch | 0 errors | calibrated, tt at 1.5 V | 0 errors of 1120 bits, 211.4 mV |
@@ -122,10 +123,18 @@ chosen is 7. Port B sets every margin, because its bitline droops more while
 its own latch decides (failure note 19). In the mismatch samples the windows
 are 14 to 16 codes and the least decision margin (chosen tap to the nearest
 failing tap) is 262.5 mV. The zeros side is above 1.2 V, because the bitline
-of a 0 is fully discharged at sense enable. Model agreement at fs, 24.7 mV, is
-0.3 mV inside its limit and has the least room of any row (failure note 25).
+of a 0 is fully discharged at sense enable.
 
-Four planted faults of the macro and the slice, each a patch that the faults
+The model bench compares the model with its worst-data transient at both
+sampling instants on both ports. The row model_agreement takes the margin,
+which lies at the split at every corner. There each port of the model is
+within 0.85 mV to 5.93 mV of the transistors, and the worse port's model
+margin lies below the transistors' at every corner but fs. At sense enable
+the model's ones margin differs from the transistors' by 11.3 / 3.4 / 10.1 /
+6.5 / 13.0 mV at tt / ss / sf / ff / fs, so port B at fs is 0.5 mV over the
+aim of 12.5 mV (failure note 26, `model_aim` in `signoff/pending`).
+
+Five planted faults of the macro and the slice, each a patch that the faults
 check applies to a copy, are caught in that run.
 
 | Fault | Slip | Caught by |
@@ -134,9 +143,15 @@ check applies to a copy, are caught in that run.
 | `bitcell_read_stack_on_q` (circuit) | read stack A of the cell schematic gated by Q instead of QB | LVS of the slice |
 | `reference_thin_decoupling` (circuit) | the decoupling of both VREF nodes at the minimum width of 0.42 um instead of 3.9 um | `make kick-budget` on the patched copy, 32.5 mV against 20 mV |
 | `fsm_compare_early` (logic) | each calibration read compared one edge after its launch | FSM bench on the patched copy, 399 failures |
+| `reference_code_reversed` (circuit) | the REF bus enters the reference's code decoder in reverse bit order | row model_margin on the patched copy, 17.8 / 21.7 / 13.9 / 16.2 / 22.9 mV at tt / ss / sf / ff / fs against 100 mV |
 
-The kick fault stays on the block bench, because the thin decoupling hardly
-moves the model's kick at sense enable (design review, M4).
+The reversed REF bus still passes the calibration at every code, because
+each code still selects a tap, but the chosen code 7 then selects tap 14. In
+the CI run of f4d8278, which ran that row on the model bench, the worst-data
+transient of the patched copy still read every bit, with 8.0 mV to 21.7 mV
+of margin, within 12.8 mV of the model. The thin decoupling stays on
+`make kick-budget`, because it hardly moves the model's kick at sense enable
+(failure note 27).
 
 Block benches, run on the schematic through the make targets below, and the
 access bench at two time steps, are recorded under `doc/records`.
@@ -152,16 +167,17 @@ access bench at two time steps, are recorded under `doc/records`.
 | WREN after SAEB | `make control-timing` | 1.59 / 1.01 / 0.75 ns at ss / tt / ff |
 | Write word line after a port B latch split, same word | `make read-timing`, 24 runs over corners, crossings and both read-stack strengths | 0.603 ns at worst (ff, -40 C, 1.98 V), old word read in every run; the run at sf, -40 C with the weak stack is marked failed because ngspice took its operating point from its transient fallback (failure note 25) |
 | Crossings, array, decoder, control, reference, kickback | `make crossings` | 40 runs, none failed; every kick under 20 mV and every settling under 16 ns, the 6 ns time constant missed as above |
+| Minimum CLK high and low, ss and sf, -40 C, 1.62 V (extracted slice) | `make clock-times` | 4.0 ns high and 3.5 ns low; at 3.0 ns high no timed cell is written, and 2.5 ns low still reads every bit at ss with 226.5 mV |
 | Access at 20 ps and 10 ps largest steps, ss, -40 C / 85 C (extracted slice) | `make access-step` | Q 2.8262 / 2.8254 ns and 2.7757 / 2.7799 ns, BQ 2.8716 / 2.8735 ns and 2.8141 / 2.8131 ns, so halving the step moves the figure by 4.2 ps at most |
 
 The model's own records, `make model-mismatch` (100 samples at tt, both
 ports) and `make model-supply` (1.50 V to 1.98 V at tt), take their block
-parameters from the extracted column. Every model sample finds a window of
-14 to 16 codes, with a model margin of 283.1 mV and a decision margin of
-259.6 mV at least. The model's margin falls from 311.1 mV at 1.98 V to
-233.0 mV at 1.50 V, and no supply loses its window.
-
-
+parameters from the extracted column of a `signoff sim` run of the model
+bench at tt, and carry the precharge and residual terms of failure note 26.
+Every model sample finds a window of 14 or 15 codes and chooses code 6 or 7,
+with a model margin of 262.5 mV and a decision margin of 255.6 mV at least.
+The model's margin falls from 288.8 mV at 1.98 V to 222.4 mV at 1.50 V,
+and no supply loses its window.
 
 ## 4. Layout
 
@@ -219,14 +235,15 @@ flow and the planted faults):
 
 `make bench BENCH=access CORNER=ss_n40C_1v62` runs one bench at one corner.
 `make reference-codes`, `make kickback`, `make senseamp-offset`,
-`make control-timing`, `make read-timing`, `make crossings` and
-`make access-step` run benches whose results are recorded under `doc/records`,
-failures too, and
+`make control-timing`, `make read-timing`, `make crossings`,
+`make access-step` and `make clock-times` run benches whose results are
+recorded under `doc/records`, failures too, and
 `make model-mismatch` and `make model-supply` write the model's records there.
 `make fsm` runs the FSM testbench and reset test, `make flow` takes the FSM
 through the stock OpenROAD flow, `make kick-budget` holds the kickback at its
-worst case to 20 mV, and `make plots` draws the datasheet's curves from the
-last sign-off run. `make signoff` and these targets run one simulation a
+worst case to 20 mV, `make plots` draws the datasheet's curves from the
+last sign-off run, and `make run-times` prints the start and end of each run
+of that sign-off. `make signoff` and these targets run one simulation a
 core, and no more than free memory holds at the measured peak of one
 calibrated run of the macro (`MACRO_RUN_KB` in the Makefile), because every
 ngspice run of the macro holds the kit's models for each of its devices.
@@ -234,40 +251,47 @@ ngspice run of the macro holds the kit's models for each of its devices.
 
 ## 6. Benches and CPU time
 
-The CPU time of each bench below is from the CI run of e123272 (section 3).
+The CPU time of each bench below is from the CI run of d443796 (section 3).
 The job count comes from the free memory at the start of the sign-off and the
 measured memory of one macro run (`MACRO_RUN_KB`, 4.6 GB): 5 runs side by side
 on 8 cores, because 6 would not fit in the machine's 24.7 GB. The largest
 resident memory of one ngspice run, sampled every 5 s during that run, was
-4.47 GB. While ngspice expands the netlist it holds 4.82 GB for a few seconds
+4.49 GB. While ngspice expands the netlist it holds 4.82 GB for a few seconds
 (`/usr/bin/time` on the pattern deck), because each of the 5400 kit
 transistors carries its own copy of its device's 48 binned models (failure
-note 24). Every macro transient uses ngspice's KLU solver and a largest time
-step of 1 ns. The pattern, calibrated, ripple and mismatch transients run at
-reltol 2e-3, and the access, power and model transients at the default 1e-3
-(failure notes 24 and 25).
+note 24). The model benches run their blocks three at a time, in 2.49 GB in
+all (sampled at tt) and the macro transient after them, so a run stays
+within one macro's memory (failure note 28). Every macro transient uses
+ngspice's KLU solver and a largest time step of 1 ns. The pattern,
+calibrated, ripple and mismatch transients run at reltol 2e-3, and the
+access, power and model transients at the default 1e-3 (failure notes 24 and
+25).
 
 | Bench | Runs | CPU a run | CPU in all |
 |---|---|---|---|
-| pattern (67 cycles) | 1 | 11.7 min to 11.7 min | 11.7 min |
-| calibrated (FSM in the transient, 128 cycles), 5 corners and 1.5 V | 6 | 20.9 min to 26.8 min | 135.2 min |
-| ripple (as calibrated, with the ripple, 122 cycles) | 2 | 25.0 min to 26.2 min | 51.2 min |
-| access (20 ps steps in the timed reads) | 2 | 3.7 min to 3.9 min | 7.6 min |
-| mismatch (10 samples at tt, one session a sample) | 10 | 3.0 min to 5.7 min | 46.5 min |
-| model (blocks and a 5-cycle worst-data probe) | 5 | 6.6 min to 7.3 min | 34.3 min |
-| power | 1 | 2.6 min wall | 2.6 min wall |
-| power_both | 1 | 2.9 min wall | 2.9 min wall |
+| pattern (67 cycles) | 1 | 12.8 min | 12.8 min |
+| calibrated (FSM in the transient, 128 cycles), 5 corners and 1.5 V | 6 | 21.1 min to 27.3 min | 135.7 min |
+| ripple (as calibrated, with the ripple, 122 cycles) | 2 | 24.0 min to 25.9 min | 49.9 min |
+| access (20 ps steps in the timed reads) | 2 | 4.1 min to 4.2 min | 8.3 min |
+| mismatch (10 samples at tt, one session a sample) | 10 | 3.0 min to 6.1 min | 50.4 min |
+| model (blocks and a 5-cycle worst-data transient) | 5 | 6.1 min to 7.3 min | 33.4 min |
+| model_code (blocks and the model alone) | 5 | 3.1 min to 3.4 min | 15.9 min |
+| power | 1 | 2.8 min wall | 2.8 min wall |
+| power_both | 1 | 2.7 min wall | 2.7 min wall |
 | fsm (Icarus) | 1 | 0 s wall | 0 s wall |
-| fsm_flow (OpenROAD, 2 threads) | 1 | 1.9 min wall | 1.9 min wall |
+| fsm_flow (OpenROAD, 2 threads) | 1 | 2.0 min wall | 2.0 min wall |
 
-The benches' own CPU figures in the table add up to 287 min, and the
-slice's sign-off, the faults and the set-up take a few minutes more. The
-machine's CPU time over the whole of `.ci/run` was 302 min, and its wall
-time 71.8 min with 5 runs side by side. The sign-off starts its runs in the
-order of its rows, the specification's first, so the calibrated runs start
-first and the 1.5 V calibrated run of the stretch row, the last locked row,
-starts last, after about 49 min. On a machine with 2 cores the same
-runs would take about 148 min, over CI's 120 min.
+The benches' own CPU figures in the table add up to 314 min. The slice's
+sign-off, the faults and the set-up take the rest. The machine's CPU time
+over the whole of `.ci/run` was 335 min, and its wall time 72.7 min with 5
+runs side by side. The sign-off starts its runs in the order of its rows,
+which list the longest transients first. In that run the five calibrated
+runs started at once, the 1.5 V calibrated run at 21.1 min and both ripple
+runs at 21.4 min and 21.7 min, and the last run of the rows, power_both,
+ended at 62.6 min (`make run-times`, printed by CI). The faults check then
+took 9.5 min, most of it the five runs of model_code on the copy with the
+reversed REF bus, one at a time. On a machine with 2 cores the same runs
+would take about 167 min, over CI's 120 min.
 
 ## 7. Documents
 
