@@ -330,10 +330,10 @@ by 0.5 mV (failure note 26).
 
 The model's margin at its own calibrated code is held to 100 mV at every
 corner by the own row model_margin, from the bench model_code, which runs the
-same blocks and the model without the transient. A REF bus reversed at the reference's
-decoder (planted fault ``reference_code_reversed``) leaves the calibration
-passing and takes that margin to 13.9 mV to 22.9 mV (faults check of the CI
-run, failure note 27).
+same blocks and the model without the transient. A REF bus reversed at the
+reference's decoder (planted fault ``reference_code_reversed``) leaves the
+calibration passing and takes that margin to 13.9 mV to 22.9 mV (faults
+check of the CI run, extracted slice, failure note 27).
 
 The two figures below were drawn by ``doc/plots.py`` from the calibrated
 and model runs of the CI run of d443796. The

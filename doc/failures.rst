@@ -698,9 +698,9 @@ them at code 7. ``signoff sim`` of the model bench at tt alone took 3 min
 10 s wall against 5.8 min, with the same figures. In the next CI run (clean
 clone of 7669a3e) the kernel killed ngspice runs for want of memory, among
 them 3 of the 5 model runs, both ripple runs and two calibrated runs, and
-their rows gave no value. The
-job count allows 4.6 GB a run, and the macro transient (4.46 GB) with three
-blocks beside it (2.49 GB in all, sampled at tt) took more.
+their rows gave no value. The job count allows 4.6 GB a run, and the macro
+transient (4.46 GB) with three blocks beside it (2.49 GB in all, sampled at
+tt) took more.
 
 The model bench now runs its blocks three at a time and its macro transient
 after them, so that a run stays within one macro's memory. The row
